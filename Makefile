@@ -5,19 +5,35 @@ export PDK := ihp-sg13g2
 
 TRAP := build/trap
 SIZES := design/trap_sizes.toml
+TABLES := build/tables
+JOBS ?= $(shell nproc)
+DEVICES := sg13_lv_nmos sg13_lv_pmos
+CORNERS := tt ss ff sf fs
+TABLE_FILES := $(foreach device,$(DEVICES),$(foreach corner,$(CORNERS),$(TABLES)/$(device)_$(corner).npz))
 XSCHEM := HOME=$(CURDIR)/build/home xschem --rcfile xschem/xschemrc -n -s -q -x \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all check setup trap signoff signoff-trap signoff-lna test pending clean
+.PHONY: all check setup tables published trap signoff signoff-trap signoff-lna test pending clean
 
 # main job
-all: setup signoff-trap
+all: setup tables published signoff-trap
 
 # tests
 check: setup test
 
 setup:
 	$(PYTHON) -m pip install -q -e '.[test]'
+
+# device tables, one ngspice run a device and corner
+tables: $(TABLE_FILES)
+
+$(TABLE_FILES) &: beisize/tables.py beisize/templates/tables.sp.j2 beisize/kit.py
+	$(PYTHON) -m beisize tables --out $(TABLES) -j $(JOBS)
+
+# published case and first cut
+published: $(TABLE_FILES)
+	$(PYTHON) -m beisize trap --published --tables $(TABLES) > build/trap_published.txt; \
+	status=$$?; cat build/trap_published.txt; exit $$status
 
 # trap cell views
 trap: models/spiral.lib $(TRAP)/trap.gds $(TRAP)/trap.spice $(TRAP)/trap_extracted.spice

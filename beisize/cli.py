@@ -31,6 +31,35 @@ def _size(args):
     sizing.main_trap(args.out)
 
 
+def _tables(args):
+    from beisize import tables
+    return tables.run(args, args.argv)
+
+
+def _trap(args):
+    from beisize import trap
+    if args.published:
+        from beisize import sizing, tables
+        for line in trap.published_lines(trap.published_case()):
+            print(line)
+        table = tables.load("sg13_lv_nmos", "mos_tt", args.tables)
+        cut = sizing.first_cut_trap(table, width2=args.width2, load=args.load)
+        for line in sizing.first_cut_lines(cut, width2=args.width2, load=args.load):
+            print(line)
+        return
+
+    # closed forms of one trap
+    if None in (args.l1, args.c1, args.cin2):
+        raise SystemExit("beisize trap: give --published, or --l1, --c1 and --cin2")
+    l1, c1, cin2 = args.l1 * 1e-9, args.c1 * 1e-15, args.cin2 * 1e-15
+    print(f"f_image_ghz = {trap.image_frequency(l1, c1) / 1e9:.4f}")
+    print(f"f_rf_ghz = {trap.rf_frequency(l1, c1, cin2) / 1e9:.4f}")
+    print(f"av_factor = {trap.high_frequency_factor(c1, cin2):.4f}")
+    rejection = trap.rejection_db(lambda f: trap.av_driven(f, l1, c1, cin2, source=args.source),
+                                  args.rf * 1e9, args.image * 1e9)
+    print(f"rejection_db = {rejection:.2f}")
+
+
 def _spiral(args):
     from beisize import spiral
     if args.inductance is not None:
@@ -71,6 +100,26 @@ def main(argv=None):
     command.add_argument("--build", default="build/trap")
     command.set_defaults(run=_extract)
 
+    # tables
+    from beisize import sizing, tables
+    command = commands.add_parser("tables", help="gm/ID, fT and Cgg tables from ngspice sweeps")
+    tables.add_arguments(command)
+    command.set_defaults(run=_tables)
+
+    # trap
+    command = commands.add_parser("trap", help="trap closed forms and the published case")
+    command.add_argument("--published", action="store_true", help="the published case and the first cut")
+    command.add_argument("--tables", default="build/tables")
+    command.add_argument("--width2", type=float, default=sizing.FIRST_CUT_WIDTH2, help="M2 width in um")
+    command.add_argument("--load", type=float, default=sizing.FIRST_CUT_LOAD, help="second-stage load in ohm")
+    command.add_argument("--l1", type=float, help="L1 in nH")
+    command.add_argument("--c1", type=float, help="C1 in fF")
+    command.add_argument("--cin2", type=float, help="Cin2 in fF")
+    command.add_argument("--source", type=float, default=0.0, help="source resistance at y in ohm")
+    command.add_argument("--rf", type=float, default=5.9, help="RF frequency in GHz")
+    command.add_argument("--image", type=float, default=7.3, help="image frequency in GHz")
+    command.set_defaults(run=_trap)
+
     # spiral
     command = commands.add_parser("spiral", help="spiral model figures")
     command.add_argument("--inductance", type=float, help="wanted L in nH")
@@ -81,9 +130,10 @@ def main(argv=None):
     command.add_argument("--temp", type=float, default=27.0)
     command.set_defaults(run=_spiral)
 
+    argv = sys.argv[1:] if argv is None else list(argv)
     args = parser.parse_args(argv)
-    args.run(args)
-    return 0
+    args.argv = argv[1:]
+    return args.run(args) or 0
 
 
 if __name__ == "__main__":

@@ -63,6 +63,11 @@ def corner_lines(cap="typ", res=None, mos=None, kit=KIT):
 
 def run_ngspice(deck, folder, kit=KIT):
     """Run one deck in batch in its own folder with one thread, returning its printed figures."""
+    return parse_figures(run_ngspice_output(deck, folder, kit))
+
+
+def run_ngspice_output(deck, folder, kit=KIT):
+    """Run one deck in batch in its own folder with one thread, returning all that ngspice printed."""
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     folder = Path(folder)
@@ -86,7 +91,7 @@ def run_ngspice(deck, folder, kit=KIT):
     errors = [line for line in output.splitlines() if _ERROR.match(line)]
     if errors:
         raise SimulationError(f"ngspice reported errors in {folder}: {errors[0]}")
-    return parse_figures(output)
+    return output
 
 
 def parse_figures(output):

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from beisize import spiral
+from beisize import spiral, trap
 from beisize.layout.spiral import inner_diameter_min
 
 # image trap targets
@@ -33,20 +33,9 @@ def trap_impedance(geometry, side, freq, temp=spiral.TNOM):
     return 1 / (1 / spiral.impedance(geometry, freq, temp) + 1 / capacitor)
 
 
-def peak(freq, magnitude):
-    """Frequency and height of the largest point, refined by a parabola through its neighbours."""
-    index = int(np.argmax(magnitude))
-    if index == 0 or index == len(magnitude) - 1:
-        raise ValueError("the impedance peak lies at the edge of the sweep")
-    low, top, high = magnitude[index - 1:index + 2]
-    shift = 0.5 * (low - high) / (low - 2 * top + high)
-    step = freq[1] - freq[0]
-    return freq[index] + shift * step, top - 0.25 * (low - high) * shift
-
-
 def trap_notch(geometry, side, temp=spiral.TNOM):
     freq = np.linspace(2e9, 20e9, 18001)
-    return peak(freq, np.abs(trap_impedance(geometry, side, freq, temp)))
+    return trap.peak(freq, np.abs(trap_impedance(geometry, side, freq, temp)))
 
 
 def check_drawable(geometry):
@@ -94,3 +83,104 @@ length_um = {side:g}
     Path(out_path).parent.mkdir(parents=True, exist_ok=True)
     Path(out_path).write_text(text)
     print(f"size: wrote {out_path}")
+
+
+# LNA first cut from the tables
+
+FIRST_CUT_CURRENT = 4.4e-3
+FIRST_CUT_VDD = 1.2
+FIRST_CUT_LENGTH = 0.13
+FIRST_CUT_WIDTH1 = 200.0
+FIRST_CUT_WIDTH2 = 150.0
+
+# The second stage's drain load is not sized yet, so its gain for the Miller
+# part of Cin2 is taken with this resistance in parallel with ro2.
+FIRST_CUT_LOAD = 100.0
+
+
+def stack_bias(table, current, width2, vdd=FIRST_CUT_VDD, length=FIRST_CUT_LENGTH, temp=27.0):
+    """VGS2 of M2 with its gate at vdd, so VDS2 = VGS2 and its source at vdd - VGS2."""
+    density = current / width2
+
+    def error(vgs):
+        return float(table.lookup("id", vgs, vgs, vdd - vgs, length, temp)) - density
+
+    # keep VGS2 within the swept VGS, VDS and VSB axes
+    axes = table.axes
+    low = max(axes["vgs"][0], axes["vds"][0], vdd - axes["vsb"][-1])
+    high = min(axes["vgs"][-1], axes["vds"][-1], vdd - axes["vsb"][0])
+    if error(low) > 0 or error(high) < 0:
+        raise ValueError(f"M2 of {width2:g} um can't carry {current * 1e3:g} mA with its gate at "
+                         f"{vdd:g} V and VGS2 from {low:g} to {high:g} V")
+    return brentq(error, low, high, xtol=1e-6)
+
+
+def first_cut_trap(table, current=FIRST_CUT_CURRENT, width1=FIRST_CUT_WIDTH1, width2=FIRST_CUT_WIDTH2,
+                   vdd=FIRST_CUT_VDD, load=FIRST_CUT_LOAD, length=FIRST_CUT_LENGTH, temp=27.0):
+    """Cin2 of M2 from the tables, then C1, L1 and its spiral for the published frequencies."""
+    vgs2 = stack_bias(table, current, width2, vdd, length, temp)
+    bias2 = (vgs2, vgs2, vdd - vgs2, length, temp)
+    gm2 = float(table.lookup("gm", *bias2)) * width2
+    cgg2 = float(table.lookup("cgg", *bias2)) * width2
+    cgd2 = float(table.lookup("cgd", *bias2)) * width2
+    gds2 = float(table.lookup("gds", *bias2)) * width2
+    gain = gm2 / (1 / load + gds2)
+    cin2 = cgg2 + gain * cgd2
+
+    # trap for the published frequencies
+    c1, l1 = trap.size_for(trap.PUBLISHED_RF, trap.PUBLISHED_IMAGE, cin2)
+    geometry = check_drawable(spiral.design(l1, TRAP_WIDTH, TRAP_SPACING, TRAP_MARGIN))
+    figures = spiral.describe(geometry)
+
+    # M1 below it, with its drain at vdd - VGS2
+    vds1 = vdd - vgs2
+    vgs1 = float(table.vgs_for(current / width1, vds1, 0.0, length, temp))
+    ro1 = 1 / (float(table.lookup("gds", vgs1, vds1, 0.0, length, temp)) * width1)
+
+    # trap alone, driven from ro of M1, with the spiral's resistance
+    def transfer(freq):
+        resistance = spiral.resistance_exact(geometry, freq)
+        return trap.av_driven(freq, l1, c1, cin2, source=ro1, r1=resistance)
+
+    return {
+        "vgs2": vgs2, "gm2": gm2, "cgg2": cgg2, "cgd2": cgd2, "gain2": gain, "cin2": cin2,
+        "c1": c1, "l1": l1, "spiral": geometry, "spiral_figures": figures,
+        "vds1": vds1, "vgs1": vgs1, "ro1": ro1,
+        "rejection_ro1": trap.rejection_db(transfer, trap.PUBLISHED_RF, trap.PUBLISHED_IMAGE),
+        "rejection_ideal": trap.rejection_db(
+            lambda freq: trap.av_driven(freq, l1, c1, cin2, r1=spiral.resistance_exact(geometry, freq)),
+            trap.PUBLISHED_RF, trap.PUBLISHED_IMAGE),
+    }
+
+
+def first_cut_lines(cut, corner="mos_tt", width1=FIRST_CUT_WIDTH1, width2=FIRST_CUT_WIDTH2,
+                    load=FIRST_CUT_LOAD, current=FIRST_CUT_CURRENT):
+    """The first cut as printed lines, figures as 'name = number'."""
+    geometry, figures = cut["spiral"], cut["spiral_figures"]
+    return [
+        f"first cut: sg13_lv_nmos at {corner} and 27 C, L = {FIRST_CUT_LENGTH:g} um, "
+        f"vdd = {FIRST_CUT_VDD:g} V, {current * 1e3:g} mA",
+        f"cut_w2_um = {width2:g}",
+        f"cut_vgs2_v = {cut['vgs2']:.4f}",
+        f"cut_gm2_ms = {cut['gm2'] * 1e3:.2f}",
+        f"cut_cgg2_ff = {cut['cgg2'] * 1e15:.1f}",
+        f"cut_cgd2_ff = {cut['cgd2'] * 1e15:.1f}",
+        f"first cut: the second stage's gain is taken as gm2 (ro2 || {load:g} ohm) until its load is sized, "
+        "and Cbs in series with Cgs2 is left out",
+        f"cut_gain2 = {cut['gain2']:.3f}",
+        f"cut_cin2_ff = {cut['cin2'] * 1e15:.1f}",
+        f"cut_c1_ff = {cut['c1'] * 1e15:.1f}",
+        f"cut_l1_nh = {cut['l1'] * 1e9:.4f}",
+        f"first cut: L1 is n = {geometry.turns}, w = {geometry.width:g} um, s = {geometry.spacing:g} um, "
+        f"din = {geometry.inner_diameter:g} um",
+        f"cut_l1_q_5g9 = {figures['q_5g9']:.2f}",
+        f"cut_l1_self_resonance_ghz = {figures['self_resonance_ghz']:.2f}",
+        f"cut_w1_um = {width1:g}",
+        f"cut_vds1_v = {cut['vds1']:.4f}",
+        f"cut_vgs1_v = {cut['vgs1']:.4f}",
+        f"cut_ro1_ohm = {cut['ro1']:.1f}",
+        "first cut: rejection of the trap alone, from an ideal source and from ro of M1 "
+        "(the L2 branch left out until L2 is sized)",
+        f"cut_trap_rejection_ideal_db = {cut['rejection_ideal']:.2f}",
+        f"cut_trap_rejection_ro1_db = {cut['rejection_ro1']:.2f}",
+    ]

@@ -251,12 +251,19 @@ class Spiral:
     def crossings(self):
         return int(self.turns) - 1
 
-    def check(self):
+    def check(self, drawable=True):
+        """Refuse a spiral outside the generator's limits, or with drawable=False only a malformed one."""
         values = (self.turns, self.width, self.spacing, self.inner_diameter, self.margin)
         if not all(isinstance(value, numbers.Real) and math.isfinite(value) for value in values):
             raise ValueError(f"spiral values must be finite numbers: {self}")
         if isinstance(self.turns, bool) or self.turns != int(self.turns):
             raise ValueError(f"turns = {self.turns} is not a whole number")
+        if self.margin <= 0.0:
+            raise ValueError(f"margin = {self.margin} um must be positive")
+        if not drawable:
+            if self.turns < TURNS_MIN or min(self.width, self.spacing, self.inner_diameter) <= 0.0:
+                raise ValueError(f"spiral values must be positive: {self}")
+            return self
         if not TURNS_MIN <= self.turns <= TURNS_MAX:
             raise ValueError(f"turns = {self.turns} lies outside {TURNS_MIN} to {TURNS_MAX}")
         if not WIDTH_MIN <= self.width <= WIDTH_MAX:
@@ -269,8 +276,6 @@ class Spiral:
                              f"(at least {INNER_DIAMETER_PER_WIDTH:g} widths and {INNER_DIAMETER_MIN:g} um)")
         if self.outer_diameter > OUTER_DIAMETER_MAX:
             raise ValueError(f"outer diameter = {self.outer_diameter:g} um is above {OUTER_DIAMETER_MAX:g} um")
-        if self.margin <= 0.0:
-            raise ValueError(f"margin = {self.margin} um must be positive")
         return self
 
 
@@ -302,10 +307,10 @@ def strip_inductance(length, width, thickness):
         math.log(2 * length / section) + 0.5 + section / (3 * length))
 
 
-def inductance(spiral, kit=None):
+def inductance(spiral, kit=None, drawable=True):
     """Formula L: Wheeler winding plus the outer lead and the underpass."""
     kit = kit or kit_values()
-    spiral.check()
+    spiral.check(drawable)
     return (wheeler_inductance(spiral)
             + strip_inductance(spiral.outer_lead_length, spiral.width, kit.tm2_thickness)
             + strip_inductance(spiral.underpass_length, spiral.width, kit.tm1_thickness))
@@ -342,9 +347,9 @@ class Network:
         return ((self.tm2_resistance, self.tm2_onset), (self.tm1_resistance, self.tm1_onset))
 
 
-def network(spiral, kit=None):
+def network(spiral, kit=None, drawable=True):
     kit = kit or kit_values()
-    spiral.check()
+    spiral.check(drawable)
     w = spiral.width
 
     # sum the winding and outer lead on TopMetal2, the underpass on TopMetal1
@@ -361,7 +366,7 @@ def network(spiral, kit=None):
     crossing = EPS0 * 1e-6 * kit.gap_permittivity * spiral.crossings * w * w / kit.gap
 
     # subtract what the ladders add at the reference frequency
-    total = inductance(spiral, kit)
+    total = inductance(spiral, kit, drawable)
     ladder = sum(ladder_impedance(REFERENCE_FREQUENCY, resistance, onset).imag
                  for resistance, onset in ((tm2_resistance, tm2_onset), (tm1_resistance, tm1_onset)))
     coil = total - float(ladder) / (2 * math.pi * REFERENCE_FREQUENCY)
@@ -393,9 +398,9 @@ def _between_ends(freq, series, values):
     return 1 / (across + end / 2)
 
 
-def impedance(spiral, freq, temp=TNOM, kit=None):
+def impedance(spiral, freq, temp=TNOM, kit=None, drawable=True):
     """Z between la and lb, sub grounded, of the network that models/spiral.lib holds."""
-    values = network(spiral, kit)
+    values = network(spiral, kit, drawable)
     freq = np.asarray(freq, dtype=float)
     scale = temperature_scale(temp)
     series = 2j * np.pi * freq * values.coil_inductance
@@ -404,9 +409,9 @@ def impedance(spiral, freq, temp=TNOM, kit=None):
     return _between_ends(freq, series, values)
 
 
-def resistance_exact(spiral, freq, temp=TNOM, kit=None):
+def resistance_exact(spiral, freq, temp=TNOM, kit=None, drawable=True):
     """Rdc F(f) per metal. Temperature moves the resistivity and so the skin depth too."""
-    values = network(spiral, kit)
+    values = network(spiral, kit, drawable)
     scale = temperature_scale(temp)
     return sum(scale * resistance * skin_factor(np.asarray(freq, dtype=float) / (scale * onset))
                for resistance, onset in values.metals())
@@ -420,10 +425,10 @@ def impedance_exact(spiral, freq, temp=TNOM, kit=None):
     return _between_ends(freq, series, values)
 
 
-def describe(spiral, temp=TNOM, kit=None):
-    values = network(spiral, kit)
+def describe(spiral, temp=TNOM, kit=None, drawable=True):
+    values = network(spiral, kit, drawable)
     scale = temperature_scale(temp)
-    resistance = float(resistance_exact(spiral, REFERENCE_FREQUENCY, temp, kit))
+    resistance = float(resistance_exact(spiral, REFERENCE_FREQUENCY, temp, kit, drawable))
     capacitance = values.crossing_capacitance + values.end_capacitance / 2
     return {
         "turns": int(spiral.turns),

@@ -16,7 +16,7 @@ The design review of the LNA plan worked cases through it before any design work
      - Cgg from the model's operating point reads 3.5 to 4.5 times low, so the first cut resonated at 4.4 GHz and gave S21 of 3.5 dB
      - high
      - Tables take Cgg from the gate current of an .ac run and check fT against \|h21\|
-     - Not built yet: the table test of the device tables part (pending row beisize:tables:gmid)
+     - tests/test_tables.py: Cgg and gm of each device against a separate .ac run, ID against an .op run, fT against the unity \|h21\| of an .ac sweep, and the operating-point Cgg shown to lack the overlaps. tests/test_first_cut.py: Cgg2, Cgd2 and Cin2 of the fingered M2 at its bias against .ac runs
    * - 2
      - A replica stack for the gate of M2 needs 1.21 to 1.38 V, and a resistor feed starves the current at ss and -40 C
      - high
@@ -26,7 +26,7 @@ The design review of the LNA plan worked cases through it before any design work
      - Q enhancement with Cbs of 1 to 10 pF gives 2 to 7 times the L1 loss, and a kicked first cut oscillated
      - medium
      - Cbs is a sized MIM and the optimiser keeps the conductance at x positive with margin
-     - Not built yet: the closed-form conductance against an .ac run (beisize:trap:closed_forms) and the node-x check of the stability part (lna:spec:k_min, lna:spec:ring_mv)
+     - tests/test_trap.py: Z_in of M2 with Cbs and its conductance against an ngspice .ac run at 1, 5.9 and 20 GHz, and the conductance against its high-frequency limit. Not built yet: the node-x check of the stability part (lna:spec:k_min, lna:spec:ring_mv)
    * - 4
      - Magic does not extract IHP inductors and merges the nets on either side of each spiral; the kit's KLayout deck drops the metal inside the marker from connectivity
      - high
@@ -56,7 +56,7 @@ The design review of the LNA plan worked cases through it before any design work
      - Driven from M1 instead of a voltage source, the trap gives 10.6 to 13.8 dB of rejection, and 10 % more C1 moves the pole from 5.87 to 5.68 GHz
      - high
      - Budgets use the real impedance at y and the selectivity of both matches, the inter-stage loaded Q is kept near 5, and the crossings with opposite passives are run
-     - Not built yet: the closed form with a source impedance (beisize:trap:closed_forms) and the crossing runs (beisize:crossing:*)
+     - tests/test_trap.py: the ratio driven from 50 and 360 ohm and from a complex source, and the rejection from 360 ohm, against ngspice .ac runs. `beisize trap --published` prints the first cut's rejection from ro of M1. Not built yet: the crossing runs (beisize:crossing:*)
    * - 10
      - cap_cmim mismatch moves a 100 um2 C1 by 0.1 % and the spiral has no statistical term, so the Monte Carlo rows pass by construction
      - medium

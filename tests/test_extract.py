@@ -60,7 +60,7 @@ def test_good_cell_netlist(good):
     plates = [line.split() for line in lines if line.startswith("CpL1")]
     print(f"extract: plates {plates}")
     assert [(plate[1], plate[2]) for plate in plates] == [("t", "vss"), ("x", "vss")]
-    assert all(float(plate[3]) == pytest.approx(13.65e-15, rel=0.01) for plate in plates)
+    assert all(float(plate[3]) == pytest.approx(13.65e-15, rel=0.01, abs=0) for plate in plates)
     assert "XC1 t x cap_cmim w=16e-6 l=16e-6 m=1" in lines
     wiring = {line.split()[1]: float(line.split()[3]) for line in lines if line.startswith("Cw")}
     print(f"extract: wiring {wiring}")
@@ -190,7 +190,7 @@ def test_wiring_capacitance_against_hand_calculation():
     tm2 = tm2_er * (1.15 * 144 / 11.63 + 1.40 * (3 / 11.63) ** 0.222 * 36)
     hand = EPS0 * 1e-6 * (tm1 + tm2)
     print(f"extract: a = {result['a']['capacitance'] * 1e15:.4f} fF, hand {hand * 1e15:.4f} fF")
-    assert result["a"]["capacitance"] == pytest.approx(hand, rel=1e-3)
+    assert result["a"]["capacitance"] == pytest.approx(hand, rel=1e-3, abs=0)
 
 
 def test_unlabelled_wiring_fails():

@@ -1,5 +1,4 @@
 # Kit paths, ngspice runner and trap sizing
-import numpy as np
 import pytest
 
 from beisize import kit, sizing
@@ -45,24 +44,6 @@ def test_mim_capacitance_by_hand():
     print("kit: cap_cmim area and edge terms")
     # 15.7 um square: 246.49 um2 x 1.5 fF plus 62.8 um x 0.04 fF
     assert sizing.mim_capacitance(15.7, 15.7) == pytest.approx(372.247e-15, rel=1e-4)
-
-
-@pytest.mark.parametrize("order", ["rising", "falling"])
-def test_peak_takes_the_greatest(order):
-    print(f"kit: peak of two, {order}")
-    freq = np.linspace(1.0, 10.0, 10)
-    magnitude = np.array([1, 2, 5, 2, 1, 1, 3, 4, 3, 1], dtype=float)
-    if order == "falling":
-        magnitude = magnitude[::-1]
-    where, height = sizing.peak(freq, magnitude)
-    assert height == pytest.approx(5.0, rel=0.05)
-    assert where == pytest.approx(3.0 if order == "rising" else 8.0, abs=0.5)
-
-
-def test_peak_at_edge_fails():
-    print("kit: peak at the edge must fail")
-    with pytest.raises(ValueError):
-        sizing.peak(np.arange(5.0), np.array([5.0, 4, 3, 2, 1]))
 
 
 def test_sized_trap_meets_its_notch():

@@ -97,7 +97,7 @@ def test_hand_calculation(hand):
     }
     for name, (model, expected) in pairs.items():
         print(f"model {name}: {model:.5g} against {expected:.5g}")
-        assert model == pytest.approx(expected, rel=0.02), name
+        assert model == pytest.approx(expected, rel=0.02, abs=0), name
 
 
 # ngspice run of the subcircuit
@@ -347,7 +347,7 @@ def test_design(width):
     geometry = spiral.design(1.25e-9, width, 3)
     value = spiral.inductance(geometry)
     print(f"design(1.25 nH, {width}, 3): {geometry}, L = {value * 1e9:.5f} nH")
-    assert value == pytest.approx(1.25e-9, rel=1e-3)
+    assert value == pytest.approx(1.25e-9, rel=1e-3, abs=0)
     if geometry.turns > 1:
         smaller = Spiral(geometry.turns - 1, width, 3, spiral.OUTER_DIAMETER_MAX - 2 * (geometry.turns - 1) * width
                          - 2 * (geometry.turns - 2) * 3)
@@ -414,3 +414,16 @@ print zr zi
     simulated = complex(figures["zr"], figures["zi"])
     print(f"plates=0: ngspice {simulated:.4f} ohm, Python {expected:.4f} ohm")
     assert abs(simulated / expected - 1) < 1e-3
+
+
+def test_check_past_the_generator_limits():
+    print("spiral: 11 turns pass only with drawable=False, and a zero width never does")
+    geometry = spiral.Spiral(11, 2.0, 2.0, 146.5)
+    with pytest.raises(ValueError, match="turns"):
+        geometry.check()
+    assert geometry.check(drawable=False) is geometry
+    with pytest.raises(ValueError, match="positive"):
+        spiral.Spiral(11, 0.0, 2.0, 146.5).check(drawable=False)
+    with pytest.raises(ValueError, match="turns"):
+        spiral.inductance(geometry)
+    assert spiral.inductance(geometry, drawable=False) > 30e-9

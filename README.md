@@ -16,11 +16,11 @@ On a fresh machine with the tools listed below, you run the main job with
 
     make all
 
-which installs the package, builds the trap cell's spiral model, schematic netlist, layout and own extraction, and runs `signoff run signoff/trap.toml`. You run the tests with
+which installs the package, builds the device tables, prints the published case and the first cut of the trap, builds the trap cell's spiral model, schematic netlist, layout and own extraction, and runs `signoff run signoff/trap.toml`. You run the tests with
 
     make check
 
-CI (`.ci/run`) calls `make check`, prints signoff/pending, builds the trap cell and runs `signoff run` on signoff/trap.toml and signoff/lna.toml.
+CI (`.ci/run`) calls `make check`, prints signoff/pending, rebuilds the device tables and the published case, builds the trap cell and runs `signoff run` on signoff/trap.toml and signoff/lna.toml.
 
 ## Tools
 
@@ -40,6 +40,8 @@ The Python packages (numpy, scipy, optuna, scikit-rf, spicelib, jinja2, pytest, 
 
 | Step | Command | Output |
 |---|---|---|
+| device tables | `beisize tables` | build/tables/*.npz |
+| published case and first cut | `beisize trap --published` | printed figures |
 | sizes | `beisize size trap` | design/trap_sizes.toml |
 | schematic | `beisize netlist trap` | xschem/trap.sch |
 | netlist | `make build/trap/trap.spice` (xschem) | build/trap/trap.spice |
@@ -53,6 +55,7 @@ The specification is the locked file signoff/trap.limits.toml (and signoff/lna.l
 
 | Page | Contents |
 |---|---|
+| doc/tables_and_trap.rst | the device tables, the trap's closed forms, the published case and the first cut |
 | doc/trap.rst | the image trap cell, its sizes and sign-off results |
 | doc/spiral_geometry.rst | the spiral geometry that the generator draws and the model reads |
 | doc/spiral_model.rst | the lumped spiral model and its skin-effect ladder |
