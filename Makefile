@@ -39,10 +39,10 @@ published: $(TABLE_FILES)
 trap: models/spiral.lib $(TRAP)/trap.gds $(TRAP)/trap.spice $(TRAP)/trap_extracted.spice
 
 # spiral model, generated from the kit's ITF
-models/spiral.lib: beisize/spiral.py
+models/spiral.lib: beisize/spiral.py beisize/geometry.py
 	$(PYTHON) -m beisize.spiral
 
-$(TRAP)/trap.gds: $(SIZES) $(wildcard beisize/layout/*.py) beisize/spiral.py
+$(TRAP)/trap.gds: $(SIZES) $(wildcard beisize/layout/*.py) beisize/spiral.py beisize/geometry.py
 	$(PYTHON) -m beisize layout trap --sizes $(SIZES) --out $(TRAP)
 
 $(TRAP)/trap.spice: xschem/trap.sch xschem/spiral.sym
@@ -51,7 +51,7 @@ $(TRAP)/trap.spice: xschem/trap.sch xschem/spiral.sym
 	test -s $@
 	! grep -q 'IS MISSING' $@
 
-$(TRAP)/trap_extracted.spice: $(TRAP)/trap.gds $(TRAP)/trap.spice beisize/extract.py models/spiral.lib
+$(TRAP)/trap_extracted.spice: $(TRAP)/trap.gds $(TRAP)/trap.spice beisize/extract.py beisize/checks/spirals.py models/spiral.lib
 	$(PYTHON) -m beisize extract trap --build $(TRAP)
 
 # sign-off

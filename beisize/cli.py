@@ -1,5 +1,6 @@
 # beisize command line
 import argparse
+import math
 import sys
 
 TRAP_SIZES = "design/trap_sizes.toml"
@@ -21,7 +22,10 @@ def _layout(args):
 
 def _extract(args):
     from beisize import extract
-    extract.main([args.cell, "--build", args.build])
+    argv = ["--read-back"] if args.read_back else [args.cell] if args.cell else []
+    if args.build:
+        argv += ["--build", args.build]
+    extract.main(argv)
 
 
 def _size(args):
@@ -68,6 +72,10 @@ def _spiral(args):
         geometry = spiral.Spiral(args.turns, args.width, args.spacing, args.inner_diameter)
     for key, value in spiral.describe(geometry, args.temp).items():
         print(f"{key} = {value}")
+    inductance = spiral.inductance(geometry)
+    for freq in args.q_at:
+        resistance = float(spiral.resistance_exact(geometry, freq * 1e9, args.temp))
+        print(f"q_at_{freq:g}ghz = {2 * math.pi * freq * 1e9 * inductance / resistance}")
 
 
 def main(argv=None):
@@ -96,8 +104,10 @@ def main(argv=None):
 
     # extract
     command = commands.add_parser("extract", help="own extraction for signoff")
-    command.add_argument("cell")
-    command.add_argument("--build", default="build/trap")
+    command.add_argument("cell", nargs="?")
+    command.add_argument("--build", default=None)
+    command.add_argument("--read-back", action="store_true",
+                         help="draw probe spirals, run the kit's deck and print what it reads")
     command.set_defaults(run=_extract)
 
     # tables
@@ -126,8 +136,10 @@ def main(argv=None):
     command.add_argument("--turns", type=int, default=3)
     command.add_argument("--width", type=float, default=8.0)
     command.add_argument("--spacing", type=float, default=3.0)
-    command.add_argument("--inner-diameter", type=float, default=70.0)
+    command.add_argument("--inner-diameter", type=float, default=80.0)
     command.add_argument("--temp", type=float, default=27.0)
+    command.add_argument("--q-at", type=float, action="append", default=[], metavar="GHZ",
+                         help="also print Q = 2 pi f L / R(f) at this frequency")
     command.set_defaults(run=_spiral)
 
     argv = sys.argv[1:] if argv is None else list(argv)

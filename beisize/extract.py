@@ -13,11 +13,15 @@ import klayout.db as db
 from beisize import kit
 from beisize import spiral as model
 from beisize.checks import spirals
-from beisize.layout import layers
+from beisize.geometry import Spiral
+from beisize.layout import layers, tap, trap
+from beisize.layout import spiral as coil
 
 KIT = "ihp-sg13g2"
 COMMAND = "beisize extract"
 LVS_FOLDER = "extract_lvs"
+READ_BACK_COMMAND = "beisize extract --read-back"
+READ_BACK_FOLDER = "build/read_back"
 LVS_TIMEOUT = 900
 MATCH = "Congratulations! Netlists match."
 NO_MATCH = "Netlists don't match"
@@ -40,6 +44,13 @@ METALS = (
     ("TopMetal1", "TopMetal1", "TopVia2"),
     ("TopMetal2", "TopMetal2", None),
 )
+
+# probe spirals for the read-back: turns, width, spacing and inner diameter in um
+READ_BACK_SIZES = ((1, 10.0, 3.0, 60.0), (2, 10.0, 3.0, 140.0), (3, 8.0, 3.0, 100.0), (4, 8.0, 3.0, 120.0))
+READ_BACK_TOLERANCE = 0.05
+PROBE = "probe"
+PROBE_TIE_GAP = 5.0
+PROBE_TIE_HEIGHT = 1.0
 
 # Sakurai and Tamaru, line over a ground plane: C = eps (1.15 A/h + 1.40 (t/h)^0.222 P)
 AREA_FACTOR = 1.15
@@ -195,15 +206,15 @@ def _base(name):
 
 # reference for the deck
 
-def deck_parameters(geometry):
-    """w, s, d and nr_r that the kit's deck reads from a one-strip spiral, um.
+def deck_inductor(name, la, lb, sub, geometry):
+    """Inductor line for the kit's deck with the drawn w, s, inner diameter and turns."""
+    return (f"L{name} {la} {lb} {sub} {DECK_INDUCTOR} w={geometry.width:.6g}u s={geometry.spacing:.6g}u "
+            f"d={geometry.inner_diameter:.6g}u nr_r={int(geometry.turns)}")
 
-    The deck counts one TopMetal2 piece as one turn and takes d from the
-    outer flat less 2 w for that one turn.
-    """
-    turns = 1
-    diameter = geometry.outer_diameter - 2 * turns * geometry.width - 2 * (turns - 1) * geometry.spacing
-    return {"w": geometry.width, "s": geometry.spacing, "d": diameter, "nr_r": turns}
+
+def deck_order(port_la, port_lb):
+    """True where the deck's first inductor pin is LA, from the (left, bottom) corners of the ports."""
+    return tuple(port_la[:2]) < tuple(port_lb[:2])
 
 
 def reference_netlist(subckt, traces, source):
@@ -219,13 +230,10 @@ def reference_netlist(subckt, traces, source):
             if base not in traces:
                 raise ExtractError(f"{instance.name}: no traced spiral {base} in the layout")
             la, lb, sub = instance.nodes
-            trace = traces[base]
 
-            # The deck orders inductor pins by their left edge, LA and LB alike.
-            nodes = (la, lb) if trace.port_la[:2] < trace.port_lb[:2] else (lb, la)
-            values = deck_parameters(geometry)
-            lines.append(f"L{base} {nodes[0]} {nodes[1]} {sub} {DECK_INDUCTOR} w={values['w']:.6g}u "
-                         f"s={values['s']:.6g}u d={values['d']:.6g}u nr_r={values['nr_r']}")
+            # The deck numbers inductor pins by their lower left corner, not by the LA and LB texts.
+            first, second = (la, lb) if deck_order(traces[base].port_la, traces[base].port_lb) else (lb, la)
+            lines.append(deck_inductor(base, first, second, sub, geometry))
         else:
             raise ExtractError(f"{instance.name}: no extraction rule for model {instance.model}")
     lines.append(".ends")
@@ -268,13 +276,23 @@ def run_deck(gds, reference, run_dir, cell, timeout=LVS_TIMEOUT):
     return outputs
 
 
-def read_outcome(log_path):
-    """True on the deck's match line, raise on its mismatch line or on neither."""
-    text = Path(log_path).read_text(errors="replace")
+def deck_verdict(log_path):
+    """True on the deck's match line, False on its mismatch line, raise on neither."""
+    try:
+        text = Path(log_path).read_text(errors="replace")
+    except OSError as error:
+        raise ExtractError(f"kit LVS deck log unreadable: {error}") from None
     if NO_MATCH in text:
-        raise ExtractError(f"kit LVS deck: netlists don't match, see {log_path}")
+        return False
     if MATCH not in text:
         raise ExtractError(f"kit LVS deck: no match or mismatch line in {log_path}")
+    return True
+
+
+def read_outcome(log_path):
+    """True on the deck's match line, raise on its mismatch line or on neither."""
+    if not deck_verdict(log_path):
+        raise ExtractError(f"kit LVS deck: netlists don't match, see {log_path}")
     return True
 
 
@@ -633,10 +651,10 @@ def spiral_line(instance, nets, result):
     The plates are written as capacitors, not left inside the model, because they are
     metal over the substrate that the extraction must hold like any other wire.
     """
-    # The deck's inductor pins come left first, so put them back in LA, LB order.
+    # put the deck's pins back in LA, LB order
     trace = result.trace
     first, second, sub = nets
-    la, lb = (first, second) if trace.port_la[:2] < trace.port_lb[:2] else (second, first)
+    la, lb = (first, second) if deck_order(trace.port_la, trace.port_lb) else (second, first)
     if (la, lb) != (result.la, result.lb):
         raise ExtractError(f"{instance.name}: extracted LA/LB nets {la}/{lb} differ from the record's "
                            f"{result.la}/{result.lb}")
@@ -648,13 +666,148 @@ def spiral_line(instance, nets, result):
     return line, plates
 
 
+# read-back of the kit's deck
+
+@dataclass
+class Reading:
+    """What the kit's deck read from one drawn spiral, lengths in um."""
+    drawn: Spiral
+    turns: float
+    width: float
+    spacing: float
+    inner_diameter: float
+    match: bool
+    log: Path = None
+
+
+def probe_layout(size):
+    """One spiral in a probe cell, la and lb on its port stubs and a ptap labelled vss below them."""
+    layout = db.Layout()
+    layout.dbu = layers.DBU
+    top = layout.create_cell(PROBE)
+    cell, record = coil.draw_spiral(layout, "coil", size)
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
+
+    # label the ports and tie the substrate
+    la, lb = record.port_la, record.port_lb
+    trap.label(top, layout, "TopMetal2", "la", la)
+    trap.label(top, layout, "TopMetal2", "lb", lb)
+    tie_top = min(la.bottom, lb.bottom) - layers.to_dbu(PROBE_TIE_GAP)
+    tie = db.Box(min(la.left, lb.left), tie_top - layers.to_dbu(PROBE_TIE_HEIGHT), max(la.right, lb.right), tie_top)
+    trap.label(top, layout, "Metal1", "vss", tap.draw_ptap(top, layout, tie))
+    return layout, record
+
+
+def read_probe(path):
+    """w, s, d and nr_r of the one inductor in the deck's netlist of a probe."""
+    _, devices = read_extracted(path, PROBE)
+    found = [device for device in devices if device.model == DECK_INDUCTOR]
+    if len(found) != 1:
+        raise ExtractError(f"{path}: {len(found)} inductors extracted from the probe, one expected")
+    params = found[0].params
+    missing = [key for key in ("w", "s", "d", "nr_r") if key not in params]
+    if missing:
+        raise ExtractError(f"{path}: inductor {found[0].name} carries no {', '.join(missing)}")
+    return params
+
+
+def run_probe(layout, record, schematic, folder):
+    """Run the kit's deck on a probe layout against one inductor of the schematic geometry."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    gds = folder / f"{PROBE}.gds"
+    layout.write(str(gds))
+
+    # write the reference with the pins in the deck's order
+    port_la = (record.port_la.left, record.port_la.bottom)
+    port_lb = (record.port_lb.left, record.port_lb.bottom)
+    first, second = ("la", "lb") if deck_order(port_la, port_lb) else ("lb", "la")
+    reference = folder / f"{PROBE}_reference.cdl"
+    reference.write_text(f"* Reference for the kit's LVS deck, one probe spiral\n.subckt {PROBE} la lb vss\n"
+                         + deck_inductor("1", first, second, "vss", schematic) + "\n.ends\n")
+
+    # run the deck and read what it found
+    outputs = run_deck(gds, reference, folder, PROBE)
+    match = deck_verdict(outputs["log"])
+    params = read_probe(outputs["netlist"])
+    return Reading(record.size, params["nr_r"], params["w"], params["s"], params["d"], match, outputs["log"])
+
+
+def read_back(size, folder, schematic=None):
+    """Draw one spiral, run the kit's deck on it in folder and return what the deck read.
+
+    The verdict is against schematic, which is the drawn geometry unless given.
+    """
+    layout, record = probe_layout(size)
+    return run_probe(layout, record, schematic or size, folder)
+
+
+def read_back_problems(reading, tolerance=READ_BACK_TOLERANCE):
+    """Problems where the deck read w, s or d more than tolerance from the drawing, or nr_r a turn or more off."""
+    drawn = reading.drawn
+    problems = []
+    for name, key in (("w", "width"), ("s", "spacing"), ("d", "inner_diameter")):
+        read, true = getattr(reading, key), getattr(drawn, key)
+        if not math.isfinite(read) or abs(read - true) > tolerance * true:
+            problems.append(f"{name} read {read:g} um against {true:g} um drawn")
+    if not math.isfinite(reading.turns) or abs(reading.turns - drawn.turns) >= 1:
+        problems.append(f"nr_r read {reading.turns:g} against {drawn.turns} turns drawn")
+    return problems
+
+
+def read_back_table(readings):
+    header = ("drawn n", "drawn w", "drawn s", "drawn d", "read n", "read w", "read s", "read d", "LVS")
+    rows = [header]
+    for reading in readings:
+        drawn = reading.drawn
+        rows.append((f"{drawn.turns}", f"{drawn.width:g}", f"{drawn.spacing:g}", f"{drawn.inner_diameter:g}",
+                     f"{reading.turns:g}", f"{reading.width:g}", f"{reading.spacing:g}",
+                     f"{reading.inner_diameter:g}", "match" if reading.match else "no match"))
+    widths = [max(len(row[column]) for row in rows) for column in range(len(header))]
+    return ["  ".join(cell.rjust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+
+
+def main_read_back(build):
+    readings, failed = [], []
+    for values in READ_BACK_SIZES:
+        size = Spiral(*values)
+        folder = Path(build) / f"n{size.turns}"
+        print(f"read-back: n={size.turns} w={size.width:g} s={size.spacing:g} d={size.inner_diameter:g}, "
+              f"kit LVS deck in {folder}")
+        reading = read_back(size, folder)
+        readings.append(reading)
+        problems = read_back_problems(reading)
+        if not reading.match:
+            problems.append("the deck does not match the drawn geometry")
+        failed += [f"n={size.turns}: {problem}" for problem in problems]
+    print()
+    print(f"Kit LVS deck read-back of the symmetric spiral ({READ_BACK_COMMAND}), lengths in um")
+    print()
+    for line in read_back_table(readings):
+        print(line)
+    if failed:
+        raise ExtractError("read-back: " + "; ".join(failed))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND)
-    parser.add_argument("cell")
+    parser.add_argument("cell", nargs="?")
     parser.add_argument("--build", default=None)
     parser.add_argument("--sizes", default=None)
     parser.add_argument("--out", default=None)
+    parser.add_argument("--read-back", action="store_true",
+                        help="draw probe spirals, run the kit's deck and print what it reads")
     args = parser.parse_args(argv)
+    if args.read_back:
+        try:
+            return main_read_back(args.build or READ_BACK_FOLDER)
+        except (ExtractError, OSError, ValueError) as error:
+            raise SystemExit(f"extract: FAIL {error}") from None
+    if args.cell is None:
+        parser.error("give a cell, or --read-back")
     build = args.build or f"build/{args.cell}"
     sizes_path = args.sizes or f"design/{args.cell}_sizes.toml"
     try:

@@ -1,8 +1,10 @@
 # Kit paths and ngspice runner
+import json
 import os
 import re
 import shutil
 import subprocess
+from functools import lru_cache
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -34,6 +36,35 @@ def kit_root(kit=KIT):
     if kit != KIT or not root.is_dir():
         raise KitError(f"kit {kit} is not installed under {pdk_root()}")
     return root
+
+
+def drc_rules_path(kit=KIT):
+    return (kit_root(kit) / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib"
+            / "sg13g2_tech_mod.json")
+
+
+def drc_rules(path=None):
+    """The kit's table of DRC rule values, as its run_drc.py reads them."""
+    return _drc_rules(str(path or drc_rules_path()))
+
+
+@lru_cache(maxsize=None)
+def _drc_rules(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"DRC rule values not found: {path}")
+    try:
+        return json.loads(path.read_text())["drc_rules"]
+    except (json.JSONDecodeError, KeyError) as error:
+        raise ValueError(f"{path}: no drc_rules table ({error})") from error
+
+
+def drc_rule(name, path=None):
+    """Value of one DRC rule, um or um2."""
+    table = drc_rules(path)
+    if name not in table:
+        raise KeyError(f"rule {name} is not in the kit's DRC values")
+    return float(table[name])
 
 
 def models_dir(kit=KIT):

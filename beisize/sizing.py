@@ -6,7 +6,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from beisize import spiral, trap
-from beisize.layout.spiral import inner_diameter_min
+from beisize.geometry import inner_diameter_min
 
 # image trap targets
 TRAP_NOTCH = 7.3e9

@@ -1,31 +1,22 @@
 # Spiral inductor model
 
 import math
-import numbers
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq, least_squares, minimize
 
+from beisize import geometry
+from beisize.geometry import (DEFAULT_MARGIN, DIAMETER_GRID, INNER_DIAMETER_MIN,
+                              INNER_DIAMETER_PER_WIDTH, SPACING_MAX, SPACING_MIN, TURNS_MAX,
+                              TURNS_MIN, WIDTH_MAX, WIDTH_MIN, Spiral, inner_diameter_min)
 from beisize.kit import pdk_root
 
 MU0 = 4e-7 * math.pi
 EPS0 = 8.8541878128e-12
-
-# geometry limits in um
-TURNS_MIN = 1
-TURNS_MAX = 6
-WIDTH_MIN = 2.0
-WIDTH_MAX = 30.0
-SPACING_MIN = 2.0
-SPACING_MAX = 30.0
-INNER_DIAMETER_MIN = 20.0
-INNER_DIAMETER_PER_WIDTH = 5.0
-OUTER_DIAMETER_MAX = 400.0
-DIAMETER_GRID = 0.01
 
 # modified Wheeler, octagon
 WHEELER_K1 = 2.25
@@ -41,7 +32,6 @@ TNOM = 27.0
 # The coil is therefore set so that the total equals the formula L at the band
 # centre, and the total reads higher at low frequency.
 REFERENCE_FREQUENCY = 5.9e9
-DEFAULT_MARGIN = 10.0
 
 # Skin ladder fitted by fit_ladder(). Section k is LADDER_RESISTANCE[k] * Rdc
 # in parallel with LADDER_INDUCTANCE[k] * Rdc / (2 pi f0), in series with Rdc,
@@ -91,16 +81,43 @@ class Conductor:
 
 
 @dataclass(frozen=True)
+class Via:
+    name: str
+    bottom: str | None
+    top: str | None
+    resistance: float | None
+    line: int
+
+
+@dataclass(frozen=True)
 class Stack:
     path: str
     dielectrics: tuple
     conductors: tuple
+    vias: tuple
 
     def conductor(self, name):
         for conductor in self.conductors:
             if conductor.name == name:
                 return conductor
         raise ItfError(f"{self.path}: no CONDUCTOR {name}")
+
+    def via_resistance(self, name, bottom, top):
+        """RPV of one cut of a via between two conductors, ohm."""
+        found = [via for via in self.vias if via.name == name]
+        if not found:
+            raise ItfError(f"{self.path}: no VIA {name}")
+        if len(found) > 1:
+            raise ItfError(f"{self.path}:{found[1].line}: VIA {name} is given twice")
+        via = found[0]
+        if (via.bottom, via.top) != (bottom, top):
+            raise ItfError(f"{self.path}:{via.line}: VIA {name} joins {via.bottom} to {via.top}, "
+                           f"not {bottom} to {top}")
+        if via.resistance is None:
+            raise ItfError(f"{self.path}:{via.line}: VIA {name} has no RPV")
+        if via.resistance <= 0.0:
+            raise ItfError(f"{self.path}:{via.line}: {name} RPV must be positive")
+        return via.resistance
 
     def permittivity(self, low, high):
         """Relative permittivity of the dielectrics between two heights, in series."""
@@ -159,13 +176,15 @@ def read_stack(path=None):
         raise FileNotFoundError(f"ITF file not found: {path}")
 
     # read the statements, listed from the top down
-    entries = []
+    entries, vias = [], []
     for number, raw in enumerate(path.read_text().splitlines(), start=1):
         line = raw.split("$", 1)[0].strip()
         if not line or _TECHNOLOGY.fullmatch(line):
             continue
         kind, name, values = _parse_statement(path, number, line)
-        if kind != "VIA":
+        if kind == "VIA":
+            vias.append(Via(name, values.get("FROM"), values.get("TO"), values.get("RPV"), number))
+        else:
             entries.append((kind, name, values))
     if not any(kind == "DIELECTRIC" for kind, _, _ in entries):
         raise ItfError(f"{path}: no DIELECTRIC layers")
@@ -183,12 +202,12 @@ def read_stack(path=None):
         else:
             conductors.append(Conductor(name, values["THICKNESS"], values["RPSQ"],
                                         values.get("WMIN"), values.get("SMIN"), height))
-    return Stack(str(path), tuple(dielectrics), tuple(conductors))
+    return Stack(str(path), tuple(dielectrics), tuple(conductors), tuple(vias))
 
 
 @dataclass(frozen=True)
 class Kit:
-    """TopMetal2 winding and TopMetal1 underpass figures, lengths in um."""
+    """TopMetal2 winding, TopMetal1 bridge and TopVia2 figures, lengths in um."""
     tm2_sheet_resistance: float
     tm2_thickness: float
     tm2_height: float
@@ -199,6 +218,7 @@ class Kit:
     tm1_permittivity: float
     gap: float
     gap_permittivity: float
+    via_resistance: float
 
     @classmethod
     def from_stack(cls, stack):
@@ -206,77 +226,19 @@ class Kit:
         tm1 = stack.conductor("TopMetal1")
         if tm1.top >= tm2.bottom:
             raise ItfError(f"{stack.path}: TopMetal1 does not lie below TopMetal2")
+
+        # The kit's only figure for a TopVia2 cut is the RPV of its VIA
+        # statement in the ITF file, so the via arrays take that value.
+        via = stack.via_resistance("TopVia2", "TopMetal1", "TopMetal2")
         return cls(
             tm2.sheet_resistance, tm2.thickness, tm2.bottom, stack.permittivity(0.0, tm2.bottom),
             tm1.sheet_resistance, tm1.thickness, tm1.bottom, stack.permittivity(0.0, tm1.bottom),
-            tm2.bottom - tm1.top, stack.permittivity(tm1.top, tm2.bottom),
+            tm2.bottom - tm1.top, stack.permittivity(tm1.top, tm2.bottom), via,
         )
 
 
 def kit_values(path=None):
     return Kit.from_stack(read_stack(path))
-
-
-# geometry
-
-@dataclass(frozen=True)
-class Spiral:
-    """Octagonal TopMetal2 spiral with a TopMetal1 underpass, lengths in um."""
-    turns: int
-    width: float
-    spacing: float
-    inner_diameter: float
-    margin: float = 10.0
-
-    @property
-    def outer_diameter(self):
-        n, w, s = self.turns, self.width, self.spacing
-        return self.inner_diameter + 2 * n * w + 2 * (n - 1) * s
-
-    @property
-    def winding_length(self):
-        pitch = self.width + self.spacing
-        centres = (self.outer_diameter - self.width - 2 * k * pitch for k in range(int(self.turns)))
-        return 8 * math.tan(math.pi / 8) * sum(centres)
-
-    @property
-    def outer_lead_length(self):
-        return self.margin
-
-    @property
-    def underpass_length(self):
-        return (self.outer_diameter - self.inner_diameter) / 2 + self.margin
-
-    @property
-    def crossings(self):
-        return int(self.turns) - 1
-
-    def check(self, drawable=True):
-        """Refuse a spiral outside the generator's limits, or with drawable=False only a malformed one."""
-        values = (self.turns, self.width, self.spacing, self.inner_diameter, self.margin)
-        if not all(isinstance(value, numbers.Real) and math.isfinite(value) for value in values):
-            raise ValueError(f"spiral values must be finite numbers: {self}")
-        if isinstance(self.turns, bool) or self.turns != int(self.turns):
-            raise ValueError(f"turns = {self.turns} is not a whole number")
-        if self.margin <= 0.0:
-            raise ValueError(f"margin = {self.margin} um must be positive")
-        if not drawable:
-            if self.turns < TURNS_MIN or min(self.width, self.spacing, self.inner_diameter) <= 0.0:
-                raise ValueError(f"spiral values must be positive: {self}")
-            return self
-        if not TURNS_MIN <= self.turns <= TURNS_MAX:
-            raise ValueError(f"turns = {self.turns} lies outside {TURNS_MIN} to {TURNS_MAX}")
-        if not WIDTH_MIN <= self.width <= WIDTH_MAX:
-            raise ValueError(f"width = {self.width} um lies outside {WIDTH_MIN} to {WIDTH_MAX} um")
-        if not SPACING_MIN <= self.spacing <= SPACING_MAX:
-            raise ValueError(f"spacing = {self.spacing} um lies outside {SPACING_MIN} to {SPACING_MAX} um")
-        least = max(INNER_DIAMETER_MIN, INNER_DIAMETER_PER_WIDTH * self.width)
-        if self.inner_diameter < least:
-            raise ValueError(f"inner diameter = {self.inner_diameter} um is below {least:g} um "
-                             f"(at least {INNER_DIAMETER_PER_WIDTH:g} widths and {INNER_DIAMETER_MIN:g} um)")
-        if self.outer_diameter > OUTER_DIAMETER_MAX:
-            raise ValueError(f"outer diameter = {self.outer_diameter:g} um is above {OUTER_DIAMETER_MAX:g} um")
-        return self
 
 
 def spice_parameters(spiral, plates=True):
@@ -307,13 +269,40 @@ def strip_inductance(length, width, thickness):
         math.log(2 * length / section) + 0.5 + section / (3 * length))
 
 
+def mutual_inductance(length, distance):
+    """Grover's mutual inductance of two parallel filaments of equal length, side by side, lengths in um."""
+    ratio = length / distance
+    return MU0 / (2 * math.pi) * length * 1e-6 * (
+        math.log(ratio + math.sqrt(1 + ratio * ratio)) - math.sqrt(1 + 1 / (ratio * ratio)) + 1 / ratio)
+
+
+def lead_inductance(spiral, kit=None):
+    """LA and LB as two strips a pitch apart that carry opposite currents."""
+    kit = kit or kit_values()
+    length = spiral.lead_length
+    return 2 * (strip_inductance(length, spiral.width, kit.tm2_thickness)
+                - mutual_inductance(length, spiral.pitch))
+
+
 def inductance(spiral, kit=None, drawable=True):
-    """Formula L: Wheeler winding plus the outer lead and the underpass."""
+    """Formula L: Wheeler winding plus the leads."""
     kit = kit or kit_values()
     spiral.check(drawable)
-    return (wheeler_inductance(spiral)
-            + strip_inductance(spiral.outer_lead_length, spiral.width, kit.tm2_thickness)
-            + strip_inductance(spiral.underpass_length, spiral.width, kit.tm1_thickness))
+
+    # The bridges get no term of their own, because each jog and bridge
+    # replaces a stretch of flat that the Wheeler winding already counts.
+    return wheeler_inductance(spiral) + lead_inductance(spiral, kit)
+
+
+def via_resistance(spiral, kit=None):
+    """TopVia2 arrays at both ends of every bridge."""
+    kit = kit or kit_values()
+    if spiral.bridges == 0:
+        return 0.0
+    count = spiral.vias_per_landing
+    if count == 0:
+        raise ValueError(f"{spiral}: no TopVia2 cut fits a {spiral.landing_length:g} um landing")
+    return 2 * spiral.bridges * kit.via_resistance / count
 
 
 def skin_factor(x):
@@ -338,13 +327,20 @@ class Network:
     coil_inductance: float
     tm2_resistance: float
     tm1_resistance: float
+    via_resistance: float
     tm2_onset: float
     tm1_onset: float
     end_capacitance: float
     crossing_capacitance: float
 
+    @property
+    def dc_resistance(self):
+        return self.tm2_resistance + self.tm1_resistance + self.via_resistance
+
     def metals(self):
-        return ((self.tm2_resistance, self.tm2_onset), (self.tm1_resistance, self.tm1_onset))
+        """Rdc and skin onset of each metal that carries the current, TopMetal2 alone for one turn."""
+        pairs = ((self.tm2_resistance, self.tm2_onset), (self.tm1_resistance, self.tm1_onset))
+        return tuple(pair for pair in pairs if pair[0] > 0.0)
 
 
 def network(spiral, kit=None, drawable=True):
@@ -352,29 +348,30 @@ def network(spiral, kit=None, drawable=True):
     spiral.check(drawable)
     w = spiral.width
 
-    # sum the winding and outer lead on TopMetal2, the underpass on TopMetal1
-    tm2_resistance = kit.tm2_sheet_resistance * (spiral.winding_length + spiral.outer_lead_length) / w
-    tm1_resistance = kit.tm1_sheet_resistance * spiral.underpass_length / w
+    # TopMetal2 winding and leads, TopMetal1 bridges, TopVia2 arrays
+    tm2_resistance = kit.tm2_sheet_resistance * spiral.tm2_length / w
+    tm1_resistance = kit.tm1_sheet_resistance * spiral.tm1_length / w
+    vias = via_resistance(spiral, kit)
     tm2_onset = onset_frequency(kit.tm2_sheet_resistance, kit.tm2_thickness)
     tm1_onset = onset_frequency(kit.tm1_sheet_resistance, kit.tm1_thickness)
 
     # take plates to the substrate and across the crossings, areas in um2
-    tm2_area = (spiral.winding_length + spiral.outer_lead_length) * w
-    tm1_area = spiral.underpass_length * w
+    tm2_area = spiral.tm2_length * w
+    tm1_area = spiral.tm1_length * w
     substrate = EPS0 * 1e-6 * (kit.tm2_permittivity * tm2_area / kit.tm2_height
                                + kit.tm1_permittivity * tm1_area / kit.tm1_height)
-    crossing = EPS0 * 1e-6 * kit.gap_permittivity * spiral.crossings * w * w / kit.gap
+    crossing = EPS0 * 1e-6 * kit.gap_permittivity * spiral.bridges * spiral.crossing_area / kit.gap
 
     # subtract what the ladders add at the reference frequency
     total = inductance(spiral, kit, drawable)
-    ladder = sum(ladder_impedance(REFERENCE_FREQUENCY, resistance, onset).imag
-                 for resistance, onset in ((tm2_resistance, tm2_onset), (tm1_resistance, tm1_onset)))
-    coil = total - float(ladder) / (2 * math.pi * REFERENCE_FREQUENCY)
+    values = Network(total, total, tm2_resistance, tm1_resistance, vias, tm2_onset, tm1_onset,
+                     substrate / 2, crossing)
+    ladder = sum(float(ladder_impedance(REFERENCE_FREQUENCY, resistance, onset).imag)
+                 for resistance, onset in values.metals())
+    coil = total - ladder / (2 * math.pi * REFERENCE_FREQUENCY)
     if coil <= 0.0:
         raise ValueError(f"{spiral}: the skin ladder holds more inductance than the spiral")
-
-    return Network(total, coil, tm2_resistance, tm1_resistance, tm2_onset, tm1_onset,
-                   substrate / 2, crossing)
+    return replace(values, coil_inductance=coil)
 
 
 def ladder_impedance(freq, resistance, onset, scale=1.0,
@@ -403,18 +400,19 @@ def impedance(spiral, freq, temp=TNOM, kit=None, drawable=True):
     values = network(spiral, kit, drawable)
     freq = np.asarray(freq, dtype=float)
     scale = temperature_scale(temp)
-    series = 2j * np.pi * freq * values.coil_inductance
+    series = 2j * np.pi * freq * values.coil_inductance + scale * values.via_resistance
     for resistance, onset in values.metals():
         series = series + ladder_impedance(freq, resistance, onset, scale)
     return _between_ends(freq, series, values)
 
 
 def resistance_exact(spiral, freq, temp=TNOM, kit=None, drawable=True):
-    """Rdc F(f) per metal. Temperature moves the resistivity and so the skin depth too."""
+    """Rdc F(f) per metal plus the vias. Temperature moves the resistivity and so the skin depth too."""
     values = network(spiral, kit, drawable)
     scale = temperature_scale(temp)
-    return sum(scale * resistance * skin_factor(np.asarray(freq, dtype=float) / (scale * onset))
-               for resistance, onset in values.metals())
+    freq = np.asarray(freq, dtype=float)
+    return scale * values.via_resistance + sum(
+        scale * resistance * skin_factor(freq / (scale * onset)) for resistance, onset in values.metals())
 
 
 def impedance_exact(spiral, freq, temp=TNOM, kit=None):
@@ -438,8 +436,11 @@ def describe(spiral, temp=TNOM, kit=None, drawable=True):
         "outer_diameter_um": spiral.outer_diameter,
         "margin_um": spiral.margin,
         "temperature_c": temp,
+        "bridges": spiral.bridges,
+        "vias_per_landing": spiral.vias_per_landing if spiral.bridges else 0,
         "inductance_nh": values.inductance * 1e9,
-        "resistance_dc_ohm": scale * (values.tm2_resistance + values.tm1_resistance),
+        "resistance_dc_ohm": scale * values.dc_resistance,
+        "via_resistance_ohm": scale * values.via_resistance,
         "resistance_5g9_ohm": resistance,
         "end_capacitance_ff": values.end_capacitance * 1e15,
         "crossing_capacitance_ff": values.crossing_capacitance * 1e15,
@@ -450,41 +451,54 @@ def describe(spiral, temp=TNOM, kit=None, drawable=True):
 
 # inverse
 
-def design(wanted, width, spacing, margin=10.0, kit=None):
-    """Fewest whole turns, then the inner diameter, that give the wanted L in H."""
+def largest_diameter(turns, width, spacing, margin=DEFAULT_MARGIN):
+    """Largest inner diameter on the grid whose marker stays within the kit's GatPoly:nofill limit."""
+    room = geometry.rules()["GFil_i"] - 2 * margin - 2 * turns * width - 2 * (turns - 1) * spacing
+    return round(math.floor(room / DIAMETER_GRID + 1e-6) * DIAMETER_GRID, 2)
+
+
+def design(wanted, width, spacing, margin=DEFAULT_MARGIN, kit=None):
+    """Fewest whole turns, then the inner diameter on the grid, that give the wanted L in H."""
     kit = kit or kit_values()
+
+    # refuse a width, spacing or margin that no diameter mends
     least = max(INNER_DIAMETER_MIN, INNER_DIAMETER_PER_WIDTH * width)
-    Spiral(TURNS_MIN, width, spacing, least, margin).check()
+    Spiral(TURNS_MIN, width, spacing, least, margin).check(drawable=False)
+    Spiral(TURNS_MIN, width, spacing, max(least, largest_diameter(TURNS_MIN, width, spacing, margin)),
+           margin).check()
 
-    # search the turns from the fewest up
-    smallest = largest = None
+    # search the turns from the fewest up, from the least drawable diameter to the marker limit
+    reach = []
     for turns in range(TURNS_MIN, TURNS_MAX + 1):
-        most = OUTER_DIAMETER_MAX - 2 * turns * width - 2 * (turns - 1) * spacing
-        if most < least:
+        try:
+            low = inner_diameter_min(turns, width, spacing, margin)
+        except ValueError:
             break
+        high = largest_diameter(turns, width, spacing, margin)
 
+        # The solver steps off the drawing grid, so only the final diameter is checked as drawn.
         def error(diameter):
-            return inductance(Spiral(turns, width, spacing, diameter, margin), kit) - wanted
+            return inductance(Spiral(turns, width, spacing, diameter, margin), kit, drawable=False) - wanted
 
-        low, high = error(least) + wanted, error(most) + wanted
-        smallest = low if smallest is None else min(smallest, low)
-        largest = high if largest is None else max(largest, high)
-        if not low <= wanted <= high:
+        least_l, most_l = error(low) + wanted, error(high) + wanted
+        reach.append((turns, least_l, most_l))
+        if not least_l <= wanted <= most_l:
             continue
 
         # solve the diameter, then snap it to the grid
-        diameter = brentq(error, least, most, xtol=1e-9, rtol=1e-12)
-        diameter = min(max(round(round(diameter / DIAMETER_GRID) * DIAMETER_GRID, 6), least), most)
+        diameter = brentq(error, low, high, xtol=1e-9, rtol=1e-12)
+        diameter = min(max(round(round(diameter / DIAMETER_GRID) * DIAMETER_GRID, 2), low), high)
         spiral = Spiral(turns, width, spacing, diameter, margin).check()
         if abs(inductance(spiral, kit) / wanted - 1) > 1e-3:
             raise ValueError(f"no grid diameter gives {wanted * 1e9:g} nH within 0.1 %")
         return spiral
 
-    if smallest is None:
-        raise ValueError(f"no spiral of width {width:g} um and spacing {spacing:g} um fits "
-                         f"within {OUTER_DIAMETER_MAX:g} um")
+    # The ranges of successive turn counts can leave gaps, so each is named.
+    marker = geometry.rules()["GFil_i"]
+    ranges = ", ".join(f"{least_l * 1e9:.4g} to {most_l * 1e9:.4g} nH with {turns} turn{'s' * (turns > 1)}"
+                       for turns, least_l, most_l in reach)
     raise ValueError(f"no spiral of width {width:g} um and spacing {spacing:g} um gives "
-                     f"{wanted * 1e9:g} nH; the limits reach {smallest * 1e9:.4g} to {largest * 1e9:.4g} nH")
+                     f"{wanted * 1e9:g} nH; the drawable spirals up to a {marker:g} um marker reach {ranges}")
 
 
 # ladder fit
@@ -530,15 +544,24 @@ def fit_ladder(sections=3, span=LADDER_SPAN, tolerance=LADDER_TOLERANCE, points=
 
 # SPICE library
 
+# With one turn there is no bridge and rtm1 is zero, which would make every
+# element of the TopMetal1 ladder zero. ngspice raises a zero resistor to
+# 1 pohm with a warning, so the ladder is scaled by at least 1 nohm instead and
+# adds less than 5 nohm and 1e-18 H.
+LADDER_FLOOR = 1e-9
+
+
 def library_text(kit=None):
     kit = kit or kit_values()
+    rules = geometry.rules()
     lines = [
         "* Spiral inductor model for IHP SG13G2",
-        f"* Generated by '{LIBRARY_COMMAND}' from the kit's {ITF_NAME}. Edit beisize/spiral.py, not this file.",
+        f"* Generated by '{LIBRARY_COMMAND}' from the kit's {ITF_NAME} and TopVia2 rules. "
+        "Edit beisize/spiral.py, not this file.",
         "",
         "* The model carries the kit's inductor2 device name, because the kit gives no model for it.",
         "* plates=0 leaves the plate capacitance to the substrate out, for an extraction that holds it.",
-        ".subckt inductor2 la lb sub w=8e-6 s=3e-6 d=70e-6 nr_r=3 margin=10e-6 plates=1",
+        ".subckt inductor2 la lb sub w=8e-6 s=3e-6 d=80e-6 nr_r=3 margin=10e-6 plates=1",
         "",
         "* sizes in um",
         ".param nt={nr_r} wd={w*1e6} sp={s*1e6} din={d*1e6} mg={margin*1e6}",
@@ -549,8 +572,10 @@ def library_text(kit=None):
         f".param rsq1={kit.tm1_sheet_resistance:.10g} t1={kit.tm1_thickness:.10g} "
         f"h1={kit.tm1_height:.10g} er1={kit.tm1_permittivity:.10g}",
         f".param gap={kit.gap:.10g} ergap={kit.gap_permittivity:.10g}",
+        f".param rpv={kit.via_resistance:.10g} tv2a={rules['TV2_a']:.10g} tv2b={rules['TV2_b']:.10g} "
+        f"tv2c={max(rules['TV2_c'], rules['TV2_d']):.10g}",
         f".param mu0={MU0:.12g} eps0={EPS0:.12g} twopi={2 * math.pi:.15g}",
-        f".param fref={REFERENCE_FREQUENCY:.10g}",
+        f".param fref={REFERENCE_FREQUENCY:.10g} rfloor={LADDER_FLOOR:g}",
         "",
         "* skin ladder, multiples of Rdc and of Rdc/(2 pi f0)",
     ]
@@ -558,39 +583,51 @@ def library_text(kit=None):
         lines.append(f".param ra{k}={r:.7g} la{k}={l:.7g}")
     lines += [
         "",
-        "* geometry",
-        ".param dout={din + 2*nt*wd + 2*(nt - 1)*sp}",
-        ".param winding={8*(sqrt(2) - 1)*nt*(dout - wd - (nt - 1)*(wd + sp))}",
-        ".param underpass={(dout - din)/2 + mg}",
+        "* geometry, centre lines in um",
+        ".param dout={din + 2*nt*wd + 2*(nt - 1)*sp} pitch={wd + sp} nb={nt - 1}",
+        ".param winding={8*(sqrt(2) - 1)*nt*(dout - wd - (nt - 1)*pitch)}",
+        ".param landing={wd/sqrt(2) + sp*sqrt(2) - sp}",
+        ".param bridge={2*landing + pitch*sqrt(2)}",
+        ".param tm2len={winding + 2*mg - sp + nb*(pitch*sqrt(2) - 2*pitch - 2*landing)}",
+        ".param tm1len={nb*bridge}",
         "",
-        "* inductance, Wheeler winding and Grover leads",
+        "* TopVia2 cuts per landing, a square array on a w by w landing",
+        ".param vside={max(floor((wd - 2*tv2c + tv2b)/(tv2a + tv2b) + 1e-6), 0)}",
+        ".param nv={vside*vside}",
+        "",
+        "* inductance, Wheeler winding and the two leads with their mutual term",
         ".param lwheeler={2.25*mu0*nt*nt*(dout + din)/2*1e-6/(1 + 3.55*(dout - din)/(dout + din))}",
-        ".param louter={mu0/twopi*mg*1e-6*(ln(2*mg/(wd + t2)) + 0.5 + (wd + t2)/(3*mg))}",
-        ".param lunder={mu0/twopi*underpass*1e-6*(ln(2*underpass/(wd + t1)) + 0.5 + (wd + t1)/(3*underpass))}",
+        ".param lself={mu0/twopi*mg*1e-6*(ln(2*mg/(wd + t2)) + 0.5 + (wd + t2)/(3*mg))}",
+        ".param lmutual={mu0/twopi*mg*1e-6*(ln(mg/pitch + sqrt(1 + (mg/pitch)*(mg/pitch)))"
+        " - sqrt(1 + (pitch/mg)*(pitch/mg)) + pitch/mg)}",
+        ".param lleads={2*(lself - lmutual)}",
         "",
-        "* resistance and skin onset",
-        ".param rtm2={rsq2*(winding + mg)/wd}",
-        ".param rtm1={rsq1*underpass/wd}",
+        "* resistance and skin onset. A single turn has no bridge, so max() keeps rvia from dividing",
+        "* by zero and holds the TopMetal1 ladder at rfloor in place of zero elements.",
+        ".param rtm2={rsq2*tm2len/wd}",
+        ".param rtm1={rsq1*tm1len/wd}",
+        ".param rvia={2*nb*rpv/max(nv, 1)}",
+        ".param rl2={rtm2} rl1={max(rtm1, rfloor)}",
         ".param f02={rsq2/(twopi/2*mu0*t2*1e-6)}",
         ".param f01={rsq1/(twopi/2*mu0*t1*1e-6)}",
         "",
-        "* capacitance, plates to the substrate and underpass crossings",
-        ".param csub={eps0*1e-6*wd*(er2*(winding + mg)/h2 + er1*underpass/h1)}",
-        ".param ccross={eps0*1e-6*ergap*(nt - 1)*wd*wd/gap}",
+        "* capacitance, plates to the substrate and bridge crossings",
+        ".param csub={eps0*1e-6*wd*(er2*tm2len/h2 + er1*tm1len/h1)}",
+        ".param ccross={eps0*1e-6*ergap*nb*wd*wd/gap}",
         "",
         "* coil, less the ladder inductance at fref",
     ]
     terms = []
     for metal in ("2", "1"):
         for k in range(1, len(LADDER_RESISTANCE) + 1):
-            terms.append(f"la{k}*rtm{metal}/(twopi*f0{metal})"
+            terms.append(f"la{k}*rl{metal}/(twopi*f0{metal})"
                          f"/(1 + (fref*la{k}/(ra{k}*f0{metal}))*(fref*la{k}/(ra{k}*f0{metal})))")
     lines.append(".param lladder={" + " +\n+ ".join(terms) + "}")
-    lines.append(".param lcoil={lwheeler + louter + lunder - lladder}")
+    lines.append(".param lcoil={lwheeler + lleads - lladder}")
     lines += [
         "",
         "lcoil la n0 {lcoil}",
-        f"r0 n0 m0 {{rtm2 + rtm1}} tc1={TC1:g}",
+        f"r0 n0 m0 {{rtm2 + rtm1 + rvia}} tc1={TC1:g}",
     ]
 
     # chain the sections, TopMetal2 then TopMetal1
@@ -600,8 +637,8 @@ def library_text(kit=None):
         for k in range(1, count + 1):
             last = metal == "1" and k == count
             following = "lb" if last else f"m{metal}{k}"
-            lines.append(f"r{metal}{k} {node} {following} {{ra{k}*rtm{metal}}} tc1={TC1:g}")
-            lines.append(f"l{metal}{k} {node} {following} {{la{k}*rtm{metal}/(twopi*f0{metal})}}")
+            lines.append(f"r{metal}{k} {node} {following} {{ra{k}*rl{metal}}} tc1={TC1:g}")
+            lines.append(f"l{metal}{k} {node} {following} {{la{k}*rl{metal}/(twopi*f0{metal})}}")
             node = following
     lines += [
         "",

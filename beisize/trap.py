@@ -151,11 +151,10 @@ def largest_drawable(width, spacing):
     least = max(spiral.INNER_DIAMETER_MIN, spiral.INNER_DIAMETER_PER_WIDTH * width)
     best = None
     for turns in range(spiral.TURNS_MIN, spiral.TURNS_MAX + 1):
-        diameter = spiral.OUTER_DIAMETER_MAX - 2 * turns * width - 2 * (turns - 1) * spacing
+        diameter = spiral.largest_diameter(turns, width, spacing)
         if diameter < least:
             break
-        geometry = spiral.Spiral(turns, width, spacing, math.floor(diameter / spiral.DIAMETER_GRID)
-                                 * spiral.DIAMETER_GRID)
+        geometry = spiral.Spiral(turns, width, spacing, diameter)
         value = spiral.inductance(geometry)
         if best is None or value > best[1]:
             best = (geometry, value)

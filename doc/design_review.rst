@@ -33,10 +33,10 @@ The design review of the LNA plan worked cases through it before any design work
      - LVS of a cell with spirals on the kit's KLayout deck, and the simulated netlist is the own extraction, held to the schematic and to half of Magic's capacitance
      - The trap cell through `signoff run signoff/trap.toml` in CI, and the record of what the deck and Magic extract in the spiral page (doc/spirals.rst)
    * - 5
-     - The deck counts turns as separate TopMetal2 pieces, so a 3-turn L1 reads nr_r = 1, and a model fed from the deck gives 0.52 nH for 3.13 nH
+     - The deck counts turns as separate TopMetal2 pieces, so a one-strip 3-turn L1 reads nr_r = 1, and a model fed from the deck gives 0.52 nH for 3.13 nH
      - high
-     - The generator records each spiral's geometry, and the own extraction takes the turns traced from the drawn metal, never from the deck
-     - tests/test_spiral_trace.py: a two-turn spiral checked against three-turn sizes fails the 1 % inductance check. The planted fault spiral_one_turn_short in signoff/trap.toml must fail beisize extract
+     - Every spiral is drawn in the kit's symmetric topology, a TopMetal2 piece a turn, so the deck reads its turns truly. The generator records each spiral's geometry, and the own extraction takes the geometry traced from the drawn metal
+     - tests/test_extract.py: test_deck_reads_the_drawn_geometry (n = 1 to 3) and test_one_turn_fewer_fails_lvs. tests/test_spiral_trace.py: test_one_turn_fewer_than_the_record_fails. The planted fault spiral_one_turn_short in signoff/trap.toml must fail beisize extract
    * - 6
      - At a fixed current gm2/Cgs2 falls as W2 grows, so a half-width M2 gives more negative conductance and an oversized M2 may never reach K below 1
      - high
@@ -65,7 +65,7 @@ The design review of the LNA plan worked cases through it before any design work
    * - 11
      - The spiral model left out the skin effect, the temperature coefficient, the winding capacitance and the feed leads, each of which moves Q or the notch by several per cent
      - high
-     - The model adds the skin factor, an assumed tc1 of 0.004 /K, the underpass crossing capacitance and the leads inside the cell
+     - The model adds the skin factor, an assumed tc1 of 0.004 /K, the bridge crossing capacitance and the leads inside the cell
      - tests/test_spiral.py: one geometry against a hand calculation and the SPICE subcircuit against the Python model at 5.9 GHz
 
 Second review
@@ -86,9 +86,39 @@ A second reading of the plan and the specification raised the cases below. Each 
      - A spiral drawn with too few turns, with two turns bridged, or left open by a missing via passes LVS and the 1 % check, because the deck reads any one-strip spiral as one turn and the extraction took the recorded geometry
      - high
      - The own extraction traces each spiral from LA to LB through TopMetal2, TopVia2 and TopMetal1 on the drawn metal, fails on opens, bridges and metal across the marker edge, and takes L from the traced turns
-     - tests/test_extract.py shows the case: the kit's deck matches a cell with a bridge of strip width between two turns and one with every TopVia2 in the marker deleted. tests/test_spiral_trace.py: the fewer-turns, bridge, missing-via and marker-edge cases must fail the trace check
+     - On the symmetric spiral, tests/test_extract.py shows the case: the kit's deck matches a three-turn spiral with a TopMetal1 strip and via arrays shorting two turns and one landing's TopVia2 array deleted. tests/test_spiral_trace.py: the one-turn-fewer, TopMetal1 bridge, open-via and marker-edge cases must fail the trace check
    * - R2
      - The spiral resistance fixed at its 5.9 GHz value gives 1.7 to 2.3 times the real resistance at 0.1 to 1 GHz, which is false damping for the low-frequency stability rows
      - high
      - The model's resistance is an R-L ladder fitted to the skin-effect formula from 0.1 to 20 GHz, usable in .ac and transient runs
      - tests/test_spiral.py: the ladder against the formula at 0.1, 1, 5.9 and 20 GHz. The ladder's inductance runs 31 % high at 0.1 GHz and 6.1 % at 1 GHz, which stays a listed miss (beisize:miss:spiral_ladder_inductance)
+
+Later review: symmetric spirals
+-------------------------------
+
+The later review of the move from the one-strip spiral with an underpass to the symmetric octagon found three faults. The table keeps each with the tests that now cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The deck matches w, s and d within 5 %, so an L1 drawn with din 4.8 % low matches LVS while its notch leaves the 7.12 to 7.48 GHz window
+     - high
+     - The trace check measures the drawn turns, width, spacing and inner diameter to the sizes within 0.01 um, the extracted netlist takes its geometry from the traced metal, and each spiral's L stays within 1 % of its sized L
+     - tests/test_extract.py: test_deck_matches_l1_with_din_drawn_low runs the kit's deck on L1 drawn 4.8 % low and it matches. tests/test_spiral_trace.py: test_inner_diameter_drawn_low_fails fails the same drawing on the 0.01 um and the 1 % checks
+   * - S2
+     - The deck misses TopMetal2 shorts inside the marker that keep the piece count, the least width and gap and the box, among them a patch across the opening of the one-turn Ls
+     - medium
+     - The trace check tests each TopMetal2 piece for holes and strip width and follows the path from LA to LB
+     - tests/test_spiral_trace.py: test_topmetal2_patch_between_left_halves_fails (L1, still two pieces) and test_one_turn_ring_closed_across_its_opening_fails (LA shorted to LB, the lead gap kept) must fail
+   * - S3
+     - The one-strip trace check refuses every correct symmetric spiral, so the planted fault spiral_one_turn_short would pass whether or not the generator is broken
+     - medium
+     - The trace check is rewritten for n TopMetal2 pieces and n - 1 bridges, and a good layout must pass before any fault counts
+     - tests/test_spiral_trace.py: test_good_spiral_passes_and_measures_its_sizes for n = 1 to 4 and test_planted_fault_fails_only_its_broken_layout. The fault spiral_one_turn_short in `signoff run signoff/trap.toml` fails beisize extract with "spiral trace check failed"

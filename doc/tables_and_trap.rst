@@ -141,17 +141,17 @@ Published case
    * - C1/(C1 + Cin2), missing from equation (1)
      - 0.6532 (-3.70 dB)
    * - largest L within the generator's limits
-     - 31.91 nH (n = 6, w = s = 2 um, din = 356 um)
+     - 21.75 nH (n = 5, w = s = 2 um, din = 344 um)
    * - 36 nH spiral of highest self-resonance in the model
-     - n = 11, w = s = 2 um, din = 146.5 um
+     - n = 11, w = s = 2 um, din = 146.6 um
    * - its self-resonance
-     - 7.782 GHz
+     - 7.766 GHz
    * - its plate capacitance at each end
-     - 22.17 fF
+     - 22.26 fF
    * - notch of that spiral with C1
-     - 5.313 GHz
+     - 5.307 GHz
 
-The spiral model holds no capacitance between neighbouring turns, so 7.78 GHz is an upper bound of the self-resonance and lies only 7 % above the image. Each end plate alone is 3.2 times the published Cin2, and with C1 the trap notches at 5.31 GHz. These can therefore not be the values of the built chip. The circuit figure and the filter figure are not in the text copy, so the topology is rebuilt from the text and equations (1) to (3).
+The spiral model holds no capacitance between neighbouring turns, so 7.77 GHz is an upper bound of the self-resonance and lies only 6 % above the image. Each end plate alone is 3.2 times the published Cin2, and with C1 the trap notches at 5.31 GHz. These can therefore not be the values of the built chip. The circuit figure and the filter figure are not in the text copy, so the topology is rebuilt from the text and equations (1) to (3).
 
 First cut on SG13G2
 -------------------
@@ -178,17 +178,17 @@ The same command then sizes the trap for the two published frequencies from the 
    * - C1
      - 728.3 fF
    * - L1
-     - 0.6527 nH (n = 1, w = 10 um, s = 3 um, din = 248.4 um), Q of 9.01 at 5.9 GHz
+     - 0.6527 nH (n = 1, w = 10 um, s = 3 um, din = 250.68 um), Q of 9.11 at 5.9 GHz
    * - M1
      - 200 um, VDS1 = 0.5357 V, VGS1 = 0.5873 V
    * - ro of M1
      - 387.6 ohm
    * - rejection of the trap alone, ideal source
-     - 25.13 dB
+     - 25.30 dB
    * - rejection of the trap alone, from ro of M1
-     - 6.51 dB
+     - 6.56 dB
 
-The Miller part makes Cin2 larger than the 150 to 300 fF that the plan expected, so L1 falls below its planned 0.8 to 1.6 nH, and the trap alone gives only 6.5 dB when driven from ro of M1 (the L2 branch left out). The input and output matches must therefore give most of the 15 dB rejection row, which is the work of the LNA schematic and the optimiser.
+The Miller part makes Cin2 larger than the 150 to 300 fF that the plan expected, so L1 falls below its planned 0.8 to 1.6 nH, and the trap alone gives only 6.6 dB when driven from ro of M1 (the L2 branch left out). The input and output matches must therefore give most of the 15 dB rejection row, which is the work of the LNA schematic and the optimiser.
 
 Tests
 -----

@@ -1,7 +1,7 @@
 Image trap cell
 ===============
 
-The trap is L1, an own two-turn octagonal spiral on TopMetal2, in parallel with C1, a cap_cmim, between the LNA's nodes t and x. It blocks the 7.3 GHz image between the first and the second stage. A substrate tie under the feeds gives the spiral's plate capacitance its node.
+The trap is L1, an own two-turn symmetric octagonal spiral on TopMetal2 with one TopMetal1 bridge, in parallel with C1, a cap_cmim, between the LNA's nodes t and x. It blocks the 7.3 GHz image between the first and the second stage. A substrate tie under the feeds gives the spiral's plate capacitance its node.
 
 .. list-table::
    :header-rows: 1
@@ -27,8 +27,8 @@ Sizes
      - Size
      - Model value
    * - L1
-     - n = 2, w = 10 um, s = 3 um, din = 140.37 um, dout = 186.37 um
-     - 1.25 nH, Q of 13.6 at 5.9 GHz and 27 C
+     - n = 2, w = 10 um, s = 3 um, din = 141.77 um, dout = 187.77 um
+     - 1.25 nH, Q of 13.3 at 5.9 GHz and 27 C
    * - C1
      - 15.7 x 15.7 um
      - 372.2 fF at cap_typ
@@ -54,29 +54,33 @@ The figures below come from `signoff run signoff/trap.toml` on the extracted net
      - Corner
    * - notch_ghz
      - 7.12 to 7.48 GHz at typical
-     - 7.271 GHz
+     - 7.276 GHz
      - typical
    * - notch_corner_ghz
      - 6.8 to 7.8 GHz
-     - 6.923 to 7.686 GHz
+     - 6.927 to 7.691 GHz
      - slow_hot to fast_cold
    * - rp_ohm
      - at least 300 ohm
-     - 738 ohm least, 1089 ohm most
+     - 723 ohm least, 1075 ohm most
      - slow_hot least
    * - DRC on the kit's deck
      - no violation
      - none (density rules run only on a finished tile)
      -
+   * - LVS on the kit's deck
+     - devices and ports match the schematic
+     - 2 devices and 3 ports match
+     -
    * - wiring in the own extraction
      - at least half of Magic's
-     - 45.81 fF
+     - 43.09 fF
      -
    * - area
      -
-     - 48879 um2
+     - 49501 um2
      -
 
-The same run catches both planted faults: C1 20 % low in area moves the notch to 8.106 GHz and fails notch_ghz, and a generator that draws one turn fewer than sized fails the spiral trace check in `beisize extract`.
+The same run catches both planted faults: C1 20 % low in area moves the notch to 8.114 GHz and fails notch_ghz, and a generator that draws one turn fewer than sized fails the spiral trace check in `beisize extract`.
 
-signoff's LVS item for the trap stays open. signoff compares the deck's nr_r and d with the schematic's, and the kit's deck reads the one-strip spiral as one turn with d = dout - 2w (166.37 um). The row in signoff/pending explains it, and `beisize extract`, which runs the same deck against the deck's reading of the drawn geometry, and the trace check stand in (see the spiral extraction page, doc/spirals.rst).
+The run ends in SIGNOFF PASS. L1 is drawn in the kit's symmetric topology, so the deck reads its true geometry and signoff's LVS item matches the schematic (see the spiral extraction page, doc/spirals.rst).

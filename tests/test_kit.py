@@ -56,7 +56,7 @@ def test_sized_trap_meets_its_notch():
 @pytest.mark.parametrize("offset, refused", [(-0.01, True), (0.0, False)])
 def test_drawable_limit(offset, refused):
     from beisize import spiral
-    from beisize.layout.spiral import inner_diameter_min
+    from beisize.geometry import inner_diameter_min
     limit = inner_diameter_min(2, 10, 3)
     print(f"kit: din {limit + offset:g} um against the drawable {limit:g} um")
     geometry = spiral.Spiral(2, 10, 3, round(limit + offset, 2))

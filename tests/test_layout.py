@@ -7,6 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from beisize import geometry
 from beisize.layout import layers, mim, spiral, trap
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -38,7 +39,7 @@ SIZES_TEXT = """[L1]
 turns = {turns}
 width_um = {width}
 spacing_um = 3.0
-inner_diameter_um = 70.0
+inner_diameter_um = 100.0
 margin_um = 10.0
 [C1]
 width_um = 16.0
@@ -73,47 +74,69 @@ def test_layers_match_kit(tmp_path):
         layers.check_layers(write_sizes(tmp_path / "garbled.lyp", "<layer-properties>\n"))
 
 
-def test_winding_is_one_polygon(built):
+def test_winding_has_a_piece_a_turn(built):
     coil_size, _, layout, _ = built
     top = layout.cell(trap.CELL)
     marker = flat_region(layout, top, "IND.drawing")
-    winding = flat_region(layout, top, "TopMetal2.drawing") & marker
-    print(f"TopMetal2 inside the marker: {winding.count()} polygon(s), {winding.holes().count()} hole(s)")
-    assert winding.count() == 1
+    winding = flat_region(layout, top, "TopMetal2.drawing").merged() & marker
+    bridges = flat_region(layout, top, "TopMetal1.drawing").merged() & marker
+    vias = flat_region(layout, top, "TopVia2.drawing") & marker
+    print(f"inside the marker: {winding.count()} TopMetal2 piece(s), {winding.holes().count()} hole(s), "
+          f"{bridges.count()} TopMetal1 bridge(s), {vias.count()} TopVia2 cut(s)")
+    assert winding.count() == coil_size.turns
     assert winding.holes().count() == 0
-    assert (flat_region(layout, top, "TopMetal1.drawing") & marker).count() == 1
+    assert bridges.count() == coil_size.turns - 1
+    assert vias.count() == 2 * (coil_size.turns - 1) * coil_size.vias_per_landing
 
 
-def test_drawn_sizes_follow_convention(built):
-    coil_size, _, layout, _ = built
-    top = layout.cell(trap.CELL)
-    marker = flat_region(layout, top, "IND.drawing")
-    winding = flat_region(layout, top, "TopMetal2.drawing") & marker
-    turns, width, spacing = coil_size.turns, coil_size.width, coil_size.spacing
-    outer = coil_size.inner_diameter + 2 * turns * width + 2 * (turns - 1) * spacing
+def drawn_strips(size, winding):
+    """Strips along a horizontal cut through the centre and a vertical cut clear of the crossing."""
+    reach = layers.to_dbu(size.outer_diameter)
+    clear = -(size.crossings()[0].reach + size.flat_half(size.turns - 1)) // 2 if size.turns > 1 else 0
+    return [strips(winding, db.Box(0, -1, reach, 1)), strips(winding, db.Box(clear - 1, 0, clear + 1, reach))]
 
-    print("measure the outer diameter across both pairs of flats")
+
+@pytest.mark.parametrize("turns, width, spacing, inner", [(1, 10.0, 3.0, 60.0), (2, 10.0, 3.0, 140.37),
+                                                          (3, 8.0, 3.0, 100.0), (4, 8.0, 3.0, 120.0),
+                                                          (5, 6.0, 2.0, 100.0)])
+def test_drawn_sizes_follow_convention(turns, width, spacing, inner):
+    size = geometry.Spiral(turns, width, spacing, inner)
+    layout = db.Layout()
+    layout.dbu = layers.DBU
+    cell, _ = spiral.draw_spiral(layout, "coil", size)
+    marker = flat_region(layout, cell, "IND.drawing")
+    winding = flat_region(layout, cell, "TopMetal2.drawing").merged() & marker
     unit = layers.DBU / 2
-    box = winding.bbox()
-    assert box.width() * layers.DBU == pytest.approx(outer, abs=unit)
-    assert box.top * layers.DBU == pytest.approx(outer / 2, abs=unit)
 
-    print("measure width and spacing on the right and top flats")
-    reach = layers.to_dbu(outer)
-    for cut in (db.Box(0, -1, reach, 1), db.Box(-1, 0, 1, reach)):
-        found = strips(winding, cut)
+    print(f"{turns} turns: measure the outer diameter across x and the top flat")
+    box = winding.bbox()
+    assert box.width() * layers.DBU == pytest.approx(size.outer_diameter, abs=unit)
+    assert box.top * layers.DBU == pytest.approx(size.outer_diameter / 2, abs=unit)
+
+    print("measure width and spacing on the right flat and on the top flat beside the crossings")
+    for found in drawn_strips(size, winding):
         assert len(found) == turns
         for low, high in found:
             assert high - low == pytest.approx(width, abs=unit)
         for (_, high), (low, _) in zip(found, found[1:]):
             assert low - high == pytest.approx(spacing, abs=unit)
-        assert found[-1][1] == pytest.approx(outer / 2, abs=unit)
-        assert found[0][0] == pytest.approx(coil_size.inner_diameter / 2, abs=unit)
+        assert found[-1][1] == pytest.approx(size.outer_diameter / 2, abs=unit)
+        assert found[0][0] == pytest.approx(inner / 2, abs=unit)
 
-    print("no diagonal or jog is narrower or closer than the flats")
-    assert winding.width_check(layers.to_dbu(width)).is_empty()
-    assert winding.space_check(layers.to_dbu(spacing)).is_empty()
-    assert not winding.width_check(layers.to_dbu(width) + 1).is_empty()
+    print("the leads leave the bottom flat the spacing apart")
+    bottom = layers.to_dbu(-size.outer_diameter / 2 - size.margin / 2)
+    leads = strips(winding, db.Box(-layers.to_dbu(size.outer_diameter), bottom - 1,
+                                   layers.to_dbu(size.outer_diameter), bottom + 1))
+    assert len(leads) == 2
+    assert leads[1][0] - leads[0][1] == pytest.approx(spacing, abs=unit)
+    assert leads[0][1] - leads[0][0] == pytest.approx(width, abs=unit)
+
+    print("no jog, bridge end or diagonal is narrower or closer than the flats")
+    metric = db.Metrics.Projection
+    narrow = [pair for pair in winding.width_check(layers.to_dbu(width), False, metric).each() if pair.distance()]
+    assert narrow == []
+    assert winding.space_check(layers.to_dbu(spacing), False, metric).is_empty()
+    assert not winding.width_check(layers.to_dbu(width) + 1, False, metric).is_empty()
 
 
 def test_record_matches_gds(tmp_path, built):
@@ -130,24 +153,32 @@ def test_record_matches_gds(tmp_path, built):
     print(f"marker drawn {drawn}, recorded {entry['marker']}")
     assert drawn == entry["marker"]
 
-    print("compare the recorded sizes and lead lengths with the shapes")
+    print("compare the recorded sizes with the shapes")
     assert (entry["instance"], entry["nets"]) == ("L1", {"la": "t", "lb": "x"})
     assert (entry["turns"], entry["width"], entry["spacing"]) == (coil_size.turns, coil_size.width, coil_size.spacing)
     assert entry["inner_diameter"] == coil_size.inner_diameter
     assert entry["margin"] == coil_size.margin
-    winding = flat_region(again, top, "TopMetal2.drawing") & db.Region(marker)
-    underpass = flat_region(again, top, "TopMetal1.drawing") & db.Region(marker)
+    inside = db.Region(marker)
+    winding = flat_region(again, top, "TopMetal2.drawing").merged() & inside
+    bridges = flat_region(again, top, "TopMetal1.drawing").merged() & inside
+    vias = flat_region(again, top, "TopVia2.drawing") & inside
     assert entry["outer_diameter"] == pytest.approx(winding.bbox().width() * layers.DBU, abs=GRID / 2)
-    assert entry["underpass"] == pytest.approx(underpass.bbox().height() * layers.DBU, abs=GRID / 2)
-    assert entry["underpass"] == pytest.approx((entry["outer_diameter"] - entry["inner_diameter"]) / 2
-                                               + entry["margin"], abs=GRID / 2)
-    assert entry["outer_lead"] == pytest.approx(entry["margin"], abs=GRID / 2)
-    assert entry["crossings"] == coil_size.turns - 1
 
-    print("the deck's view: one TopMetal2 piece, d from the core's width")
-    assert entry["lvs"]["nr_r"] == winding.count() == 1
-    core = (winding + underpass).bbox().width() * layers.DBU
-    assert entry["lvs"]["d"] == pytest.approx(core - 2 * coil_size.width, abs=GRID / 2)
+    print("each recorded bridge lands its vias on TopMetal1 and TopMetal2")
+    assert len(entry["bridges"]) == coil_size.turns - 1
+    for bridge in entry["bridges"]:
+        assert bridge["vias"] == 2 * coil_size.vias_per_landing
+        for landing in bridge["landings"]:
+            box = db.Box(*(layers.to_dbu(value) for value in landing))
+            assert (db.Region(box) - winding).is_empty() and (db.Region(box) - bridges).is_empty()
+            assert vias.interacting(db.Region(box)).count() == coil_size.vias_per_landing
+
+    print("the deck's view is the true geometry: a TopMetal2 piece a turn, d the inner diameter")
+    assert entry["lvs"]["nr_r"] == winding.count() == coil_size.turns
+    assert entry["lvs"]["d"] == coil_size.inner_diameter
+    core = (winding + bridges).bbox().width() * layers.DBU
+    read = core - 2 * (coil_size.turns - 1) * coil_size.spacing - 2 * coil_size.turns * coil_size.width
+    assert read == pytest.approx(coil_size.inner_diameter, abs=GRID / 2)
 
     print("the MIM box of C1 is what was drawn")
     plate = flat_region(again, top, "MIM.drawing").bbox()
@@ -188,43 +219,49 @@ def test_capacitance_from_kit_model(tmp_path):
     ("margin", 1.995, 2.0),
 ])
 def test_spiral_limits(field, below, at):
-    base = dict(turns=3, width=8.0, spacing=3.0, inner_diameter=70.0, margin=10.0)
+    base = dict(turns=3, width=8.0, spacing=3.0, inner_diameter=100.0, margin=10.0)
     print(f"{field} {below} um is past the kit's TopMetal2 limit, {at} um is not")
     with pytest.raises(ValueError, match=field):
-        spiral.SpiralSize(**{**base, field: below}).check()
-    spiral.SpiralSize(**{**base, field: at}).check()
+        geometry.Spiral(**{**base, field: below}).check()
+    geometry.Spiral(**{**base, field: at}).check()
 
 
 def test_spiral_turns_width_and_diameter_limits():
-    print("turns outside 1 to 6 fail")
-    for turns in (0, 7):
+    print("turns outside 1 to 5 fail")
+    for turns in (0, 6):
         with pytest.raises(ValueError, match="turns"):
-            spiral.SpiralSize(turns, 8.0, 3.0, 70.0).check()
-    spiral.SpiralSize(6, 8.0, 3.0, 70.0).check()
+            geometry.Spiral(turns, 8.0, 3.0, 150.0).check()
+    geometry.Spiral(5, 8.0, 3.0, 150.0).check()
 
     print("width past the widest TopMetal2 without slits fails")
     with pytest.raises(ValueError, match="width"):
-        spiral.SpiralSize(3, 30.01, 3.0, 70.0).check()
+        geometry.Spiral(1, 30.01, 3.0, 250.0).check()
 
-    print("the bends of a 30 um strip need slits, those of a 29.5 um strip do not")
+    print("the bends of a 30 um ring need slits, those of a 29.5 um ring do not")
     with pytest.raises(ValueError, match="slits"):
-        spiral.draw_spiral(db.Layout(), "wide", spiral.SpiralSize(2, 30.0, 3.0, 250.0))
-    spiral.draw_spiral(db.Layout(), "widest", spiral.SpiralSize(2, 29.5, 3.0, 250.0))
+        spiral.draw_spiral(db.Layout(), "wide", geometry.Spiral(1, 30.0, 3.0, 250.0))
+    spiral.draw_spiral(db.Layout(), "widest", geometry.Spiral(1, 29.5, 3.0, 250.0))
 
     print("a marker past the largest GatPoly:nofill fails")
     with pytest.raises(ValueError, match="marker"):
-        spiral.SpiralSize(2, 10.0, 3.0, 334.0, 10.01).check()
-    spiral.SpiralSize(2, 10.0, 3.0, 334.0, 10.0).check()
+        geometry.Spiral(2, 10.0, 3.0, 334.0, 10.01).check()
+    geometry.Spiral(2, 10.0, 3.0, 334.0, 10.0).check()
 
     print("an off-grid width fails")
     with pytest.raises(ValueError, match="grid"):
-        spiral.SpiralSize(3, 8.005, 3.0, 70.0).check()
+        geometry.Spiral(3, 8.005, 3.0, 100.0).check()
 
-    print("the inner diameter just below the smallest that fits fails")
-    smallest = spiral.inner_diameter_min(3, 8.0, 3.0)
-    with pytest.raises(ValueError, match="inner diameter"):
-        spiral.draw_spiral(db.Layout(), "below", spiral.SpiralSize(3, 8.0, 3.0, round(smallest - 0.01, 2)))
-    spiral.draw_spiral(db.Layout(), "at", spiral.SpiralSize(3, 8.0, 3.0, smallest))
+    print("the inner diameter just below the smallest that fits a crossing fails")
+    smallest = geometry.inner_diameter_min(3, 8.0, 3.0)
+    with pytest.raises(ValueError, match="crossing"):
+        spiral.draw_spiral(db.Layout(), "below", geometry.Spiral(3, 8.0, 3.0, round(smallest - 0.01, 2)))
+    spiral.draw_spiral(db.Layout(), "at", geometry.Spiral(3, 8.0, 3.0, smallest))
+
+    print("the one-turn ring just too small for its leads fails")
+    smallest = geometry.inner_diameter_min(1, 20.0, 3.0)
+    with pytest.raises(ValueError, match="leads"):
+        geometry.Spiral(1, 20.0, 3.0, round(smallest - 0.01, 2)).check()
+    geometry.Spiral(1, 20.0, 3.0, smallest).check()
 
 
 def test_mim_limits():
@@ -238,7 +275,7 @@ def test_mim_limits():
 
     print("a C1 that can't take a TopVia2 from its feed fails")
     with pytest.raises(ValueError, match="TopVia2"):
-        trap.build(spiral.SpiralSize(3, 8.0, 3.0, 70.0), mim.MimSize(1.26, 1.26))
+        trap.build(geometry.Spiral(3, 8.0, 3.0, 100.0), mim.MimSize(1.26, 1.26))
 
 
 def test_sizes_file_errors(tmp_path):

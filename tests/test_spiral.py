@@ -13,6 +13,7 @@ import numpy as np
 import pytest
 
 from beisize import spiral
+from beisize.geometry import inner_diameter_min
 from beisize.kit import pdk_root
 from beisize.spiral import Spiral
 
@@ -20,10 +21,12 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 FREQUENCIES = (1e3, 1e8, 1e9, 5.9e9, 2e10)
 TEMPERATURES = (27, 85, -40)
-REFERENCE = Spiral(3, 8, 3, 70)
+REFERENCE = Spiral(3, 8, 3, 80)
+HAND = Spiral(2, 10, 3, 140)
+SINGLE = Spiral(1, 8, 3, 70)
 
 
-# hand calculation of n = 3, w = 8, s = 3, din = 70 from the ITF values
+# hand calculation of n = 2, w = 10, s = 3, din = 140, margin 10 from the ITF and DRC values
 
 def hand_values():
     mu0 = 4e-7 * math.pi
@@ -39,40 +42,70 @@ def hand_values():
     gap = h2 - (h1 + 2.0)
     print(f"hand: h1 = {h1:.3f} um, er1 = {er1:.4f}, h2 = {h2:.3f} um, er2 = {er2:.4f}, gap = {gap:.2f} um")
 
-    # geometry
-    n, w, s, din, margin = 3, 8.0, 3.0, 70.0, 10.0
+    # two closed octagons with their centre lines 88 and 75 um from the middle,
+    # each of perimeter 16 a tan(22.5 deg) at apothem a
+    n, w, s, din, margin = 2, 10.0, 3.0, 140.0, 10.0
+    pitch = w + s
     dout = din + 2 * n * w + 2 * (n - 1) * s
-    centres = [dout - w, dout - w - 2 * (w + s), dout - w - 4 * (w + s)]
-    winding = 8 * math.tan(math.radians(22.5)) * sum(centres)
-    underpass = (dout - din) / 2 + margin
-    print(f"hand: dout = {dout:g} um, winding = {winding:.2f} um, underpass = {underpass:g} um")
+    winding = 16 * math.tan(math.radians(22.5)) * (88 + 75)
+    assert dout == 186 and (dout / 2 - w / 2, dout / 2 - w / 2 - pitch) == (88, 75)
 
-    # inductance, Wheeler plus Grover leads
-    davg = (dout + din) / 2
-    fill = (dout - din) / (dout + din)
-    wheeler = 2.25 * mu0 * n ** 2 * davg * 1e-6 / (1 + 3.55 * fill)
-    outer = 2e-7 * margin * 1e-6 * (math.log(2 * margin / (w + 3.0)) + 0.5 + (w + 3.0) / (3 * margin))
-    under = 2e-7 * underpass * 1e-6 * (math.log(2 * underpass / (w + 2.0)) + 0.5 + (w + 2.0) / (3 * underpass))
-    inductance = wheeler + outer + under
-    print(f"hand: L = {wheeler * 1e9:.4f} + {outer * 1e12:.2f} pH + {under * 1e12:.2f} pH = {inductance * 1e9:.4f} nH")
+    # The bridge runs w/sqrt(2) + s sqrt(2) - s = 8.314 um along each row from
+    # its via array to the crossing and crosses one pitch at 45 degrees.
+    offset = w / math.sqrt(2) + s * math.sqrt(2) - s
+    bridge = 2 * offset + pitch * math.sqrt(2)
 
-    # resistance at DC and at 5.9 GHz
-    r2 = 0.011 * (winding + margin) / w
-    r1 = 0.018 * underpass / w
+    # The crossing takes one pitch of flat off each ring, puts a 45 degree jog
+    # on TopMetal2 and moves the bridge's own runs to TopMetal1. The leads add
+    # a margin each and their gap s is cut out of the outer ring.
+    tm2 = winding + 2 * margin - s + (n - 1) * (pitch * math.sqrt(2) - 2 * pitch - 2 * offset)
+    tm1 = (n - 1) * bridge
+
+    # 5 cuts of 0.9 um at 1.06 um take 8.74 um of the 10 - 2 x 0.5 = 9 um, 6 would take 10.7 um
+    assert 5 * 0.9 + 4 * 1.06 <= w - 2 * 0.5 < 6 * 0.9 + 5 * 1.06
+    vias = 5 * 5
+    print(f"hand: winding {winding:.3f} um, bridge {bridge:.3f} um, TopMetal2 {tm2:.3f} um, "
+          f"TopMetal1 {tm1:.3f} um, {vias} cuts per landing")
+
+    # resistance at DC, about 1.1803 + 0.0630 + 0.0880 = 1.3314 ohm
+    r2 = 0.011 * tm2 / w
+    r1 = 0.018 * tm1 / w
+    rvia = 2 * (n - 1) * 1.1 / vias
+    rdc = r2 + r1 + rvia
+
+    # resistance at 5.9 GHz, the vias without skin effect
     omega_mu = math.pi * 5.9e9 * mu0
     ratio2 = 3e-6 / math.sqrt(0.011 * 3e-6 / omega_mu)
     ratio1 = 2e-6 / math.sqrt(0.018 * 2e-6 / omega_mu)
     f2 = ratio2 / (1 - math.exp(-ratio2))
     f1 = ratio1 / (1 - math.exp(-ratio1))
-    r_5g9 = r2 * f2 + r1 * f1
-    print(f"hand: Rdc = {r2:.4f} + {r1:.4f} ohm, F = {f2:.3f} and {f1:.3f}, R(5.9 GHz) = {r_5g9:.4f} ohm")
+    r_5g9 = r2 * f2 + r1 * f1 + rvia
+    print(f"hand: Rdc = {r2:.4f} + {r1:.4f} + {rvia:.4f} ohm = {rdc:.4f} ohm, F = {f2:.3f} and {f1:.3f}, "
+          f"R(5.9 GHz) = {r_5g9:.4f} ohm")
 
-    # capacitance per end and across the winding
-    substrate = eps0 * (er2 * (winding + margin) * w / h2 + er1 * underpass * w / h1) * 1e-6
+    # capacitance per end, and one 10 x 10 um crossing across the winding, about 1.297 fF
+    substrate = eps0 * (er2 * tm2 * w / h2 + er1 * tm1 * w / h1) * 1e-6
     crossing = eps0 * 4.1 * (n - 1) * w * w / gap * 1e-6
-    print(f"hand: C per end = {substrate / 2 * 1e15:.3f} fF, crossing = {crossing * 1e15:.3f} fF")
-    return {"inductance": inductance, "r2": r2, "r1": r1, "rdc": r2 + r1, "r_5g9": r_5g9,
-            "end": substrate / 2, "crossing": crossing}
+    print(f"hand: C per end = {substrate / 2 * 1e15:.3f} fF, crossing = {crossing * 1e15:.4f} fF")
+
+    # leads: two 10 um strips 13 um apart with opposite currents, about
+    # 2 x (2.728 - 0.737) = 3.983 pH
+    self_term = 2e-7 * margin * 1e-6 * (math.log(2 * margin / (w + 3.0)) + 0.5 + (w + 3.0) / (3 * margin))
+    ratio = margin / pitch
+    mutual = 2e-7 * margin * 1e-6 * (math.log(ratio + math.sqrt(1 + ratio ** 2))
+                                     - math.sqrt(1 + 1 / ratio ** 2) + 1 / ratio)
+    leads = 2 * (self_term - mutual)
+
+    # inductance, Wheeler winding and leads, about 1.2282 nH + 3.98 pH
+    davg = (dout + din) / 2
+    fill = (dout - din) / (dout + din)
+    wheeler = 2.25 * mu0 * n ** 2 * davg * 1e-6 / (1 + 3.55 * fill)
+    inductance = wheeler + leads
+    print(f"hand: L = {wheeler * 1e9:.4f} nH + 2 x ({self_term * 1e12:.3f} - {mutual * 1e12:.3f}) pH "
+          f"= {inductance * 1e9:.4f} nH")
+    return {"winding": winding, "bridge": bridge, "tm2": tm2, "tm1": tm1, "vias": vias,
+            "r2": r2, "r1": r1, "rvia": rvia, "rdc": rdc, "r_5g9": r_5g9,
+            "end": substrate / 2, "crossing": crossing, "leads": leads, "inductance": inductance}
 
 
 @pytest.fixture(scope="module")
@@ -85,19 +118,51 @@ def skin(freq, sheet, thickness):
     return ratio / (1 - math.exp(-ratio))
 
 
-def test_hand_calculation(hand):
-    values = spiral.network(REFERENCE)
-    figures = spiral.describe(REFERENCE)
+def test_hand_lengths(hand):
     pairs = {
+        "winding": (HAND.winding_length, hand["winding"]),
+        "bridge": (HAND.bridge_length, hand["bridge"]),
+        "TopMetal2": (HAND.tm2_length, hand["tm2"]),
+        "TopMetal1": (HAND.tm1_length, hand["tm1"]),
+    }
+    for name, (model, expected) in pairs.items():
+        print(f"geometry {name}: {model:.4f} um against {expected:.4f} um")
+        assert model == pytest.approx(expected, rel=1e-9, abs=0), name
+    print(f"geometry: {HAND.vias_per_landing} TopVia2 cuts per landing, {HAND.bridges} bridge")
+    assert HAND.vias_per_landing == hand["vias"]
+    assert HAND.bridges == 1
+
+
+def test_hand_calculation(hand):
+    values = spiral.network(HAND)
+    figures = spiral.describe(HAND)
+    pairs = {
+        "L leads": (spiral.lead_inductance(HAND), hand["leads"]),
         "L": (values.inductance, hand["inductance"]),
-        "Rdc": (values.tm2_resistance + values.tm1_resistance, hand["rdc"]),
+        "R TopMetal2": (values.tm2_resistance, hand["r2"]),
+        "R TopMetal1": (values.tm1_resistance, hand["r1"]),
+        "R TopVia2": (figures["via_resistance_ohm"], hand["rvia"]),
+        "Rdc": (figures["resistance_dc_ohm"], hand["rdc"]),
         "R(5.9 GHz)": (figures["resistance_5g9_ohm"], hand["r_5g9"]),
         "C per end": (values.end_capacitance, hand["end"]),
         "C crossing": (values.crossing_capacitance, hand["crossing"]),
     }
     for name, (model, expected) in pairs.items():
-        print(f"model {name}: {model:.5g} against {expected:.5g}")
-        assert model == pytest.approx(expected, rel=0.02, abs=0), name
+        print(f"model {name}: {model:.6g} against {expected:.6g}")
+        assert model == pytest.approx(expected, rel=1e-4, abs=0), name
+    assert (figures["bridges"], figures["vias_per_landing"]) == (1, 25)
+
+
+def test_single_turn():
+    values = spiral.network(SINGLE)
+    figures = spiral.describe(SINGLE)
+    print(f"one turn: {figures}")
+    assert (SINGLE.bridges, SINGLE.tm1_length) == (0, 0.0)
+    assert (values.tm1_resistance, values.via_resistance, values.crossing_capacitance) == (0.0, 0.0, 0.0)
+    assert values.metals() == ((values.tm2_resistance, values.tm2_onset),)
+    assert values.dc_resistance == pytest.approx(0.011 * SINGLE.tm2_length / 8, rel=1e-9, abs=0)
+    assert (figures["bridges"], figures["vias_per_landing"]) == (0, 0)
+    assert np.isfinite(spiral.impedance(SINGLE, np.array(FREQUENCIES))).all()
 
 
 # ngspice run of the subcircuit
@@ -172,6 +237,10 @@ end
 
 
 def test_subcircuit_matches_python(simulated):
+    dc = simulated[(27.0, 1e3)]["zr"]
+    expected = spiral.network(REFERENCE).dc_resistance
+    print(f"Rdc: ngspice {dc:.6f} ohm, python {expected:.6f} ohm")
+    assert dc == pytest.approx(expected, rel=1e-4, abs=0)
     point = simulated[(27.0, 5.9e9)]
     spice = complex(point["zr"], point["zi"])
     python = complex(spiral.impedance(REFERENCE, 5.9e9))
@@ -180,9 +249,11 @@ def test_subcircuit_matches_python(simulated):
     assert cmath.phase(spice) == pytest.approx(cmath.phase(python), rel=0.01)
 
 
-def test_ladder_follows_skin_factor(simulated, hand):
+def test_ladder_follows_skin_factor(simulated):
+    values = spiral.network(REFERENCE)
     for freq in FREQUENCIES[1:]:
-        expected = hand["r2"] * skin(freq, 0.011, 3e-6) + hand["r1"] * skin(freq, 0.018, 2e-6)
+        expected = (values.tm2_resistance * skin(freq, 0.011, 3e-6)
+                    + values.tm1_resistance * skin(freq, 0.018, 2e-6) + values.via_resistance)
         ladder = simulated[(27.0, freq)]["sr"]
         print(f"R({freq / 1e9:g} GHz): ladder {ladder:.4f} ohm, Rdc F {expected:.4f} ohm, "
               f"{ladder / expected - 1:+.2%}")
@@ -218,7 +289,7 @@ def test_temperature(simulated):
 
 def test_transient():
     # drive a step through 50 ohm, one spiral with crossings and one without
-    single = Spiral(1, 8, 3, 70)
+    single = SINGLE
     deck = f"""spiral model in a transient run
 .include {ROOT / 'models' / 'spiral.lib'}
 v1 in1 0 pwl(0 0 10p 1)
@@ -245,9 +316,72 @@ print final1 final2
         pytest.fail("ngspice output has no final currents")
     for name, geometry in (("final1", REFERENCE), ("final2", single)):
         values = spiral.network(geometry)
-        expected = 1 / (50 + values.tm2_resistance + values.tm1_resistance)
+        expected = 1 / (50 + values.dc_resistance)
         print(f"{name}: {float(found[name]) * 1e3:.5f} mA after 20 ns, expected {expected * 1e3:.5f} mA")
         assert float(found[name]) == pytest.approx(expected, rel=1e-3)
+
+
+def test_element_values():
+    from beisize import kit
+
+    # read back the subcircuit's elements, the via array of the 3.86 um spiral just fitting its landing
+    geometries = (HAND, SINGLE, Spiral(2, 3.86, 2, 40.67))
+    lines = ["spiral model element values", f".include {ROOT / 'models' / 'spiral.lib'}"]
+    for index, geometry in enumerate(geometries, start=1):
+        lines += [f"x{index} a{index} b{index} 0 inductor2 {spiral.spice_parameters(geometry)}",
+                  f"r{index} a{index} 0 1"]
+    lines += [".control", "set num_threads=1", "set numdgt=12", "op"]
+    for index in range(1, len(geometries) + 1):
+        lines += [f"let lcoil{index} = @l.x{index}.lcoil[inductance]",
+                  f"let rdc{index} = @r.x{index}.r0[resistance]",
+                  f"let cx{index} = @c.x{index}.cx[capacitance]",
+                  f"let ca{index} = @c.x{index}.ca[capacitance]",
+                  f"print lcoil{index} rdc{index} cx{index} ca{index}"]
+    lines += ["let ladder = @r.x2.r11[resistance]", "print ladder", ".endc", ".end", ""]
+    print("ngspice: element values of three spirals")
+    output = kit.run_ngspice_output("\n".join(lines), ROOT / "build" / "tests" / "spiral_elements")
+    figures = kit.parse_figures(output)
+
+    for index, geometry in enumerate(geometries, start=1):
+        values = spiral.network(geometry)
+        pairs = {"lcoil": values.coil_inductance, "rdc": values.dc_resistance,
+                 "cx": values.crossing_capacitance, "ca": values.end_capacitance}
+        for name, expected in pairs.items():
+            print(f"{geometry}: {name} ngspice {figures[f'{name}{index}']:.6g}, python {expected:.6g}")
+            assert figures[f"{name}{index}"] == pytest.approx(expected, rel=1e-6, abs=0), name
+
+    # one turn: no crossing and a TopMetal1 ladder held at the floor
+    print(f"one turn: TopMetal1 section {figures['ladder']:.3g} ohm")
+    assert figures["cx2"] == 0.0
+    assert figures["ladder"] == pytest.approx(spiral.LADDER_RESISTANCE[0] * spiral.LADDER_FLOOR, rel=1e-6, abs=0)
+    assert "too small" not in output
+
+
+def test_single_turn_subcircuit():
+    from beisize import kit
+
+    freq = 5.9e9
+    deck = f"""spiral model with one turn
+.include {ROOT / 'models' / 'spiral.lib'}
+x1 la lb 0 inductor2 {spiral.spice_parameters(SINGLE)}
+i1 lb la dc 0 ac 1
+rfloat lb 0 1e12
+.control
+set num_threads=1
+set numdgt=12
+ac lin 1 {freq:g} {freq:g}
+let zr = real(v(la) - v(lb))
+let zi = imag(v(la) - v(lb))
+print zr zi
+.endc
+.end
+"""
+    print("ngspice: inductor2 with one turn at 5.9 GHz")
+    figures = kit.run_ngspice(deck, ROOT / "build" / "tests" / "spiral_single")
+    simulated = complex(figures["zr"], figures["zi"])
+    python = complex(spiral.impedance(SINGLE, freq))
+    print(f"one turn: ngspice {simulated:.6f} ohm, python {python:.6f} ohm")
+    assert abs(simulated / python - 1) < 1e-5
 
 
 def test_library_is_generated():
@@ -272,16 +406,17 @@ def test_ladder_refit():
 # geometry limits
 
 @pytest.mark.parametrize("values, message", [
-    ((0, 8, 3, 70), "turns"),
-    ((7, 8, 3, 70), "turns"),
-    ((2.5, 8, 3, 70), "whole number"),
-    ((3, 1.99, 3, 70), "width"),
+    ((0, 8, 3, 80), "turns"),
+    ((6, 8, 3, 80), "turns"),
+    ((2.5, 8, 3, 80), "whole number"),
+    ((3, 1.99, 3, 80), "width"),
     ((3, 30.01, 3, 160), "width"),
-    ((3, 8, 1.99, 70), "spacing"),
-    ((3, 8, 30.01, 70), "spacing"),
+    ((3, 8, 1.99, 80), "spacing"),
+    ((3, 8, 30.01, 80), "spacing"),
     ((3, 8, 3, 39.99), "inner diameter"),
     ((3, 2, 3, 19.99), "inner diameter"),
-    ((3, 8, 3, 340.01), "outer diameter"),
+    ((3, 8, 3, 79.3), "too small for 3 turns"),
+    ((3, 8, 3, 320.01), "marker"),
 ])
 def test_limits(values, message):
     print(f"just past a limit: {values}")
@@ -290,7 +425,7 @@ def test_limits(values, message):
 
 
 def test_limits_inside():
-    for values in ((1, 2, 2, 20), (6, 2, 2, 20), (1, 30, 30, 150), (2, 2, 30, 20), (3, 8, 3, 40), (3, 8, 3, 340)):
+    for values in ((1, 2, 2, 20), (5, 2, 2, 25.39), (1, 30, 30, 217.29), (3, 8, 3, 79.32), (3, 8, 3, 320)):
         print(f"at a limit: {values}")
         Spiral(*values).check()
 
@@ -313,6 +448,7 @@ def test_small_stack():
     assert kit.tm2_permittivity == pytest.approx(3.0)
     assert kit.gap == pytest.approx(2.0)
     assert kit.gap_permittivity == pytest.approx(4.0)
+    assert kit.via_resistance == pytest.approx(1.1, rel=1e-12, abs=0)
 
 
 def test_kit_stack():
@@ -320,6 +456,7 @@ def test_kit_stack():
     print(f"kit stack: {kit}")
     assert kit.tm2_height == pytest.approx(11.63)
     assert kit.gap == pytest.approx(2.8)
+    assert kit.via_resistance == pytest.approx(1.1, rel=1e-12, abs=0)
 
 
 def test_missing_itf(tmp_path):
@@ -333,6 +470,10 @@ def test_missing_itf(tmp_path):
     ("spiral_bad_number.itf", "RPSQ=0.O2 is not a number"),
     ("spiral_no_topmetal1.itf", "no CONDUCTOR TopMetal1"),
     ("spiral_swapped.itf", "TopMetal1 does not lie below TopMetal2"),
+    ("spiral_no_topvia2.itf", "no VIA TopVia2"),
+    ("spiral_topvia2_bad_number.itf", ":13: TopVia2 RPV=1.l is not a number"),
+    ("spiral_topvia2_no_rpv.itf", ":13: VIA TopVia2 has no RPV"),
+    ("spiral_topvia2_reversed.itf", ":13: VIA TopVia2 joins TopMetal2 to TopMetal1"),
 ])
 def test_broken_itf(name, message):
     print(f"broken ITF: {name}")
@@ -346,12 +487,29 @@ def test_broken_itf(name, message):
 def test_design(width):
     geometry = spiral.design(1.25e-9, width, 3)
     value = spiral.inductance(geometry)
-    print(f"design(1.25 nH, {width}, 3): {geometry}, L = {value * 1e9:.5f} nH")
+    print(f"design(1.25 nH, {width}, 3): {geometry}, L = {value * 1e9:.5f} nH, marker {geometry.marker:g} um")
     assert value == pytest.approx(1.25e-9, rel=1e-3, abs=0)
+    assert geometry.inner_diameter >= inner_diameter_min(geometry.turns, width, 3)
+    assert geometry.marker <= 400
     if geometry.turns > 1:
-        smaller = Spiral(geometry.turns - 1, width, 3, spiral.OUTER_DIAMETER_MAX - 2 * (geometry.turns - 1) * width
-                         - 2 * (geometry.turns - 2) * 3)
+        fewer = geometry.turns - 1
+        smaller = Spiral(fewer, width, 3, spiral.largest_diameter(fewer, width, 3))
+        print(f"largest at n = {fewer}: {smaller}, marker {smaller.marker:g} um")
+        assert smaller.marker == pytest.approx(400, abs=0.01)
         assert spiral.inductance(smaller) < 1.25e-9
+
+
+def test_design_starts_at_the_least_drawable_diameter():
+    least = inner_diameter_min(2, 20, 5)
+    wanted = spiral.inductance(Spiral(2, 20, 5, least))
+    geometry = spiral.design(wanted, 20, 5)
+    print(f"design({wanted * 1e9:.4f} nH, 20, 5): {geometry}, least drawable {least:g} um")
+    assert (geometry.turns, geometry.inner_diameter) == (2, least)
+
+    # one turn tops out below what two turns can draw, so 1.2 nH falls between them
+    print("design(1.2 nH, 20, 5) must fail in the gap between one and two turns")
+    with pytest.raises(ValueError, match="no spiral.*nH with 1 turn, 1.558 to .* nH with 2 turns"):
+        spiral.design(1.2e-9, 20, 5)
 
 
 @pytest.mark.parametrize("wanted", [0.05e-9, 50e-9])
@@ -392,6 +550,7 @@ def test_plates_off_leaves_out_the_substrate_capacitance():
     series = 2j * math.pi * freq * values.coil_inductance
     for resistance, onset in values.metals():
         series = series + spiral.ladder_impedance(freq, resistance, onset)
+    series = series + values.via_resistance
     expected = 1 / (1 / complex(series) + 2j * math.pi * freq * values.crossing_capacitance)
 
     deck = f"""spiral model with plates=0

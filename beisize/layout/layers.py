@@ -7,6 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from beisize import kit
 from beisize.kit import pdk_root
 
 KIT = "ihp-sg13g2"
@@ -58,9 +59,7 @@ def lyp_path():
     return kit_root() / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
 
 
-def rules_path():
-    return (kit_root() / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib"
-            / "sg13g2_tech_mod.json")
+rules_path = kit.drc_rules_path
 
 
 def read_lyp(path=None):
@@ -94,23 +93,9 @@ def check_layers(path=None):
     return len(LAYERS)
 
 
-@lru_cache(maxsize=None)
-def _rules(path):
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"DRC rule values not found: {path}")
-    try:
-        return json.loads(path.read_text())["drc_rules"]
-    except (json.JSONDecodeError, KeyError) as error:
-        raise ValueError(f"{path}: no drc_rules table ({error})") from error
-
-
 def rule(name, path=None):
     """Value of one DRC rule (um or um2) as the kit's run_drc.py reads it."""
-    table = _rules(str(path or rules_path()))
-    if name not in table:
-        raise KeyError(f"rule {name} is not in the kit's DRC values")
-    return float(table[name])
+    return kit.drc_rule(name, path)
 
 
 def to_dbu(value):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from beisize import sizes
+from beisize import geometry, sizes
 from beisize.layout import layers, mim, spiral, tap
 from beisize.layout.layers import DBU, to_dbu, topvia1, topvia2
 
@@ -26,7 +26,7 @@ def read_sizes(path):
     coil = data["L1"]
     plate = data["C1"]
     try:
-        coil_size = spiral.SpiralSize(int(coil["turns"]), float(coil["width_um"]),
+        coil_size = geometry.Spiral(int(coil["turns"]), float(coil["width_um"]),
                                       float(coil["spacing_um"]), float(coil["inner_diameter_um"]),
                                       float(coil["margin_um"])).check()
         plate_size = mim.MimSize(float(plate["width_um"]), float(plate["length_um"])).check()
@@ -144,15 +144,13 @@ def spiral_entry(instance, record, nets):
         "margin": size.margin,
         "outer_diameter": round(size.outer_diameter, 3),
         "marker": box_um(record.marker),
-        "outer_lead": round(record.outer_lead, 3),
-        "underpass": round(record.underpass, 3),
-        "crossings": record.crossings,
+        "bridges": record.bridges,
         "lvs": {
             "model": "inductor",
             "w": size.width,
             "s": size.spacing,
-            "d": round(record.deck_diameter, 3),
-            "nr_r": record.deck_turns,
+            "d": size.inner_diameter,
+            "nr_r": size.turns,
         },
     }
 

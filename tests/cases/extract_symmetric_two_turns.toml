@@ -1,9 +1,9 @@
-# L1 drawn with two turns at the same w, s and din as trace_sizes.toml
+# Image trap sizes with one turn fewer than extract_symmetric_sizes.toml
 [L1]
 turns = 2
 width_um = 8.0
 spacing_um = 3.0
-inner_diameter_um = 70.0
+inner_diameter_um = 100.0
 margin_um = 10.0
 
 [C1]

@@ -1,4 +1,4 @@
-** Schematic netlist of the trap whose L1 differs from extract_sizes.toml
+** Schematic netlist of the trap whose L1 differs from extract_symmetric_sizes.toml
 .subckt trap t x vss
 *.PININFO t:B x:B vss:B
 XC1 t x cap_cmim w=16e-6 l=16e-6 m=1

@@ -1,0 +1,11 @@
+# Image trap sizes for the spiral trace tests, held apart from design/trap_sizes.toml
+[L1]
+turns = 2
+width_um = 10
+spacing_um = 3
+inner_diameter_um = 140.37
+margin_um = 10
+
+[C1]
+width_um = 15.7
+length_um = 15.7

@@ -2,7 +2,7 @@
 
 beisize turns an RF front-end specification into device sizes on IHP SG13G2. Its proving block is a current-reuse 5.9 GHz LNA with an inter-stage LC image trap and Q enhancement, on sg13_lv_nmos at 1.2 V, with cap_cmim, rppd and spiral inductors that the project draws itself.
 
-The first cell through the whole flow is the image trap: L1, an own octagonal spiral on TopMetal2, in parallel with C1, a cap_cmim, between the LNA's nodes t and x. Its notch sits at the 7.3 GHz image frequency.
+The first cell through the whole flow is the image trap: L1, an own symmetric octagonal spiral on TopMetal2 with TopMetal1 bridges, in parallel with C1, a cap_cmim, between the LNA's nodes t and x. Its notch sits at the 7.3 GHz image frequency.
 
 | Port | Meaning |
 |---|---|
@@ -47,6 +47,7 @@ The Python packages (numpy, scipy, optuna, scikit-rf, spicelib, jinja2, pytest, 
 | netlist | `make build/trap/trap.spice` (xschem) | build/trap/trap.spice |
 | layout | `beisize layout trap` | build/trap/trap.gds, build/trap/trap.spirals.json |
 | extraction | `beisize extract trap` | build/trap/trap_extracted.spice |
+| spiral read-back | `beisize extract --read-back` | printed table of drawn against read spiral geometry |
 | sign-off | `signoff run signoff/trap.toml` | build/signoff/trap/report.json |
 
 The specification is the locked file signoff/trap.limits.toml (and signoff/lna.limits.toml for the LNA). You never edit these copies. What is not met yet, or not built yet, stands in signoff/pending with its reason.
@@ -57,7 +58,7 @@ The specification is the locked file signoff/trap.limits.toml (and signoff/lna.l
 |---|---|
 | doc/tables_and_trap.rst | the device tables, the trap's closed forms, the published case and the first cut |
 | doc/trap.rst | the image trap cell, its sizes and sign-off results |
-| doc/spiral_geometry.rst | the spiral geometry that the generator draws and the model reads |
+| doc/spiral_geometry.rst | the spiral geometry that the generator draws, the model reads and the trace check measures |
 | doc/spiral_model.rst | the lumped spiral model and its skin-effect ladder |
 | doc/spirals.rst | the own extraction, what the kit's tools make of a spiral, and the trace check |
 | doc/design_review.rst | the design review findings, their fixes and the tests that cover them |
