@@ -188,6 +188,8 @@ It finds the LA and LB pins on the marker edge, then follows the winding from LA
      - a piece wider than the strip by more than 0.01 um, or narrower than it
    * - shape
      - rays and probes that disagree on the ring count, the widths, the spacings, din across x and y, the outer diameter or the margins by more than 0.01 um
+   * - sizes
+     - turns differ, or w, s, din or margin differ from the sizes by more than 0.01 um
    * - L
      - the traced L is more than 1 % from the L of the sizes
    * - record

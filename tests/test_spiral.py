@@ -357,13 +357,13 @@ def test_element_values():
     assert "too small" not in output
 
 
-def test_single_turn_subcircuit():
+def impedance_at(parameters, freq, folder):
+    """Z between la and lb of one inductor2 instance, sub grounded, from an ngspice .ac point."""
     from beisize import kit
 
-    freq = 5.9e9
-    deck = f"""spiral model with one turn
+    deck = f"""spiral model impedance
 .include {ROOT / 'models' / 'spiral.lib'}
-x1 la lb 0 inductor2 {spiral.spice_parameters(SINGLE)}
+x1 la lb 0 inductor2 {parameters}
 i1 lb la dc 0 ac 1
 rfloat lb 0 1e12
 .control
@@ -376,9 +376,14 @@ print zr zi
 .endc
 .end
 """
+    figures = kit.run_ngspice(deck, ROOT / "build" / "tests" / folder)
+    return complex(figures["zr"], figures["zi"])
+
+
+def test_single_turn_subcircuit():
+    freq = 5.9e9
     print("ngspice: inductor2 with one turn at 5.9 GHz")
-    figures = kit.run_ngspice(deck, ROOT / "build" / "tests" / "spiral_single")
-    simulated = complex(figures["zr"], figures["zi"])
+    simulated = impedance_at(spiral.spice_parameters(SINGLE), freq, "spiral_single")
     python = complex(spiral.impedance(SINGLE, freq))
     print(f"one turn: ngspice {simulated:.6f} ohm, python {python:.6f} ohm")
     assert abs(simulated / python - 1) < 1e-5
@@ -542,8 +547,6 @@ def test_ladder_keeps_the_formula_inductance(freq):
 
 
 def test_plates_off_leaves_out_the_substrate_capacitance():
-    from beisize import kit
-
     # Python network with the end plates removed
     freq = 5.9e9
     values = spiral.network(REFERENCE)
@@ -553,24 +556,8 @@ def test_plates_off_leaves_out_the_substrate_capacitance():
     series = series + values.via_resistance
     expected = 1 / (1 / complex(series) + 2j * math.pi * freq * values.crossing_capacitance)
 
-    deck = f"""spiral model with plates=0
-.include {ROOT / 'models' / 'spiral.lib'}
-x1 la lb 0 inductor2 {spiral.spice_parameters(REFERENCE, plates=False)}
-i1 lb la dc 0 ac 1
-rfloat lb 0 1e12
-.control
-set num_threads=1
-set numdgt=12
-ac lin 1 {freq:g} {freq:g}
-let zr = real(v(la) - v(lb))
-let zi = imag(v(la) - v(lb))
-print zr zi
-.endc
-.end
-"""
     print("ngspice: inductor2 with plates=0 at 5.9 GHz")
-    figures = kit.run_ngspice(deck, ROOT / "build" / "tests" / "spiral_plates")
-    simulated = complex(figures["zr"], figures["zi"])
+    simulated = impedance_at(spiral.spice_parameters(REFERENCE, plates=False), freq, "spiral_plates")
     print(f"plates=0: ngspice {simulated:.4f} ohm, Python {expected:.4f} ohm")
     assert abs(simulated / expected - 1) < 1e-3
 

@@ -621,3 +621,17 @@ def test_record_length_limit(good, key, offset, fails):
     trace = spirals.trace_layout(gds)[0]
     problem = spirals.compare_geometry("L1", trace, dict(entry, **{key: entry[key] + offset}))
     assert (problem is not None) == fails
+
+
+@pytest.mark.parametrize("case, fails, words", [
+    ("trace_sizes_margin_inside.toml", False, []),
+    ("trace_sizes_margin_outside.toml", True, ["traced geometry differs from the sizes: margin 10 against 10.015"]),
+    ("trace_sizes_din_outside.toml", True, ["traced geometry differs from the sizes: inner_diameter 140.37 against 140.39"]),
+])
+def test_sizes_length_limit(good, case, fails, words):
+    gds, record, _ = good
+    print(f"trace: sizes {case} against the drawn margin 10 um and din 140.37 um")
+    if fails:
+        expect_failure(gds, record, words, sizes=CASES / case)
+    else:
+        assert spirals.check(gds, CASES / case, record)[0].trace.margin == 10.0

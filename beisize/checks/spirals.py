@@ -562,7 +562,7 @@ def read_record(path):
 
 
 def _same(a, b):
-    return abs(a - b) <= LENGTH_TOLERANCE
+    return abs(a - b) <= LENGTH_TOLERANCE + 1e-9
 
 
 def _overlap(first, second):
@@ -586,6 +586,17 @@ def compare_geometry(name, trace, entry):
     return None
 
 
+def compare_sizes(name, trace, sized):
+    """Problem text when the traced turns, w, s, din or margin differ from the sizes by more than LENGTH_TOLERANCE."""
+    pairs = {"turns": (trace.turns, sized.turns), "width": (trace.width, sized.width),
+             "spacing": (trace.spacing, sized.spacing), "inner_diameter": (trace.inner_diameter, sized.inner_diameter),
+             "margin": (trace.margin, sized.margin)}
+    wrong = [f"{key} {drawn:g} against {size:g}" for key, (drawn, size) in pairs.items() if not _same(drawn, size)]
+    if wrong:
+        return f"{name}: traced geometry differs from the sizes: " + ", ".join(wrong)
+    return None
+
+
 def compare_inductance(name, traced, sized):
     """Problem text when the traced L is more than INDUCTANCE_TOLERANCE from the sized L."""
     error = traced / sized - 1
@@ -596,7 +607,7 @@ def compare_inductance(name, traced, sized):
 
 
 def check(gds, sizes_path, record_path, cell=None):
-    """Trace each spiral and hold it to the sizes (1 % in L) and to the record (geometry)."""
+    """Trace each spiral and hold it to the sizes (geometry and 1 % in L) and to the record (geometry)."""
     record = read_record(record_path)
     traces = trace_layout(gds, cell)
     results, problems = [], []
@@ -614,8 +625,11 @@ def check(gds, sizes_path, record_path, cell=None):
         if problem:
             problems.append(problem)
 
-        # hold L to the sizes
+        # hold the geometry and L to the sizes
         sized = read_sizes(sizes_path, name)
+        problem = compare_sizes(name, trace, sized)
+        if problem:
+            problems.append(problem)
         try:
             traced_inductance = model.inductance(trace.spiral())
         except ValueError as error:

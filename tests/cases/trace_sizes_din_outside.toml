@@ -1,0 +1,11 @@
+# Image trap sizes for the spiral trace tests, L1 with margin 10 um and din 140.39 um
+[L1]
+turns = 2
+width_um = 10
+spacing_um = 3
+inner_diameter_um = 140.39
+margin_um = 10
+
+[C1]
+width_um = 15.7
+length_um = 15.7
