@@ -73,3 +73,20 @@ def test_sizing_refuses_a_spiral_the_generator_cannot_draw(monkeypatch):
     monkeypatch.setattr(sizing.spiral, "design", lambda *args: spiral.Spiral(2, 10, 3, 55))
     with pytest.raises(ValueError, match="generator can draw"):
         sizing.size_trap()
+
+
+def test_drc_rules(tmp_path):
+    print("kit: TopVia2 size from the kit's DRC values")
+    assert kit.drc_rule("TV2_a") == 0.9
+
+    print("kit: a missing, a garbled and an incomplete rule table fail")
+    with pytest.raises(FileNotFoundError):
+        kit.drc_rule("TV2_a", tmp_path / "none.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"drc_rules": {"TV2_a": ')
+    with pytest.raises(ValueError, match="no drc_rules table"):
+        kit.drc_rule("TV2_a", garbled)
+    short = tmp_path / "short.json"
+    short.write_text('{"drc_rules": {"TV2_b": 1.06}}')
+    with pytest.raises(KeyError, match="TV2_a"):
+        kit.drc_rule("TV2_a", short)

@@ -1,8 +1,6 @@
 # Kit layers and rules
-import json
 import math
 import re
-from functools import lru_cache
 from pathlib import Path
 
 import klayout.db as db
@@ -57,9 +55,6 @@ def kit_root():
 
 def lyp_path():
     return kit_root() / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
-
-
-rules_path = kit.drc_rules_path
 
 
 def read_lyp(path=None):
