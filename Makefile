@@ -4,6 +4,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 TRAP := build/trap
+LNA := build/lna
 SIZES := design/trap_sizes.toml
 TABLES := build/tables
 JOBS ?= $(shell nproc)
@@ -13,10 +14,10 @@ TABLE_FILES := $(foreach device,$(DEVICES),$(foreach corner,$(CORNERS),$(TABLES)
 XSCHEM := HOME=$(CURDIR)/build/home xschem --rcfile xschem/xschemrc -n -s -q -x \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all check setup tables published trap signoff signoff-trap signoff-lna test pending clean
+.PHONY: all check setup tables published trap lna signoff signoff-trap signoff-lna test pending clean
 
 # main job
-all: setup tables published signoff-trap
+all: setup tables published signoff-trap signoff-lna
 
 # tests
 check: setup test
@@ -54,11 +55,20 @@ $(TRAP)/trap.spice: xschem/trap.sch xschem/spiral.sym
 $(TRAP)/trap_extracted.spice: $(TRAP)/trap.gds $(TRAP)/trap.spice beisize/extract.py beisize/checks/spirals.py models/spiral.lib
 	$(PYTHON) -m beisize extract trap --build $(TRAP)
 
+# LNA cell views
+lna: models/spiral.lib $(LNA)/lna.spice
+
+$(LNA)/lna.spice: xschem/lna.sch xschem/spiral.sym
+	mkdir -p $(LNA) build/home/.xschem
+	$(XSCHEM) -o $(LNA) -N lna.spice xschem/lna.sch
+	test -s $@
+	! grep -q 'IS MISSING' $@
+
 # sign-off
 signoff-trap: trap
 	signoff run signoff/trap.toml
 
-signoff-lna:
+signoff-lna: lna
 	signoff run signoff/lna.toml
 
 signoff: signoff-trap signoff-lna

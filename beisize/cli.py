@@ -4,13 +4,22 @@ import math
 import sys
 
 TRAP_SIZES = "design/trap_sizes.toml"
+LNA_SIZES = "design/lna_sizes.toml"
 
 
 def _netlist(args):
     from beisize import netlist
-    if args.cell != "trap":
+    cells = {
+        "trap": (TRAP_SIZES, "xschem/trap.sch", netlist.write_trap_schematic),
+        "lna": ("design/lna_sizes.toml", "xschem/lna.sch", netlist.write_lna_schematic),
+    }
+    if args.cell not in cells:
         raise SystemExit(f"beisize netlist: no generator for cell {args.cell}")
-    netlist.write_trap_schematic(args.sizes, args.out)
+    sizes_path, out_path, write = cells[args.cell]
+    try:
+        write(args.sizes or sizes_path, args.out or out_path)
+    except (ValueError, FileNotFoundError) as error:
+        raise SystemExit(f"beisize netlist: {error}") from error
 
 
 def _layout(args):
@@ -30,9 +39,17 @@ def _extract(args):
 
 def _size(args):
     from beisize import sizing
-    if args.cell != "trap":
+    if args.cell == "trap":
+        sizing.main_trap(args.out or TRAP_SIZES)
+        return
+    if args.cell != "lna":
         raise SystemExit(f"beisize size: no sizing for cell {args.cell}")
-    sizing.main_trap(args.out)
+    command = "beisize size lna" + "".join(f" --{name} {getattr(args, name):g}" for name in ("rf", "image")
+                                           if getattr(args, name) != {"rf": 5.9, "image": 7.3}[name])
+    try:
+        sizing.main_lna(args.out or LNA_SIZES, args.tables, args.work, args.rf * 1e9, args.image * 1e9, command)
+    except (ValueError, FileNotFoundError) as error:
+        raise SystemExit(f"beisize size: {error}") from error
 
 
 def _tables(args):
@@ -42,6 +59,17 @@ def _tables(args):
 
 def _trap(args):
     from beisize import trap
+    if args.from_y:
+        from beisize import interstage, kit, tables
+        try:
+            for corner in interstage.CORNERS:
+                result = interstage.trap_from_y(args.from_y, corner, args.tables, args.work)
+                for line in interstage.lines(result):
+                    print(line)
+        except (ValueError, FileNotFoundError, kit.KitError, kit.SimulationError, tables.TableError) as error:
+            raise SystemExit(f"beisize trap: {error}") from error
+        print(interstage.COUNTED)
+        return
     if args.published:
         from beisize import sizing, tables
         for line in trap.published_lines(trap.published_case()):
@@ -85,14 +113,18 @@ def main(argv=None):
     # size
     command = commands.add_parser("size", help="first-cut sizes of a cell")
     command.add_argument("cell")
-    command.add_argument("--out", default=TRAP_SIZES)
+    command.add_argument("--out", default=None, help="sizes file, design/<cell>_sizes.toml by default")
+    command.add_argument("--tables", default="build/tables")
+    command.add_argument("--work", default="build/size_lna", help="run folder of the stage runs")
+    command.add_argument("--rf", type=float, default=5.9, help="RF frequency in GHz")
+    command.add_argument("--image", type=float, default=7.3, help="image frequency in GHz")
     command.set_defaults(run=_size)
 
     # netlist
     command = commands.add_parser("netlist", help="xschem schematic from the sizes")
     command.add_argument("cell")
-    command.add_argument("--sizes", default=TRAP_SIZES)
-    command.add_argument("--out", default="xschem/trap.sch")
+    command.add_argument("--sizes", default=None, help="sizes file, design/<cell>_sizes.toml by default")
+    command.add_argument("--out", default=None, help="schematic, xschem/<cell>.sch by default")
     command.set_defaults(run=_netlist)
 
     # layout
@@ -119,6 +151,8 @@ def main(argv=None):
     # trap
     command = commands.add_parser("trap", help="trap closed forms and the published case")
     command.add_argument("--published", action="store_true", help="the published case and the first cut")
+    command.add_argument("--from-y", metavar="SIZES", help="the sized trap driven from node y at every corner")
+    command.add_argument("--work", default="build/interstage", help="run folder of the --from-y runs")
     command.add_argument("--tables", default="build/tables")
     command.add_argument("--width2", type=float, default=sizing.FIRST_CUT_WIDTH2, help="M2 width in um")
     command.add_argument("--load", type=float, default=sizing.FIRST_CUT_LOAD, help="second-stage load in ohm")

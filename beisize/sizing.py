@@ -184,3 +184,311 @@ def first_cut_lines(cut, corner="mos_tt", width1=FIRST_CUT_WIDTH1, width2=FIRST_
         f"cut_trap_rejection_ideal_db = {cut['rejection_ideal']:.2f}",
         f"cut_trap_rejection_ro1_db = {cut['rejection_ro1']:.2f}",
     ]
+
+
+# LNA first cut
+
+LNA_RF = 5.9e9
+LNA_IMAGE = 7.3e9
+PORT = 50.0
+FINGER = 5.0
+MIRROR_RATIO = 20
+SPIRAL_WIDTH = 10.0
+SPIRAL_SPACING = 3.0
+MIM_UNIT_MAX = 5e-12
+
+# Cout and the port present this resistance at d2. A full match to ro2 would
+# triple the Miller part of Cin2, which costs more gain at x than it gives.
+OUTPUT_LOAD = 70.0
+
+# DC blocks Cin and C2 are this many times the capacitance in series with them
+BLOCK_RATIO = 5.0
+
+# M2's high-frequency conductance limit is held to this share of Rb2's
+# conductance, so node x stays positive on Rb2 alone.
+CBS_SHARE = 0.5
+
+# M1's drain swings about as much as its gate at f_RF, because the series
+# resonance of C2, the trap and Cin2 holds node y low, so Cgd1 counts twice.
+MILLER1 = 1.0
+
+RB1 = 10e3
+RB2 = 2e3
+RPPD_WIDTH = 0.5
+RREF_WIDTH = 1.0
+RPPD_GRID = 0.01
+RPPD_LENGTH_MIN = 0.5
+
+# planned rfin pad, TopMetal2 over a Metal1 shield tied to vss
+PAD_SIDE = 60.0
+PAD_METAL = "TopMetal2"
+PAD_SHIELD = "Metal1"
+
+
+def pad_capacitance(side=PAD_SIDE, stack=None):
+    """Plate capacitance of the shielded pad, from the kit's ITF heights and permittivities."""
+    stack = stack or spiral.read_stack()
+    pad, shield = stack.conductor(PAD_METAL), stack.conductor(PAD_SHIELD)
+    gap = pad.bottom - shield.top
+    permittivity = stack.permittivity(shield.top, pad.bottom)
+    return 8.8541878128e-12 * permittivity * (side * 1e-6) ** 2 / (gap * 1e-6)
+
+
+def mim_side(capacitance):
+    """Side of a square cap_cmim of the given capacitance, on the MIM grid."""
+    if capacitance <= 0:
+        raise ValueError(f"a MIM of {capacitance:g} F can't be drawn")
+    area, edge, value = MIM_AREA * 1e15, MIM_EDGE * 1e15, capacitance * 1e15
+    side = (-4 * edge + math.sqrt(16 * edge ** 2 + 4 * area * value)) / (2 * area)
+    return max(round(round(side / MIM_GRID) * MIM_GRID, 2), 1.15)
+
+
+def mim(capacitance):
+    """Square cap_cmim units in parallel, none above MIM_UNIT_MAX."""
+    count = max(1, math.ceil(capacitance / MIM_UNIT_MAX - 1e-9))
+    side = mim_side(capacitance / count)
+    return {"kind": "mim", "width_um": side, "length_um": side, "count": count,
+            "capacitance_ff": count * mim_capacitance(side, side) * 1e15}
+
+
+def rppd(resistance, width=RPPD_WIDTH):
+    """rppd length for a resistance, with the kit's head term of 70 ohm um over w."""
+    length = round((resistance - 70.0 / width) * (width + 0.006) / 260.0 / RPPD_GRID) * RPPD_GRID
+    if length < RPPD_LENGTH_MIN:
+        raise ValueError(f"an rppd of {width:g} um can't be as low as {resistance:g} ohm "
+                         f"within the kit's {RPPD_LENGTH_MIN:g} um least length")
+    value = 70.0 / width + 260.0 * length / (width + 0.006)
+    return {"kind": "rppd", "width_um": width, "length_um": round(length, 2), "resistance_ohm": value}
+
+
+def spiral_entry(geometry):
+    return {"kind": "spiral", "turns": geometry.turns, "width_um": geometry.width,
+            "spacing_um": geometry.spacing, "inner_diameter_um": geometry.inner_diameter,
+            "margin_um": geometry.margin, "inductance_nh": spiral.inductance(geometry) * 1e9}
+
+
+def nmos(width, length=FIRST_CUT_LENGTH):
+    fingers = width / FINGER
+    if width <= 0 or fingers != int(fingers):
+        raise ValueError(f"a width of {width:g} um is not a whole number of {FINGER:g} um fingers")
+    return {"kind": "nmos", "width_um": width, "length_um": length, "fingers": int(fingers)}
+
+
+def coil(wanted, name):
+    """The spiral of the project's width and spacing for a wanted L, named in a refusal."""
+    if wanted <= 0:
+        raise ValueError(f"{name} would need {wanted * 1e9:g} nH")
+    try:
+        return check_drawable(spiral.design(wanted, SPIRAL_WIDTH, SPIRAL_SPACING))
+    except ValueError as error:
+        raise ValueError(f"{name}: {error}") from error
+
+
+def diode_bias(table, density, length=FIRST_CUT_LENGTH, temp=27.0):
+    """VGS of a diode-connected device at a current density, VDS = VGS."""
+    axes = table.axes
+    low, high = max(axes["vgs"][0], axes["vds"][0]) + 0.05, min(axes["vgs"][-1], axes["vds"][-1])
+
+    def error(vgs):
+        return float(table.lookup("id", vgs, vgs, 0.0, length, temp)) - density
+
+    if error(low) > 0 or error(high) < 0:
+        raise ValueError(f"a diode of this device can't carry {density * 1e6:g} uA/um "
+                         f"between {low:g} and {high:g} V")
+    return brentq(error, low, high, xtol=1e-6)
+
+
+def stage_admittances(values, folder, corner="tt", temp=27.0, load=None):
+    """Admittances of the stages at f_RF from one ngspice .ac run, in S."""
+    from beisize import kit
+    from beisize.tables import TEMPLATES
+    deck = TEMPLATES.get_template("stages.sp.j2").render(
+        command="beisize size lna", corner_lines=kit.corner_lines(mos=corner),
+        spiral_lib=spiral.LIBRARY, temp=f"{temp:g}", rf=f"{values['rf']:g}", vdd=f"{values['vdd']:g}",
+        length=f"{FIRST_CUT_LENGTH:g}", current=f"{values['current']:g}",
+        width1=f"{values['width1']:g}", fingers1=int(values["width1"] / FINGER),
+        width2=f"{values['width2']:g}", fingers2=int(values["width2"] / FINGER),
+        vgs1=f"{values['vgs1']:.6f}", vds1=f"{values['vds1']:.6f}", cbs=f"{values['cbs']:g}",
+        load=load is not None, port=f"{PORT:g}",
+        ld=spiral.spice_parameters(load[0]) if load else "", cout=f"{load[1]:g}" if load else "",
+    )
+    figures = kit.run_ngspice(deck, folder)
+    names = ["g_dd2", "b_dd2", "g_dd1", "b_dd1"] + (["g_in2", "b_in2"] if load else [])
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise ValueError(f"the stage run in {folder} printed no {missing[0]}")
+    return figures
+
+
+def cbs_for(gm2, cgs2, target):
+    """Larger Cbs that holds the conductance limit of M2 to the target magnitude."""
+    # The limit is largest, gm2/4, at Cbs = Cgs2, so no Cbs reaches a greater target.
+    if target <= 0 or target >= gm2 / 4:
+        return None
+
+    def error(cbs):
+        return abs(trap.conductance_limit(gm2, cgs2, cbs)) - target
+
+    return brentq(error, cgs2, 1e-9, xtol=1e-16)
+
+
+def check_frequencies(rf, image, ft):
+    if not 0 < rf < image:
+        raise ValueError(f"the RF frequency {rf / 1e9:g} GHz must lie below the image {image / 1e9:g} GHz")
+    if image > ft / 2:
+        raise ValueError(f"the image at {image / 1e9:g} GHz lies above half the {ft / 1e9:.1f} GHz fT of M1, "
+                         "where the tables' quasi-static gm and Cgg no longer hold")
+
+
+def size_lna(table, folder, rf=LNA_RF, image=LNA_IMAGE, vdd=FIRST_CUT_VDD, current=FIRST_CUT_CURRENT,
+             width1=FIRST_CUT_WIDTH1, width2=100.0, length=FIRST_CUT_LENGTH, temp=27.0):
+    """First cut of every LNA element at the typical corner, with the notes that explain it."""
+    omega = 2 * math.pi * rf
+    notes = []
+    sizes = {}
+
+    # stack bias
+    vgs2 = stack_bias(table, current, width2, vdd, length, temp)
+    vds1 = vdd - vgs2
+    vgs1 = float(table.vgs_for(current / width1, vds1, 0.0, length, temp))
+    bias1 = (vgs1, vds1, 0.0, length, temp)
+    bias2 = (vgs2, vgs2, vdd - vgs2, length, temp)
+    gm1, cgg1, cgd1 = (float(table.lookup(name, *bias1)) * width1 for name in ("gm", "cgg", "cgd"))
+    gm2, cgg2, cgd2 = (float(table.lookup(name, *bias2)) * width2 for name in ("gm", "cgg", "cgd"))
+    check_frequencies(rf, image, float(table.lookup("ft", *bias1)))
+    notes.append(f"VGS2 {vgs2:.4f} V, VDS1 {vds1:.4f} V, VGS1 {vgs1:.4f} V")
+    notes.append(f"M1 gm {gm1 * 1e3:.2f} mS, Cgg {cgg1 * 1e15:.1f} fF, Cgd {cgd1 * 1e15:.1f} fF")
+    notes.append(f"M2 gm {gm2 * 1e3:.2f} mS, Cgg {cgg2 * 1e15:.1f} fF, Cgd {cgd2 * 1e15:.1f} fF")
+    sizes["M1"] = nmos(width1, length)
+    sizes["M2"] = nmos(width2, length)
+
+    # mirror
+    if width1 % (MIRROR_RATIO * FINGER):
+        raise ValueError(f"M1 of {width1:g} um is not {MIRROR_RATIO} times a whole number of fingers")
+    vgsb = diode_bias(table, current / width1, length, temp)
+    reference = current / MIRROR_RATIO
+    sizes["Mb"] = nmos(width1 / MIRROR_RATIO, length)
+    sizes["Rref"] = rppd((vdd - vgsb) / reference, RREF_WIDTH)
+    sizes["Rb1"] = rppd(RB1)
+    sizes["Rb2"] = rppd(RB2)
+    notes.append(f"mirror VGS {vgsb:.4f} V, {reference * 1e6:.1f} uA, "
+                 f"{vdd - vgsb:.3f} V across Rref")
+
+    # Cbs from the conductance limit
+    cgs2 = cgg2 - cgd2
+    cbs = cbs_for(gm2, cgs2, CBS_SHARE / sizes["Rb2"]["resistance_ohm"])
+    if cbs is None:
+        raise ValueError("no Cbs holds the conductance limit of M2 to its share of Rb2")
+    sizes["Cbs"] = mim(cbs)
+    cbs = sizes["Cbs"]["capacitance_ff"] * 1e-15
+    notes.append(f"Cbs {cbs * 1e12:.2f} pF, conductance limit "
+                 f"{trap.conductance_limit(gm2, cgs2, cbs) * 1e3:.3f} mS against Rb2's "
+                 f"{1e3 / sizes['Rb2']['resistance_ohm']:.3f} mS")
+
+    # drain admittances
+    values = {"rf": rf, "vdd": vdd, "current": current, "width1": width1, "width2": width2,
+              "vgs1": vgs1, "vds1": vds1, "cbs": cbs}
+    stages = stage_admittances(values, Path(folder) / "stages", temp=temp)
+    cdd1, cdd2 = stages["b_dd1"] / omega, stages["b_dd2"] / omega
+    notes.append(f"drain capacitance M1 {cdd1 * 1e15:.1f} fF, M2 {cdd2 * 1e15:.1f} fF, "
+                 f"ro2 {1 / stages['g_dd2']:.0f} ohm")
+
+    # output L-match, Cout in series with the port and Ld across d2
+    quality = math.sqrt(OUTPUT_LOAD / PORT - 1)
+    sizes["Cout"] = mim(1 / (omega * quality * PORT))
+    cout = sizes["Cout"]["capacitance_ff"] * 1e-15
+    port = 1 / (PORT + 1 / (1j * omega * cout))
+    ld_wanted = 1 / (omega * (omega * cdd2 + port.imag))
+    for _ in range(3):
+        ld = coil(ld_wanted, "Ld")
+        plate = spiral.describe(ld)["end_capacitance_ff"] * 1e-15 / 2
+        ld_wanted = 1 / (omega * (omega * (cdd2 + plate) + port.imag))
+    sizes["Ld"] = spiral_entry(ld)
+    notes.append(f"Cout and the port give {1 / port.real:.1f} ohm at d2")
+
+    # Cin2 of the loaded M2
+    stages = stage_admittances(values, Path(folder) / "loaded", temp=temp,
+                               load=(ld, cout))
+    cin2 = stages["b_in2"] / omega
+    notes.append(f"Cin2 {cin2 * 1e15:.1f} fF and conductance {stages['g_in2'] * 1e3:.3f} mS "
+                 "into the loaded M2 at f_RF")
+
+    # trap, with C2 in series with Cin2
+    sizes["C2"] = mim(BLOCK_RATIO * cin2)
+    c2 = sizes["C2"]["capacitance_ff"] * 1e-15
+    series = cin2 * c2 / (cin2 + c2)
+    c1, l1 = trap.size_for(rf, image, series)
+    l1_geometry = coil(l1, "L1")
+    side = brentq(lambda a: trap_notch(l1_geometry, a)[0] - image, 6.0, 30.0, xtol=1e-4)
+    side = round(round(side / MIM_GRID) * MIM_GRID, 2)
+    sizes["L1"] = spiral_entry(l1_geometry)
+    sizes["C1"] = {"kind": "mim", "width_um": side, "length_um": side, "count": 1,
+                   "capacitance_ff": mim_capacitance(side, side) * 1e15}
+    notes.append(f"C1 {c1 * 1e15:.1f} fF and L1 {l1 * 1e9:.3f} nH from the closed forms, then C1 "
+                 f"{sizes['C1']['capacitance_ff']:.1f} fF for the model's notch at {image / 1e9:g} GHz")
+
+    # L2 against node y
+    l2 = coil(1 / (omega ** 2 * cdd1), "L2")
+    sizes["L2"] = spiral_entry(l2)
+
+    # input match through the pad, Cin, Lg and Ls
+    pad = pad_capacitance()
+    target = 1 / (1 / PORT - 1j * omega * pad)
+    cin1 = cgg1 + MILLER1 * cgd1
+    sizes["Cin"] = mim(BLOCK_RATIO * cin1)
+    cin = sizes["Cin"]["capacitance_ff"] * 1e-15
+    resistance = 0.0
+    for _ in range(6):
+        ls_wanted = (target.real - resistance) * cin1 / gm1
+        lg_wanted = (target.imag + 1 / (omega * cin1) + 1 / (omega * cin)) / omega - ls_wanted
+        ls, lg = coil(ls_wanted, "Ls"), coil(lg_wanted, "Lg")
+        resistance = sum(float(spiral.resistance_exact(g, rf)) for g in (ls, lg))
+    sizes["Ls"], sizes["Lg"] = spiral_entry(ls), spiral_entry(lg)
+    notes.append(f"the rfin pad ({PAD_SIDE:g} um of {PAD_METAL} over {PAD_SHIELD}) adds {pad * 1e15:.2f} fF, "
+                 f"so the chain must show {target.real:.2f} {target.imag:+.2f}j ohm")
+    notes.append(f"M1 input {cin1 * 1e15:.1f} fF, Lg and Ls loss {resistance:.2f} ohm at f_RF")
+
+    sizes["bias"] = {"vdd_v": vdd, "current_ma": current * 1e3, "mirror_ratio": MIRROR_RATIO,
+                     "pad_capacitance_ff": pad * 1e15}
+    return sizes, notes
+
+
+ORDER = ("Cin", "Lg", "M1", "Ls", "L2", "Cbs", "C2", "L1", "C1", "M2", "Rb2", "Ld", "Cout", "Mb", "Rref", "Rb1")
+
+
+def _value(value):
+    if isinstance(value, str):
+        return f'"{value}"'
+    if isinstance(value, int):
+        return str(value)
+    return f"{round(value, 4):g}"
+
+
+def lna_text(sizes, notes, command):
+    """design/lna_sizes.toml as text, with the command and the notes of the first cut."""
+    lines = ["# LNA sizes", f"# Generated by '{command}' from the typical tables. Edit the sizing, not this file."]
+    lines += [f"# {note}" for note in notes]
+    for section in ("bias",) + ORDER:
+        lines += ["", f"[{section}]"]
+        lines += [f"{key} = {_value(value)}" for key, value in sizes[section].items()]
+    return "\n".join(lines) + "\n"
+
+
+def main_lna(out_path, tables_folder, work, rf=LNA_RF, image=LNA_IMAGE, command="beisize size lna"):
+    """Size the LNA and write its sizes file, writing nothing when any step fails."""
+    from beisize import sizes as sizes_file
+    from beisize import tables
+    table = tables.load("sg13_lv_nmos", "tt", tables_folder)
+    sizes, notes = size_lna(table, work, rf, image)
+    for note in notes:
+        print(f"size: {note}")
+    text = lna_text(sizes, notes, command)
+
+    # read the text back before it replaces the file
+    out_path = Path(out_path)
+    partial = Path(work) / "lna_sizes.toml"
+    partial.write_text(text)
+    sizes_file.read_lna(partial)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    out_path.write_text(text)
+    print(f"size: wrote {out_path}")

@@ -21,12 +21,12 @@ The design review of the LNA plan worked cases through it before any design work
      - A replica stack for the gate of M2 needs 1.21 to 1.38 V, and a resistor feed starves the current at ss and -40 C
      - high
      - Gate of M2 fed from vdd through Rb2, current set by a mirror on M1, VSB as a table axis
-     - Not built yet: the operating-point bench of the LNA schematic part (beisize:schematic:lna)
+     - benches/op.sp on the LNA schematic at the three corners in `signoff run signoff/lna.toml`, with the own rows m1_headroom_mv and m2_headroom_mv (at least 50 mV), and tests/test_op_bench.py against a second reading of the operating point. Not run yet: the crossings (beisize:crossing:*)
    * - 3
      - Q enhancement with Cbs of 1 to 10 pF gives 2 to 7 times the L1 loss, and a kicked first cut oscillated
      - medium
      - Cbs is a sized MIM and the optimiser keeps the conductance at x positive with margin
-     - tests/test_trap.py: Z_in of M2 with Cbs and its conductance against an ngspice .ac run at 1, 5.9 and 20 GHz, and the conductance against its high-frequency limit. Not built yet: the node-x check of the stability part (lna:spec:k_min, lna:spec:ring_mv)
+     - tests/test_trap.py: Z_in of M2 with Cbs and its conductance against an ngspice .ac run at 1, 5.9 and 20 GHz, and the conductance against its high-frequency limit. The first cut sizes Cbs from that limit (doc/lna.rst). Not built yet: the node-x check of the stability part (lna:spec:k_min, lna:spec:ring_mv)
    * - 4
      - Magic does not extract IHP inductors and merges the nets on either side of each spiral; the kit's KLayout deck drops the metal inside the marker from connectivity
      - high
@@ -56,7 +56,7 @@ The design review of the LNA plan worked cases through it before any design work
      - Driven from M1 instead of a voltage source, the trap gives 10.6 to 13.8 dB of rejection, and 10 % more C1 moves the pole from 5.87 to 5.68 GHz
      - high
      - Budgets use the real impedance at y and the selectivity of both matches, the inter-stage loaded Q is kept near 5, and the crossings with opposite passives are run
-     - tests/test_trap.py: the ratio driven from 50 and 360 ohm and from a complex source, and the rejection from 360 ohm, against ngspice .ac runs. `beisize trap --published` prints the first cut's rejection from ro of M1. Not built yet: the crossing runs (beisize:crossing:*)
+     - tests/test_trap.py: the ratio driven from 50 and 360 ohm and from a complex source, and the rejection from 360 ohm, against ngspice .ac runs. `beisize trap --published` prints the first cut's rejection from ro of M1, and `beisize trap --from-y` the LNA's trap alone from the real impedance at y at both cap corners, beside the sp bench's rejection_db (doc/lna.rst, tests/test_interstage.py). Not built yet: the crossing runs (beisize:crossing:*)
    * - 10
      - cap_cmim mismatch moves a 100 um2 C1 by 0.1 % and the spiral has no statistical term, so the Monte Carlo rows pass by construction
      - medium

@@ -7,11 +7,13 @@ from beisize import kit
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def bench_deck(bench, netlist, cap="typ", temp=27):
-    """A bench with the cell's netlist, the kit's cap corner and the spiral model, as signoff builds it."""
+def bench_deck(bench, netlist, cap="typ", temp=27, res=None, mos=None, vdd=None):
+    """A bench with the cell's netlist, the kit's corners and the spiral model, as signoff builds it."""
     text = (ROOT / "benches" / bench).read_text()
     body, end = text.rsplit(".end", 1)
-    lines = [body.rstrip(), f".temp {temp}"] + kit.corner_lines(cap)
+    lines = [body.rstrip(), f".temp {temp}"] + kit.corner_lines(cap, res=res, mos=mos)
+    if vdd is not None:
+        lines.append(f".param vdd={vdd:g}")
     lines += [f".include {ROOT / 'models' / 'spiral.lib'}", netlist.strip(), ".end", ""]
     return "\n".join(lines)
 

@@ -1,0 +1,251 @@
+# S-parameter bench figures
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+SWEEP_FILE = "sp_s.data"
+SUPPLY_FILE = "sp_op.data"
+SCALE = "frequency"
+PARAMETERS = ("S_1_1", "S_2_1", "S_1_2", "S_2_2")
+SUPPLY = "idd"
+
+CARRIER = 5.9e9
+IMAGE = 7.3e9
+MATCH_BAND = (5.7e9, 6.1e9)
+STABILITY_SPAN = (0.1e9, 20e9)
+NOTCH_SPAN = (6.5e9, 8.5e9)
+
+# Sweep points come back from ngspice a few ulp off their nominal values, so band edges get
+# this relative slack.
+EDGE_SLACK = 1e-6
+
+
+class BenchDataError(ValueError):
+    pass
+
+
+class FigureError(ValueError):
+    pass
+
+
+# data files
+
+def read_columns(path):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale, by name.
+
+    A complex vector takes two columns under the same name, which are joined again."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchDataError(f"{path}: no such data file")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchDataError(f"{path}: unreadable ({error})") from None
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise BenchDataError(f"{path}: no data rows")
+    header, rows = lines[0], lines[1:]
+
+    # read every row as numbers
+    table = []
+    for number, fields in enumerate(rows, start=2):
+        if len(fields) != len(header):
+            raise BenchDataError(f"{path} line {number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise BenchDataError(f"{path} line {number}: not a row of numbers") from None
+        if not all(np.isfinite(values)):
+            raise BenchDataError(f"{path} line {number}: NaN or infinite value")
+        table.append(values)
+    table = np.array(table)
+
+    # join real and imaginary halves
+    columns = {}
+    index = 0
+    while index < len(header):
+        name = header[index]
+        if name in columns:
+            raise BenchDataError(f"{path}: column {name} appears twice")
+        if index + 1 < len(header) and header[index + 1] == name:
+            columns[name] = table[:, index] + 1j * table[:, index + 1]
+            index += 2
+        else:
+            columns[name] = table[:, index]
+            index += 1
+    return columns
+
+
+def read_sweep(path):
+    """Frequency and the four S-parameters of the sweep file."""
+    columns = read_columns(path)
+    for name in (SCALE,) + PARAMETERS:
+        if name not in columns:
+            raise BenchDataError(f"{path}: no column {name}")
+    freq = columns[SCALE]
+    if np.iscomplexobj(freq):
+        raise BenchDataError(f"{path}: column {SCALE} is not real")
+    for name in PARAMETERS:
+        if not np.iscomplexobj(columns[name]):
+            raise BenchDataError(f"{path}: column {name} has no imaginary part")
+    check_sweep(freq)
+    return (freq,) + tuple(columns[name] for name in PARAMETERS)
+
+
+def read_supply(path):
+    """Supply current at the operating point, A."""
+    columns = read_columns(path)
+    if SUPPLY not in columns:
+        raise BenchDataError(f"{path}: no column {SUPPLY}")
+    values = columns[SUPPLY]
+    if np.iscomplexobj(values) or len(values) != 1:
+        raise BenchDataError(f"{path}: column {SUPPLY} is not one real value")
+    return float(values[0])
+
+
+# sweep and bands
+
+def check_sweep(freq):
+    freq = np.asarray(freq)
+    if freq.ndim != 1 or len(freq) < 3:
+        raise BenchDataError("the sweep has fewer than 3 points")
+    if not np.all(np.isfinite(freq)) or np.any(np.diff(freq) <= 0):
+        raise BenchDataError("the sweep frequencies do not rise")
+
+
+def check_covers(freq, low, high):
+    if freq[0] > low * (1 + EDGE_SLACK) or freq[-1] < high * (1 - EDGE_SLACK):
+        raise BenchDataError(f"the sweep {freq[0] / 1e9:g} to {freq[-1] / 1e9:g} GHz does not cover "
+                             f"{low / 1e9:g} to {high / 1e9:g} GHz")
+
+
+def value_at(freq, values, target):
+    """A real figure at one frequency, interpolated between sweep points."""
+    check_covers(freq, target, target)
+    return float(np.interp(target, freq, values))
+
+
+def band_values(freq, values, low, high):
+    """Sweep points from low to high, with both edges interpolated."""
+    check_covers(freq, low, high)
+    inside = (freq > low) & (freq < high)
+    edges = np.interp([low, high], freq, values)
+    return np.concatenate(([edges[0]], np.asarray(values)[inside], [edges[1]]))
+
+
+def worst_in_band(freq, values, low, high):
+    """The largest value from low to high."""
+    return float(np.max(band_values(freq, values, low, high)))
+
+
+def least_in_span(freq, values, low, high):
+    """The least value from low to high."""
+    return float(np.min(band_values(freq, values, low, high)))
+
+
+# figures of a two-port
+
+def db20(values):
+    with np.errstate(divide="ignore"):
+        return 20 * np.log10(np.abs(values))
+
+
+def rollett_k(s11, s21, s12, s22):
+    delta = s11 * s22 - s12 * s21
+    with np.errstate(divide="ignore"):
+        return ((1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2)
+                / (2 * np.abs(s12 * s21)))
+
+
+def load_mu(s11, s21, s12, s22):
+    """Edwards-Sinsky mu of the load side."""
+    delta = s11 * s22 - s12 * s21
+    with np.errstate(divide="ignore"):
+        return (1 - np.abs(s11) ** 2) / (np.abs(s22 - np.conj(s11) * delta) + np.abs(s12 * s21))
+
+
+def notch_frequency(freq, magnitude, low, high):
+    """Frequency of the least magnitude from low to high, refined by a parabola through its neighbours."""
+    check_covers(freq, low, high)
+    magnitude = np.asarray(magnitude)
+    inside = np.flatnonzero((freq >= low * (1 - EDGE_SLACK)) & (freq <= high * (1 + EDGE_SLACK)))
+    if len(inside) < 3:
+        raise BenchDataError(f"fewer than 3 sweep points from {low / 1e9:g} to {high / 1e9:g} GHz")
+    least = inside[np.argmin(magnitude[inside])]
+    if least in (inside[0], inside[-1]):
+        raise FigureError(f"the least S21 from {low / 1e9:g} to {high / 1e9:g} GHz lies at the edge, "
+                          f"{freq[least] / 1e9:g} GHz")
+    if not magnitude[least] < magnitude[least + 1]:
+        raise FigureError(f"S21 is flat at its least from {low / 1e9:g} to {high / 1e9:g} GHz, "
+                          f"{freq[least] / 1e9:g} GHz")
+
+    # fit about the least point, in GHz, to keep the fit well conditioned
+    offsets = (freq[least - 1:least + 2] - freq[least]) / 1e9
+    curve, slope, _ = np.polyfit(offsets, magnitude[least - 1:least + 2], 2)
+    return float(freq[least] - slope / (2 * curve) * 1e9)
+
+
+def figures(freq, s11, s21, s12, s22, idd):
+    """The bench's figures in the order printed, and why any of them could not be had."""
+    check_sweep(freq)
+    gain = db20(s21)
+    s21_db = value_at(freq, gain, CARRIER)
+    results = {
+        "s21_db": s21_db,
+        "s11_db": worst_in_band(freq, db20(s11), *MATCH_BAND),
+        "s22_db": worst_in_band(freq, db20(s22), *MATCH_BAND),
+        "rejection_db": s21_db - value_at(freq, gain, IMAGE),
+        "idd_ma": idd * 1e3,
+        "k_min": least_in_span(freq, rollett_k(s11, s21, s12, s22), *STABILITY_SPAN),
+        "mu_min": least_in_span(freq, load_mu(s11, s21, s12, s22), *STABILITY_SPAN),
+    }
+    failures = {}
+    try:
+        results["notch_ghz"] = notch_frequency(freq, np.abs(s21), *NOTCH_SPAN) / 1e9
+    except FigureError as error:
+        failures["notch_ghz"] = str(error)
+
+    # drop figures that are not finite numbers
+    for name, value in list(results.items()):
+        if not np.isfinite(value):
+            failures[name] = f"{name} is {value}"
+            del results[name]
+    return results, failures
+
+
+def bench_figures(folder):
+    """Figures of one run folder, and why any of them could not be had."""
+    folder = Path(folder)
+    sweep = read_sweep(folder / SWEEP_FILE)
+    return figures(*sweep, read_supply(folder / SUPPLY_FILE))
+
+
+def main(argv=None):
+    arguments = sys.argv[1:] if argv is None else list(argv)
+    if len(arguments) > 1:
+        print("usage: sp.py [RUN_FOLDER]", file=sys.stderr)
+        return 2
+    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("sp: error: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+
+    # print no figure from bad data
+    try:
+        results, failures = bench_figures(folder)
+    except BenchDataError as error:
+        print(f"sp: error: {error}", file=sys.stderr)
+        return 1
+
+    # print the good figures, then fail on the rest
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    for name, reason in failures.items():
+        print(f"sp: error: no {name}: {reason}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,12 @@
+* cap corners without cap_wcs, whose cap_carea is set in cap_bcs alone
+.LIB cap_typ
+.param cap_carea = 1.5E-15
+.ENDL cap_typ
+
+.LIB cap_bcs
+.param cap_carea = 0.9*1.5E-15
+.ENDL cap_bcs
+
+.LIB cap_wcs
+.param cap_cpara  = 1.1
+.ENDL cap_wcs

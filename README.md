@@ -10,17 +10,19 @@ The first cell through the whole flow is the image trap: L1, an own symmetric oc
 | x | trap output, the gate of the second stage |
 | vss | substrate tie under the spiral |
 
+The LNA itself stands at its first cut on the schematic (doc/lna.rst). Its ports are rfin, rfout, vdd and vss, and it makes its own bias.
+
 ## Set-up
 
 On a fresh machine with the tools listed below, you run the main job with
 
     make all
 
-which installs the package, builds the device tables, prints the published case and the first cut of the trap, builds the trap cell's spiral model, schematic netlist, layout and own extraction, and runs `signoff run signoff/trap.toml`. You run the tests with
+which installs the package, builds the device tables, prints the published case and the first cut of the trap, builds the trap cell's spiral model, schematic netlist, layout and own extraction, runs `signoff run signoff/trap.toml`, netlists the LNA schematic and runs `signoff run signoff/lna.toml`. You run the tests with
 
     make check
 
-CI (`.ci/run`) calls `make check`, prints signoff/pending, rebuilds the device tables and the published case, builds the trap cell and runs `signoff run` on signoff/trap.toml and signoff/lna.toml.
+CI (`.ci/run`) calls `make check`, prints signoff/pending, rebuilds the device tables and the published case, builds the trap cell and the LNA netlist, and runs `signoff run` on signoff/trap.toml and signoff/lna.toml.
 
 ## Tools
 
@@ -49,6 +51,11 @@ The Python packages (numpy, scipy, optuna, scikit-rf, spicelib, jinja2, pytest, 
 | extraction | `beisize extract trap` | build/trap/trap_extracted.spice |
 | spiral read-back | `beisize extract --read-back` | printed table of drawn against read spiral geometry |
 | sign-off | `signoff run signoff/trap.toml` | build/signoff/trap/report.json |
+| LNA sizes | `beisize size lna` | design/lna_sizes.toml |
+| LNA schematic | `beisize netlist lna` | xschem/lna.sch |
+| LNA netlist | `make lna` (xschem) | build/lna/lna.spice |
+| trap from node y | `beisize trap --from-y design/lna_sizes.toml` | printed rejection of the trap alone at each corner |
+| LNA sign-off | `signoff run signoff/lna.toml` | build/signoff/lna/report.json |
 
 The specification is the locked file signoff/trap.limits.toml (and signoff/lna.limits.toml for the LNA). You never edit these copies. What is not met yet, or not built yet, stands in signoff/pending with its reason.
 
@@ -58,6 +65,7 @@ The specification is the locked file signoff/trap.limits.toml (and signoff/lna.l
 |---|---|
 | doc/tables_and_trap.rst | the device tables, the trap's closed forms, the published case and the first cut |
 | doc/trap.rst | the image trap cell, its sizes and sign-off results |
+| doc/lna.rst | the LNA's first cut, its bias and its results on the schematic |
 | doc/spiral_geometry.rst | the spiral geometry that the generator draws, the model reads and the trace check measures |
 | doc/spiral_model.rst | the lumped spiral model and its skin-effect ladder |
 | doc/spirals.rst | the own extraction, what the kit's tools make of a spiral, and the trace check |
