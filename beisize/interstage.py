@@ -1,7 +1,6 @@
 # Trap driven from node y
 import math
 import re
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -31,12 +30,7 @@ COUNTED = ("trap from y: the drain current of M1 into ro1 and Cdd1 of M1 from th
 def spec_corners(path=SPEC):
     """Corners of the LNA specification by name, with the typical sections where a key is left out."""
     path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"specification not found: {path}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise ValueError(f"{path}: not valid TOML: {error}") from error
+    data = sizes_file.read_toml(path, "specification")
     corners = {}
     for entry in data.get("corner", []):
         name = entry.get("name")

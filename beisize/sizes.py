@@ -10,13 +10,7 @@ TRAP_KEYS = {
 
 def read_trap(path):
     """Read design/trap_sizes.toml, failing on a missing file or key."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"sizes file not found: {path}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise ValueError(f"{path}: not valid TOML: {error}") from error
+    data = read_toml(path)
 
     # check every key and type
     for section, keys in TRAP_KEYS.items():
@@ -47,10 +41,11 @@ WHOLE_KEYS = ("turns", "count", "fingers")
 BIAS_KEYS = ("vdd_v", "current_ma", "mirror_ratio", "pad_capacitance_ff")
 
 
-def _read(path):
+def read_toml(path, what="sizes file"):
+    """A TOML file as a dict, failing on a missing file or a syntax error."""
     path = Path(path)
     if not path.is_file():
-        raise FileNotFoundError(f"sizes file not found: {path}")
+        raise FileNotFoundError(f"{what} not found: {path}")
     try:
         return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
@@ -70,7 +65,7 @@ def _check_numbers(path, section, values, keys):
 
 def read_lna(path):
     """Read design/lna_sizes.toml, failing on a missing file, section, key or kind."""
-    data = _read(path)
+    data = read_toml(path)
 
     # bias and every element of the circuit
     if "bias" not in data:

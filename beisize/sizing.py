@@ -26,16 +26,16 @@ def mim_capacitance(width, length):
     return MIM_AREA * width * length + MIM_EDGE * 2 * (width + length)
 
 
-def trap_impedance(geometry, side, freq, temp=spiral.TNOM):
+def trap_impedance(geometry, side, freq, temp=spiral.TNOM, plates=True):
     """Impedance between t and x of L1 in parallel with a square C1 of the given side."""
     omega = 2 * np.pi * np.asarray(freq, dtype=float)
     capacitor = MIM_SERIES + 1 / (1j * omega * mim_capacitance(side, side))
-    return 1 / (1 / spiral.impedance(geometry, freq, temp) + 1 / capacitor)
+    return 1 / (1 / spiral.impedance(geometry, freq, temp, plates=plates) + 1 / capacitor)
 
 
-def trap_notch(geometry, side, temp=spiral.TNOM):
+def trap_notch(geometry, side, temp=spiral.TNOM, plates=True):
     freq = np.linspace(2e9, 20e9, 18001)
-    return trap.peak(freq, np.abs(trap_impedance(geometry, side, freq, temp)))
+    return trap.peak(freq, np.abs(trap_impedance(geometry, side, freq, temp, plates)))
 
 
 def check_drawable(geometry):
@@ -199,7 +199,12 @@ MIM_UNIT_MAX = 5e-12
 
 # Cout and the port present this resistance at d2. A full match to ro2 would
 # triple the Miller part of Cin2, which costs more gain at x than it gives.
-OUTPUT_LOAD = 70.0
+OUTPUT_LOAD = 100.0
+
+# L2 resonates node y at this multiple of f_RF. Below that resonance y is
+# inductive, and the Miller current of Cgd1 then gives the gate of M1 a negative
+# resistance, so y is kept low and resonates well above the band.
+Y_RESONANCE = 2.0
 
 # DC blocks Cin and C2 are this many times the capacitance in series with them
 BLOCK_RATIO = 5.0
@@ -320,6 +325,25 @@ def stage_admittances(values, folder, corner="tt", temp=27.0, load=None):
     return figures
 
 
+def gate_impedance(values, folder, geometries, temp=27.0, corner="tt"):
+    """Impedance into the gate of M1 at f_RF, with Ls, Rb1 and the sized inter-stage network."""
+    from beisize import kit
+    from beisize.tables import TEMPLATES
+    deck = TEMPLATES.get_template("input.sp.j2").render(
+        command="beisize size lna", corner_lines=kit.corner_lines(mos=corner),
+        spiral_lib=spiral.LIBRARY, temp=f"{temp:g}", rf=f"{values['rf']:g}",
+        length=f"{FIRST_CUT_LENGTH:g}", width1=f"{values['width1']:g}",
+        fingers1=int(values["width1"] / FINGER), vgs1=f"{values['vgs1']:.6f}", vds1=f"{values['vds1']:.6f}",
+        rb1=f"{values['rb1']:g}", c2=f"{values['c2']:g}", c1=f"{values['c1']:g}",
+        cin2=f"{values['cin2']:g}", rx=f"{1 / values['gx']:g}",
+        **{name: spiral.spice_parameters(geometry) for name, geometry in geometries.items()},
+    )
+    figures = kit.run_ngspice(deck, folder)
+    if "r_gate" not in figures or "x_gate" not in figures:
+        raise ValueError(f"the input stage run in {folder} printed no gate impedance")
+    return complex(figures["r_gate"], figures["x_gate"])
+
+
 def cbs_for(gm2, cgs2, target):
     """Larger Cbs that holds the conductance limit of M2 to the target magnitude."""
     # The limit is largest, gm2/4, at Cbs = Cgs2, so no Cbs reaches a greater target.
@@ -401,7 +425,7 @@ def size_lna(table, folder, rf=LNA_RF, image=LNA_IMAGE, vdd=FIRST_CUT_VDD, curre
     ld_wanted = 1 / (omega * (omega * cdd2 + port.imag))
     for _ in range(3):
         ld = coil(ld_wanted, "Ld")
-        plate = spiral.describe(ld)["end_capacitance_ff"] * 1e-15 / 2
+        plate = spiral.network(ld).end_capacitance
         ld_wanted = 1 / (omega * (omega * (cdd2 + plate) + port.imag))
     sizes["Ld"] = spiral_entry(ld)
     notes.append(f"Cout and the port give {1 / port.real:.1f} ohm at d2")
@@ -413,23 +437,33 @@ def size_lna(table, folder, rf=LNA_RF, image=LNA_IMAGE, vdd=FIRST_CUT_VDD, curre
     notes.append(f"Cin2 {cin2 * 1e15:.1f} fF and conductance {stages['g_in2'] * 1e3:.3f} mS "
                  "into the loaded M2 at f_RF")
 
+    # L2 against node y, with its own end plate there
+    resonance = (Y_RESONANCE * omega) ** 2
+    l2_wanted = 1 / (resonance * cdd1)
+    for _ in range(3):
+        l2 = coil(l2_wanted, "L2")
+        l2_wanted = 1 / (resonance * (cdd1 + spiral.network(l2).end_capacitance))
+    notes.append(f"L2 resonates node y at {Y_RESONANCE * rf / 1e9:g} GHz")
+    sizes["L2"] = spiral_entry(l2)
+
     # trap, with C2 in series with Cin2
     sizes["C2"] = mim(BLOCK_RATIO * cin2)
     c2 = sizes["C2"]["capacitance_ff"] * 1e-15
     series = cin2 * c2 / (cin2 + c2)
     c1, l1 = trap.size_for(rf, image, series)
     l1_geometry = coil(l1, "L1")
-    side = brentq(lambda a: trap_notch(l1_geometry, a)[0] - image, 6.0, 30.0, xtol=1e-4)
+    notes.append(f"C1 {c1 * 1e15:.1f} fF and L1 {l1 * 1e9:.3f} nH put the pole at {rf / 1e9:g} GHz "
+                 "from an ideal source")
+
+    # The end plates of L1 load t and x to ground in the LNA and do not set the zero.
+    guess = mim_side(1 / ((2 * math.pi * image) ** 2 * l1))
+    side = brentq(lambda a: trap_notch(l1_geometry, a, plates=False)[0] - image, guess / 1.5, guess * 1.5,
+                  xtol=1e-4)
     side = round(round(side / MIM_GRID) * MIM_GRID, 2)
     sizes["L1"] = spiral_entry(l1_geometry)
     sizes["C1"] = {"kind": "mim", "width_um": side, "length_um": side, "count": 1,
                    "capacitance_ff": mim_capacitance(side, side) * 1e15}
-    notes.append(f"C1 {c1 * 1e15:.1f} fF and L1 {l1 * 1e9:.3f} nH from the closed forms, then C1 "
-                 f"{sizes['C1']['capacitance_ff']:.1f} fF for the model's notch at {image / 1e9:g} GHz")
-
-    # L2 against node y
-    l2 = coil(1 / (omega ** 2 * cdd1), "L2")
-    sizes["L2"] = spiral_entry(l2)
+    notes.append(f"C1 {sizes['C1']['capacitance_ff']:.1f} fF puts the model's trap zero at {image / 1e9:g} GHz")
 
     # input match through the pad, Cin, Lg and Ls
     pad = pad_capacitance()
@@ -437,16 +471,36 @@ def size_lna(table, folder, rf=LNA_RF, image=LNA_IMAGE, vdd=FIRST_CUT_VDD, curre
     cin1 = cgg1 + MILLER1 * cgd1
     sizes["Cin"] = mim(BLOCK_RATIO * cin1)
     cin = sizes["Cin"]["capacitance_ff"] * 1e-15
+
+    # Only Cgs1 carries the gm current, so the real part is gm1 Ls Cgs1 / Cin1^2.
+    slope = gm1 * (cgg1 - cgd1) / cin1 ** 2
     resistance = 0.0
     for _ in range(6):
-        ls_wanted = (target.real - resistance) * cin1 / gm1
+        ls_wanted = (target.real - resistance) / slope
         lg_wanted = (target.imag + 1 / (omega * cin1) + 1 / (omega * cin)) / omega - ls_wanted
         ls, lg = coil(ls_wanted, "Ls"), coil(lg_wanted, "Lg")
         resistance = sum(float(spiral.resistance_exact(g, rf)) for g in (ls, lg))
+    notes.append(f"M1 input {cin1 * 1e15:.1f} fF from the tables, Lg and Ls loss {resistance:.2f} ohm at f_RF")
+
+    # correct Ls and Lg with the gate impedance that the loaded M1 really shows
+    values.update(rb1=sizes["Rb1"]["resistance_ohm"], c2=c2, c1=sizes["C1"]["capacitance_ff"] * 1e-15,
+                  cin2=cin2, gx=stages["g_in2"] + 1 / sizes["Rb2"]["resistance_ohm"])
+    previous = None
+    for step in range(3):
+        gate = gate_impedance(values, Path(folder) / f"input{step}", {"ls": ls, "l2": l2, "l1": l1_geometry})
+
+        # take the slope from the last two runs once there are two
+        if previous is not None and spiral.inductance(ls) != previous[0]:
+            slope = (gate.real - previous[1]) / (spiral.inductance(ls) - previous[0])
+        previous = (spiral.inductance(ls), gate.real)
+        chain = complex(spiral.impedance(lg, rf)) + gate + 1 / (1j * omega * cin)
+        ls_wanted = spiral.inductance(ls) + (target.real - chain.real) / slope
+        lg_wanted = spiral.inductance(lg) + (target.imag - chain.imag) / omega
+        ls, lg = coil(ls_wanted, "Ls"), coil(lg_wanted, "Lg")
+    notes.append(f"gate of the loaded M1 shows {gate.real:.2f} {gate.imag:+.2f}j ohm before the last step")
     sizes["Ls"], sizes["Lg"] = spiral_entry(ls), spiral_entry(lg)
     notes.append(f"the rfin pad ({PAD_SIDE:g} um of {PAD_METAL} over {PAD_SHIELD}) adds {pad * 1e15:.2f} fF, "
                  f"so the chain must show {target.real:.2f} {target.imag:+.2f}j ohm")
-    notes.append(f"M1 input {cin1 * 1e15:.1f} fF, Lg and Ls loss {resistance:.2f} ohm at f_RF")
 
     sizes["bias"] = {"vdd_v": vdd, "current_ma": current * 1e3, "mirror_ratio": MIRROR_RATIO,
                      "pad_capacitance_ff": pad * 1e15}

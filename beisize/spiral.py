@@ -387,23 +387,26 @@ def ladder_impedance(freq, resistance, onset, scale=1.0,
     return impedance
 
 
-def _between_ends(freq, series, values):
-    """Impedance between la and lb with sub grounded."""
+def _between_ends(freq, series, values, plates=True):
+    """Impedance between la and lb with sub grounded, or with the end plates left out."""
     omega = 2 * np.pi * np.asarray(freq, dtype=float)
-    end = 1j * omega * values.end_capacitance
+    end = 1j * omega * values.end_capacitance if plates else 0.0
     across = 1 / series + 1j * omega * values.crossing_capacitance
     return 1 / (across + end / 2)
 
 
-def impedance(spiral, freq, temp=TNOM, kit=None, drawable=True):
-    """Z between la and lb, sub grounded, of the network that models/spiral.lib holds."""
+def impedance(spiral, freq, temp=TNOM, kit=None, drawable=True, plates=True):
+    """Z between la and lb, sub grounded, of the network that models/spiral.lib holds.
+
+    With plates=False the end plates are left out, for a spiral whose ends both see
+    other impedances to ground, as L1 does between t and x in the LNA."""
     values = network(spiral, kit, drawable)
     freq = np.asarray(freq, dtype=float)
     scale = temperature_scale(temp)
     series = 2j * np.pi * freq * values.coil_inductance + scale * values.via_resistance
     for resistance, onset in values.metals():
         series = series + ladder_impedance(freq, resistance, onset, scale)
-    return _between_ends(freq, series, values)
+    return _between_ends(freq, series, values, plates)
 
 
 def resistance_exact(spiral, freq, temp=TNOM, kit=None, drawable=True):

@@ -1,7 +1,7 @@
 Current-reuse LNA, first cut
 ============================
 
-The LNA stacks two sg13_lv_nmos stages on one 4.4 mA current at 1.2 V. M1 is the inductively degenerated input stage. Its drain current flows up through L2 into the source of M2, which Cbs holds at AC ground, and its signal goes through C2 and the image trap (L1 in parallel with C1) to the gate of M2. Near 5.9 GHz the path from y through C2, the trap and the input capacitance of M2 (Cin2) is series resonant, so the current of M1 is forced into Cin2 and builds the voltage at x. At 7.3 GHz the trap is parallel resonant and blocks that path. Ld and Cout load the drain of M2 and feed rfout. A mirror (Mb, Rref, Rb1) sets the current from inside the block, and Rb2 holds the gate of M2 at vdd, so the drain of M1 sits at vdd minus VGS2.
+The LNA stacks two sg13_lv_nmos stages on one current at 1.2 V, sized for 4.4 mA. M1 is the inductively degenerated input stage. Its drain current flows up through L2 into the source of M2, which Cbs holds at AC ground, and its signal goes through C2 and the image trap (L1 in parallel with C1) to the gate of M2. The path from y through C2, the trap and the input capacitance of M2 (Cin2) is sized to be series resonant at 5.9 GHz, so that the current of M1 is forced into Cin2 and builds the voltage at x. In this first cut the loop resonates lower, near 5.0 GHz (see Results). At 7.3 GHz the trap is parallel resonant and blocks that path. Ld and Cout load the drain of M2 and feed rfout. A mirror (Mb, Rref, Rb1) sets the current from inside the block, and Rb2 holds the gate of M2 at vdd, so the drain of M1 sits at vdd minus VGS2.
 
 This page describes the first cut on the schematic. There is no layout yet, so every figure below comes from the schematic netlist.
 
@@ -22,7 +22,7 @@ This page describes the first cut on the schematic. There is no layout yet, so e
 Sizes
 -----
 
-`beisize size lna` writes design/lna_sizes.toml from the typical device tables, the closed forms and the spiral inverse. It runs two small ngspice .ac runs of the stages, biased as in the LNA, to read the drain capacitance of M1 and M2 and the admittance into the loaded M2. `beisize netlist lna` renders xschem/lna.sch from the same file, and `make lna` netlists it to build/lna/lna.spice. Every spiral is w = 10 um and s = 3 um with a 10 um margin. L and Q are the spiral model's at 5.9 GHz and 27 C, and C is the cap_cmim value at cap_typ.
+`beisize size lna` writes design/lna_sizes.toml from the typical device tables, the closed forms and the spiral inverse. It also runs small ngspice .ac runs of the stages, biased as in the LNA: one reads the drain admittance of M1 and M2, one the admittance into M2 with Cbs, Ld, Cout and the port, and three more the impedance into the gate of M1 with Ls and the sized inter-stage network, which correct Ls and Lg in turn. `beisize netlist lna` renders xschem/lna.sch from the same file, and `make lna` netlists it to build/lna/lna.spice. Every spiral is w = 10 um and s = 3 um with a 10 um margin. L and Q are the spiral model's at 5.9 GHz and 27 C, and C is the cap_cmim value at cap_typ.
 
 .. list-table::
    :header-rows: 1
@@ -39,9 +39,9 @@ Sizes
      - five times the input capacitance of M1
    * - Lg
      - g1, n1
-     - spiral n = 2, din = 246.31 um
-     - 2.341 nH, Q 15.6
-     - tunes the input to 5.9 GHz with Cin, Ls and the input capacitance of M1
+     - spiral n = 2, din = 307.61 um
+     - 3.002 nH, Q 16.4
+     - tunes the input to 5.9 GHz with Cin, Ls and the gate of the loaded M1
    * - M1
      - y, n1, s1
      - 200 um, 40 fingers of 5 um, L = 0.13 um
@@ -49,14 +49,14 @@ Sizes
      - the planned width at 22 uA/um
    * - Ls
      - s1, vss
-     - spiral n = 1, din = 129.53 um
-     - 0.318 nH, Q 8.2
-     - gm1 Ls over the input capacitance, plus the spiral loss, gives the real part
+     - spiral n = 1, din = 255.32 um
+     - 0.666 nH, Q 9.1
+     - with the gate of the loaded M1 and the loss of Lg, gives the real part
    * - L2
      - y, s2
-     - spiral n = 3, din = 287.63 um
-     - 5.908 nH, Q 21.8
-     - resonates the drain capacitance of M1 (123.2 fF) at 5.9 GHz
+     - spiral n = 2, din = 145.27 um
+     - 1.285 nH, Q 13.4
+     - resonates node y (123.2 fF of M1 and its own plate) at 11.8 GHz
    * - Cbs
      - s2, vss
      - three cap_cmim of 50.35 x 50.35 um
@@ -64,19 +64,19 @@ Sizes
      - holds the conductance limit of M2 to half the conductance of Rb2
    * - C2
      - y, t
-     - cap_cmim 26.4 x 26.4 um
-     - 1050 fF
-     - five times Cin2
+     - cap_cmim 28.1 x 28.1 um
+     - 1189 fF
+     - five times Cin2 (237.9 fF)
    * - L1
      - t, x
-     - spiral n = 2, din = 160.62 um
-     - 1.441 nH, Q 13.8
-     - puts the pole at 5.9 GHz with C2 in series with Cin2
+     - spiral n = 2, din = 144.03 um
+     - 1.273 nH, Q 13.4
+     - puts the pole at 5.9 GHz with C2 in series with Cin2, from an ideal source
    * - C1
      - t, x
-     - cap_cmim 14.55 x 14.55 um
-     - 319.9 fF
-     - puts the model's trap notch at 7.3 GHz
+     - cap_cmim 15.75 x 15.75 um
+     - 374.6 fF
+     - puts the model's trap zero at 7.3 GHz, with the end plates of L1 left to ground
    * - M2
      - d2, x, s2
      - 100 um, 20 fingers of 5 um, L = 0.13 um
@@ -89,14 +89,14 @@ Sizes
      - gate feed of M2 and a positive conductance at x
    * - Ld
      - vdd, d2
-     - spiral n = 2, din = 238.83 um
-     - 2.261 nH, Q 15.5
-     - resonates d2 with the drain capacitance of M2 and the Cout branch
+     - spiral n = 2, din = 216.42 um
+     - 2.023 nH, Q 15.1
+     - resonates d2 with the drain capacitance of M2, its own plate and the Cout branch
    * - Cout
      - d2, rfout
-     - cap_cmim 23.8 x 23.8 um
-     - 853 fF
-     - with the port, presents 70 ohm at d2
+     - cap_cmim 18.9 x 18.9 um
+     - 539 fF
+     - with the port, presents 100 ohm at d2
    * - Mb
      - nb, nb, vss
      - 10 um, 2 fingers of 5 um
@@ -115,11 +115,12 @@ Sizes
 
 The input match counts the planned rfin pad, 60 um of TopMetal2 over a Metal1 shield tied to vss. Its plate capacitance from the kit's ITF is 13.43 fF, so the chain from Cin must show 49.97 + 1.24j ohm. The schematic has no pad, so its S11 sees that small offset.
 
-Three choices of the first cut are not closed forms of the plan and can be moved by the optimiser:
+Four choices of the first cut are not closed forms of the plan, and the optimiser can move each of them:
 
-* Cout and the port present 70 ohm at d2, not a match to the output resistance of M2. A match would raise the gain of the second stage, and with it the Miller part of Cin2, which costs more gain at x than it gives.
-* The input capacitance of M1 counts Cgd1 twice, because the series resonance from y holds the swing at y to about that at the gate.
-* Cbs is sized for a positive conductance at x on Rb2 alone, which leaves little Q enhancement.
+* L2 resonates node y at twice f_RF, so y stays low and inductive through the band. A cut with L2 tuned to y at 5.9 GHz had S11 above 0 dB from 0.8 to 3.1 GHz at every corner in `signoff sim`, where y is strongly inductive and the Miller current of Cgd1 can give the gate of M1 a negative resistance. That cut is not kept.
+* Cout and the port present 100 ohm at d2, not a match to the output resistance of M2. A match would raise the gain of the second stage, and with it the Miller part of Cin2, which costs more gain at x than it gives.
+* The first estimate of the input capacitance of M1 counts Cgd1 twice. The gate runs then replace it with the real gate impedance.
+* Cbs is sized for a positive conductance at x on Rb2 alone at high frequency, which leaves little Q enhancement near 5.9 GHz.
 
 Bias
 ----
@@ -134,31 +135,31 @@ benches/op.sp prints the operating point. The figures come from `signoff sim sig
      - slow_hot
      - fast_cold
    * - VDS1 (V)
-     - 0.4835
-     - 0.4714
-     - 0.4930
+     - 0.4934
+     - 0.4818
+     - 0.5014
    * - VGS2 (V)
-     - 0.6989
-     - 0.7099
-     - 0.6921
+     - 0.6972
+     - 0.7082
+     - 0.6906
    * - VDS minus VDSAT of M1 (mV)
-     - 298.3
-     - 284.0
-     - 312.5
+     - 309.1
+     - 295.4
+     - 321.8
    * - VDS minus VDSAT of M2 (mV)
-     - 469.7
+     - 469.8
      - 482.2
-     - 462.1
+     - 462.3
    * - mirror current (uA)
      - 221.0
      - 194.9
      - 250.5
    * - supply current (mA)
-     - 4.279
-     - 3.701
-     - 4.942
+     - 4.219
+     - 3.649
+     - 4.879
 
-The stack runs at 4.06 mA at typical, not the 4.4 mA of the plan, because M1 sits at 0.48 V of VDS where the mirror diode sits at its VGS of 0.58 V. The two headroom rows of signoff/lna.toml (at least 50 mV for M1 and for M2) are own rows. The bench reads VDSAT from the devices, so signoff can judge them on the schematic only.
+The stack runs at 4.00 mA at typical, not the 4.4 mA of the plan, because M1 sits at 0.49 V of VDS where the mirror diode sits at its VGS of 0.58 V. The two headroom rows of signoff/lna.toml (at least 50 mV for M1 and for M2) are own rows. The bench reads VDSAT from the devices, so signoff can judge them on the schematic only.
 
 Results
 -------
@@ -176,43 +177,43 @@ benches/sp.sp runs one S-parameter sweep from 0.1 to 20 GHz in 10 MHz steps with
      - Status
    * - s21_db
      - at least 12 dB
-     - 22.18
-     - 20.38
-     - 23.38
+     - 19.25
+     - 16.33
+     - 21.48
      - met
    * - s11_db
      - at most -10 dB
-     - -7.16
-     - -5.12
-     - -11.12
+     - -11.40
+     - -8.17
+     - -14.46
      - missed
    * - rejection_db
      - at least 15 dB
-     - 26.56
-     - 23.59
-     - 19.03
+     - 25.13
+     - 17.76
+     - 21.35
      - met
    * - idd_ma
      - at most 6 mA
-     - 4.279
-     - 3.701
-     - 4.942
+     - 4.219
+     - 3.649
+     - 4.879
      - met
    * - k_min
      - at least 1
-     - -13.56
-     - -22.04
-     - -8.30
+     - -0.068
+     - 0.016
+     - -0.166
      - missed
    * - mu_min
      - at least 1
-     - -1.081
-     - -1.113
-     - -1.054
+     - 0.235
+     - 0.349
+     - 0.110
      - missed
    * - rejection_mc_db
      - at least 15 dB in 30 samples
-     - 26.35 least
+     - 25.00 least
      -
      -
      - met
@@ -224,53 +225,79 @@ benches/sp.sp runs one S-parameter sweep from 0.1 to 20 GHz in 10 MHz steps with
      - no bench yet
    * - s22_db (stretch)
      - at most -10 dB
-     - -0.20
-     - -1.44
-     - 0.92
+     - -0.37
+     - -2.29
+     - 0.98
      - missed
    * - rejection_stretch_db (stretch)
      - at least 25 dB
-     - 26.56
-     - 23.59
-     - 19.03
+     - 25.13
+     - 17.76
+     - 21.35
      - missed
    * - notch_ghz
      - no limit
-     - 7.458
-     - 7.115
-     - 7.872
+     - 7.315
+     - 6.977
+     - 7.721
      -
    * - notch_mc_spread (stretch)
      - at most 0.01
-     - 0.00035
+     - 0.00033
      -
      -
      - met
    * - paper_s21_db (stretch)
      - at least 15.2 dB
-     - 22.18
-     - 20.38
-     - 23.38
+     - 19.25
+     - 16.33
+     - 21.48
      - met
    * - paper_rejection_db (stretch)
      - at least 27 dB
-     - 26.56
-     - 23.59
-     - 19.03
+     - 25.13
+     - 17.76
+     - 21.35
      - missed
    * - paper_power_ma (stretch)
      - at most 5.08 mA
-     - 4.279
-     - 3.701
-     - 4.942
+     - 4.219
+     - 3.649
+     - 4.879
      - met
 
-The first cut is not stable. In the sweeps of that `signoff sim` run, K is below 1 from about 0.8 GHz to 6.3 to 6.9 GHz at every corner, with its least value near 1.4 GHz. S11 is above 0 dB from 0.8 to 3.1 GHz at every corner, and S22 is above 0 dB from 5.94 to 6.44 GHz at fast_cold. Below 5.9 GHz node y is inductive through L2, so the Miller current of Cgd1 can give the gate of M1 a negative resistance, which is the likely cause of the low band. Near 5.9 GHz Cgd2 feeds the tuned drain of M2 back into its resonant gate network, which is the likely cause of S22. The rows that are missed stand in signoff/pending with these figures, for the optimiser to meet.
+The first cut is not stable. In the sweeps of that `signoff sim` run, K is below 1 from about 3.6 to 3.8 GHz up to 5.8 to 6.4 GHz at every corner, with its least value near 4.8 GHz, and S22 is above 0 dB from 4.4 to 5.6 GHz at typical (4.3 to 6.0 GHz at fast_cold). S11 stays below 0 dB at every frequency. S21 peaks at 25.5 dB near 5.0 GHz at typical, below the band, because node y is inductive (14.7 + 56.2j ohm at 5.9 GHz, from `beisize trap --from-y`) and pulls the resonance of the loop through C2, the trap and Cin2 down. Near that resonance Cgd2 feeds the tuned drain of M2 back into its resonant gate network, which is the likely cause of the negative output resistance. The rows that are missed stand in signoff/pending with these figures, for the optimiser to meet.
 
 Trap driven from node y
 -----------------------
 
-TRAP_FROM_Y
+Design-review finding 9 asks for the rejection of the trap alone, driven from the real impedance at node y, beside the whole LNA's rejection at both cap corners. `beisize trap --from-y design/lna_sizes.toml` works it out from the closed form at each corner of the specification. M1 drives y as a current, so the figure is |Vx / I| into y, with ro of M1 and Cdd1 from a stage run, the L2 branch (the spiral model in series with Cbs), C2, and L1 and C1 at the corner's temperature and cap corner. Cin2 and the conductance at x come from a stage run of the loaded M2 at the same corner. The ideal-source figure drives t from a voltage source. The rejection_db column comes from the `signoff sim` run of the Results section. The cap corners come with their MOS corners here (cap wcs at slow_hot, cap bcs at fast_cold), because the crossings with opposite passives are not run yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cap corner
+     - Trap alone from y (dB)
+     - Trap alone from an ideal source (dB)
+     - rejection_db of the LNA (dB)
+   * - typical
+     - typ
+     - 19.50
+     - 28.23
+     - 25.13
+   * - slow_hot
+     - wcs
+     - 11.24
+     - 19.35
+     - 17.76
+   * - fast_cold
+     - bcs
+     - 17.30
+     - 26.62
+     - 21.35
+
+At cap wcs the trap alone falls short of the 15 dB limit, and the input and output matches add the 6.5 dB that the LNA meets it with. The closed form holds the current at the sized 4.4 mA at every corner, and takes Cin2 at 5.9 GHz for 7.3 GHz too. tests/test_interstage.py compares the closed form with an ngspice run of the same network at the typical corner.
 
 Tests
 -----
@@ -288,3 +315,5 @@ Tests
      - the committed schematic against the render, and its netlist against the sizes and the allowed devices
    * - tests/test_lna_sizing.py
      - the first cut on a small table, its failures, and its figures against second calculations
+   * - tests/test_interstage.py
+     - the trap alone from node y against an ngspice run of the same network

@@ -188,7 +188,7 @@ The same command then sizes the trap for the two published frequencies from the 
    * - rejection of the trap alone, from ro of M1
      - 6.56 dB
 
-The Miller part makes Cin2 larger than the 150 to 300 fF that the plan expected, so L1 falls below its planned 0.8 to 1.6 nH, and the trap alone gives only 6.6 dB when driven from ro of M1 (the L2 branch left out). The input and output matches must therefore give most of the 15 dB rejection row, which is the work of the LNA schematic and the optimiser.
+The Miller part makes Cin2 larger than the 150 to 300 fF that the plan expected, so L1 falls below its planned 0.8 to 1.6 nH, and the trap alone gives only 6.6 dB when driven from ro of M1 (the L2 branch left out). The input and output matches must therefore give most of the 15 dB rejection row, which is the work of the LNA schematic and the optimiser. The LNA's own first cut (doc/lna.rst) takes Cin2 from an .ac run of M2 with its real Cbs and output load instead, which gives 237.9 fF, and its trap alone from node y gives 11.2 to 19.5 dB over the corners.
 
 Tests
 -----

@@ -386,3 +386,155 @@ def test_mirror_reference(table, sized):
     figures = kit.run_ngspice(deck, BUILD / "mirror")
     print(f"lna sizing: ngspice {figures['iref'] * 1e6:.1f} uA at VGS {figures['vgsb']:.4f} V")
     assert figures["iref"] == pytest.approx(220e-6, rel=0.02)
+
+
+# first cut in process, with its gate runs recorded
+
+def geometry_of(entry):
+    return Spiral(*(entry[key] for key in SPIRAL_KEYS))
+
+
+@pytest.fixture(scope="module")
+def recorded_cut(table):
+    calls = []
+    original = sizing.gate_impedance
+
+    def record(values, folder, geometries, **options):
+        gate = original(values, folder, geometries, **options)
+        calls.append((dict(values), dict(geometries), gate))
+        return gate
+
+    print("lna sizing: size_lna in process, recording its gate runs")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(sizing, "gate_impedance", record)
+        found, notes = sizing.size_lna(table, fresh(BUILD / "recorded"))
+    assert len(calls) == 3
+    return found, notes, calls
+
+
+@pytest.fixture(scope="module")
+def final_gate(recorded_cut):
+    found, _, calls = recorded_cut
+    values, geometries, _ = calls[-1]
+    geometries = dict(geometries, ls=geometry_of(found["Ls"]))
+    print("lna sizing: gate run with the final Ls")
+    gate = sizing.gate_impedance(values, BUILD / "final_gate", geometries)
+    return values, geometries, gate
+
+
+def test_recorded_cut_matches_the_file(recorded_cut, sized):
+    found, notes, calls = recorded_cut
+    for name in ("Ls", "Lg", "L2", "L1"):
+        print(f"lna sizing: {name} in process {geometry_of(found[name])}, in the file {geometry_of(sized[name])}")
+        assert geometry_of(found[name]) == geometry_of(sized[name])
+
+    # gate note against the last recorded run
+    gate = calls[-1][2]
+    note = next(note for note in notes if note.startswith("gate of the loaded M1 shows"))
+    print(f"lna sizing: note '{note}', last run {gate.real:.4f} {gate.imag:+.4f}j ohm")
+    assert note == f"gate of the loaded M1 shows {gate.real:.2f} {gate.imag:+.2f}j ohm before the last step"
+
+
+def coil_parameters(geometry):
+    return (f"w={geometry.width:g}u s={geometry.spacing:g}u d={geometry.inner_diameter:g}u "
+            f"nr_r={geometry.turns} margin={geometry.margin:g}u")
+
+
+def source_deck(values, geometries):
+    """Input stage driven through 50 ohm, with the same network as the project's input deck."""
+    rb1, vgs1 = values["rb1"], values["vgs1"]
+
+    # The source's DC is raised so that the divider with Rb1 leaves VGS1 at the gate.
+    vsource = vgs1 * (rb1 + sizing.PORT) / rb1
+    return "\n".join([
+        "lna sizing gate impedance through a 50 ohm source",
+        *kit.corner_lines(mos="tt"), f".include {spiral.LIBRARY}", ".temp 27",
+        f"vsrc src 0 dc {vsource:.6f} ac 1",
+        f"rsrc src n1 {sizing.PORT:g}",
+        f"rb1 n1 0 {rb1:g}",
+        "xm1 y n1 s1 0 sg13_lv_nmos w=200u l=0.13u ng=40",
+        f"xls s1 0 0 inductor2 {coil_parameters(geometries['ls'])}",
+        f"vs2 s2 0 dc {values['vds1']:.6f}",
+        f"xl2 y s2 0 inductor2 {coil_parameters(geometries['l2'])}",
+        f"c2 y t {values['c2']:g}",
+        f"xl1 t x 0 inductor2 {coil_parameters(geometries['l1'])}",
+        f"c1 t x {values['c1']:g}",
+        f"cin2 x 0 {values['cin2']:g}",
+        f"rx x 0 {1 / values['gx']:g}",
+        ".control", "set num_threads=1", f"ac lin 1 {values['rf']:g} {values['rf']:g}",
+        f"let z_gate = {sizing.PORT:g} * v(n1) / (v(src) - v(n1))",
+        "let r_source = real(z_gate)", "let x_source = imag(z_gate)", "print r_source x_source",
+        "op", "let vgs_dc = v(n1)", "print vgs_dc", ".endc", ".end", ""])
+
+
+def test_gate_impedance_through_a_source(final_gate):
+    values, geometries, gate = final_gate
+    assert (values["width1"], values["rf"]) == (200.0, 5.9e9)
+    figures = kit.run_ngspice(source_deck(values, geometries), BUILD / "gate_source")
+    missing = {"r_source", "x_source", "vgs_dc"} - set(figures)
+    assert not missing, f"the source deck printed no {sorted(missing)}"
+    source = complex(figures["r_source"], figures["x_source"])
+    print(f"lna sizing: gate {gate.real:.3f} {gate.imag:+.3f}j ohm from gate_impedance, "
+          f"{source.real:.3f} {source.imag:+.3f}j ohm through 50 ohm (gate at {figures['vgs_dc']:.4f} V "
+          f"for {values['vgs1']:.4f} V)")
+    assert figures["vgs_dc"] == pytest.approx(values["vgs1"], abs=1e-4)
+    assert abs(source) == pytest.approx(abs(gate), rel=0.02)
+    phase = math.degrees(math.remainder(math.atan2(source.imag, source.real) - math.atan2(gate.imag, gate.real),
+                                        2 * math.pi))
+    print(f"lna sizing: magnitude {abs(gate):.3f} and {abs(source):.3f} ohm, phases apart by {phase:.3f} deg")
+    assert abs(phase) < 2.0
+
+
+def test_gate_real_part_closed_form(table, final_gate):
+    values, geometries, gate = final_gate
+    bias1 = (values["vgs1"], values["vds1"], 0.0, LENGTH, 27.0)
+    gm1, cgg1, cgd1 = (float(table.lookup(name, *bias1)) * values["width1"] for name in ("gm", "cgg", "cgd"))
+    cin1 = cgg1 + sizing.MILLER1 * cgd1
+    ls = geometries["ls"]
+    inductance, loss = spiral.inductance(ls), float(spiral.resistance_exact(ls, values["rf"]))
+
+    # Cgs1 alone carries the gm current, as size_lna takes it
+    closed = gm1 * inductance * (cgg1 - cgd1) / cin1 ** 2 + loss
+    print(f"lna sizing: gm1 {gm1 * 1e3:.2f} mS, Cgg1 {cgg1 * 1e15:.1f} fF, Cgd1 {cgd1 * 1e15:.1f} fF, "
+          f"Ls {inductance * 1e9:.4f} nH and {loss:.3f} ohm")
+    print(f"lna sizing: gm1 Ls Cgs1 / Cin1^2 gives {closed:.2f} ohm, the run {gate.real:.2f} ohm")
+    assert gate.real == pytest.approx(closed, rel=0.30)
+
+
+def test_l2_resonates_node_y(first_cut, table, sized):
+    values = stage_values(table, sized)
+    figures = sizing.stage_admittances(values, BUILD / "stages_y")
+    cdd1 = figures["b_dd1"] / OMEGA
+
+    # note of the first cut against this run
+    lines = [line for line in first_cut.read_text().splitlines() if line.startswith("# drain capacitance M1 ")]
+    assert len(lines) == 1, "the sizes file holds no drain capacitance note"
+    noted = float(lines[0].split()[4])
+    print(f"lna sizing: Cdd1 {cdd1 * 1e15:.2f} fF from the stage run, note '{lines[0][2:]}'")
+    assert noted == pytest.approx(cdd1 * 1e15, abs=0.1)
+
+    l2 = geometry_of(sized["L2"])
+    inductance, plate = spiral.inductance(l2), spiral.network(l2).end_capacitance
+    resonance = 1 / (2 * math.pi * math.sqrt(inductance * (cdd1 + plate)))
+    wanted = sizing.Y_RESONANCE * sizing.LNA_RF
+    print(f"lna sizing: L2 {inductance * 1e9:.4f} nH with {cdd1 * 1e15:.1f} + {plate * 1e15:.2f} fF "
+          f"resonates at {resonance / 1e9:.3f} GHz, wanted {wanted / 1e9:.3f} GHz")
+    assert sized["L2"]["inductance_nh"] == pytest.approx(inductance * 1e9, abs=1e-4)
+    assert resonance == pytest.approx(wanted, rel=0.03)
+
+
+def test_input_chain_meets_the_target(sized, final_gate):
+    _, geometries, gate = final_gate
+    assert geometries["ls"] == geometry_of(sized["Ls"])
+    cin = sized["Cin"]["capacitance_ff"] * 1e-15
+    pad = sized["bias"]["pad_capacitance_ff"] * 1e-15
+    lg = complex(spiral.impedance(geometry_of(sized["Lg"]), sizing.LNA_RF))
+    chain = 1 / (1j * OMEGA * cin) + lg + gate
+    target = 1 / (1 / sizing.PORT - 1j * OMEGA * pad)
+    print(f"lna sizing: Cin {cin * 1e15:.1f} fF, Lg {lg.real:.2f} {lg.imag:+.2f}j ohm "
+          f"(omega L {OMEGA * spiral.inductance(geometry_of(sized['Lg'])):.2f} ohm), "
+          f"gate {gate.real:.2f} {gate.imag:+.2f}j ohm")
+    print(f"lna sizing: chain {chain.real:.2f} {chain.imag:+.2f}j ohm, target {target.real:.2f} "
+          f"{target.imag:+.2f}j ohm")
+    assert chain.real == pytest.approx(target.real, rel=0.15)
+    assert abs(chain.imag - target.imag) < 15.0

@@ -389,6 +389,21 @@ def test_single_turn_subcircuit():
     assert abs(simulated / python - 1) < 1e-5
 
 
+def test_impedance_without_plates():
+    freq = 7.3e9
+    geometry = spiral.Spiral(2, 10.0, 3.0, 144.03)
+    print("ngspice: inductor2 with plates=0 against impedance(plates=False) at 7.3 GHz")
+    simulated = impedance_at(spiral.spice_parameters(geometry, plates=False), freq, "spiral_no_plates")
+    python = complex(spiral.impedance(geometry, freq, plates=False))
+    with_plates = complex(spiral.impedance(geometry, freq))
+    print(f"no plates: ngspice {simulated:.6f} ohm, python {python:.6f} ohm, with plates {with_plates:.6f} ohm")
+    assert abs(simulated / python - 1) < 1e-5
+
+    # the end plates in series across the winding lower the impedance's resonance
+    end = spiral.network(geometry).end_capacitance
+    assert abs(1 / python + 1j * 2 * math.pi * freq * end / 2 - 1 / with_plates) < 1e-9 * abs(1 / with_plates)
+
+
 def test_library_is_generated():
     print(f"comparing {spiral.LIBRARY} with library_text()")
     assert spiral.LIBRARY.read_text() == spiral.library_text(), \
