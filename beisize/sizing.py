@@ -186,7 +186,7 @@ def first_cut_lines(cut, corner="mos_tt", width1=FIRST_CUT_WIDTH1, width2=FIRST_
     ]
 
 
-# LNA first cut
+# LNA sizing
 
 LNA_RF = 5.9e9
 LNA_IMAGE = 7.3e9
@@ -198,7 +198,7 @@ SPIRAL_SPACING = 3.0
 MIM_UNIT_MAX = 5e-12
 
 # Cout and the port present this resistance at d2. A full match to ro2 would
-# triple the Miller part of Cin2, which costs more gain at x than it gives.
+# roughly triple the Miller part of Cin2, which costs more gain at x than it gives.
 OUTPUT_LOAD = 100.0
 
 # L2 resonates node y at this multiple of f_RF. Below that resonance y is

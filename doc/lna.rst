@@ -297,7 +297,7 @@ Design-review finding 9 asks for the rejection of the trap alone, driven from th
      - 26.62
      - 21.35
 
-At cap wcs the trap alone falls short of the 15 dB limit, and the input and output matches add the 6.5 dB that the LNA meets it with. The closed form holds the current at the sized 4.4 mA at every corner, and takes Cin2 at 5.9 GHz for 7.3 GHz too. tests/test_interstage.py compares the closed form with an ngspice run of the same network at the typical corner.
+At cap wcs the trap alone falls short of the 15 dB limit, and the rest of the LNA, chiefly the selectivity of the input and output networks, adds the 6.5 dB that the LNA meets it with. The closed form holds the current at the sized 4.4 mA at every corner, and takes Cin2 at 5.9 GHz for 7.3 GHz too. tests/test_interstage.py compares the closed form with an ngspice run of the same network at the typical corner.
 
 Tests
 -----
