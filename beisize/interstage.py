@@ -93,8 +93,7 @@ def cap_area(cap, library=None):
 
 def mim_value(entry, area):
     """Capacitance of square cap_cmim units at a given area term, F."""
-    width, length = entry["width_um"], entry["length_um"]
-    return entry["count"] * (area * width * length + sizing.MIM_EDGE * 2 * (width + length))
+    return entry["count"] * sizing.mim_capacitance(entry["width_um"], entry["length_um"], area)
 
 
 # Rb2 at a corner
@@ -124,22 +123,11 @@ def geometry_of(entry):
                          entry["inner_diameter_um"], entry["margin_um"])
 
 
-def winding(geometry, freq, temp):
-    """Series path of the spiral model between its ends, coil and skin ladders, without the plates."""
-    values = spiral.network(geometry)
-    scale = spiral.temperature_scale(temp)
-    freq = np.asarray(freq, dtype=float)
-    series = 2j * np.pi * freq * values.coil_inductance + scale * values.via_resistance
-    for resistance, onset in values.metals():
-        series = series + spiral.ladder_impedance(freq, resistance, onset, scale)
-    return series
-
-
 def l2_branch(geometry, cbs, freq, temp):
     """Impedance from y into L2 and Cbs, with the end plate at y to ground and the one at s2 across Cbs."""
     values = spiral.network(geometry)
     omega = 2 * np.pi * np.asarray(freq, dtype=float)
-    coil = 1 / (1 / winding(geometry, freq, temp) + 1j * omega * values.crossing_capacitance)
+    coil = spiral.impedance(geometry, freq, temp, plates=False)
     far = 1 / (1j * omega * (cbs + values.end_capacitance))
     return 1 / (1 / (coil + far) + 1j * omega * values.end_capacitance)
 

@@ -22,7 +22,7 @@ This page describes the first cut on the schematic. There is no layout yet, so e
 Sizes
 -----
 
-`beisize size lna` writes design/lna_sizes.toml from the typical device tables, the closed forms and the spiral inverse. It also runs small ngspice .ac runs of the stages, biased as in the LNA: one reads the drain admittance of M1 and M2, one the admittance into M2 with Cbs, Ld, Cout and the port, and three more the impedance into the gate of M1 with Ls and the sized inter-stage network, which correct Ls and Lg in turn. `beisize netlist lna` renders xschem/lna.sch from the same file, and `make lna` netlists it to build/lna/lna.spice. Every spiral is w = 10 um and s = 3 um with a 10 um margin. L and Q are the spiral model's at 5.9 GHz and 27 C, and C is the cap_cmim value at cap_typ.
+`beisize size lna` writes design/lna_sizes.toml from the typical device tables, the closed forms and the spiral inverse. It also runs small ngspice .ac runs of the stages, biased as in the LNA: one reads the drain admittance of M1 and M2, one the admittance into M2 with Cbs, Ld, Cout and the port, and three more the impedance into the gate of M1 with Ls and the sized inter-stage network, which correct Ls and Lg in turn. `beisize netlist lna` renders xschem/lna.sch from the same file, and `make lna` netlists it to build/lna/lna.spice. Every spiral is w = 10 um and s = 3 um with a 10 um margin. L and Q are the spiral model's at 5.9 GHz and 27 C, as `beisize spiral --turns N --width 10 --spacing 3 --inner-diameter D --q-at 5.9` prints them. C is the cap_cmim value at cap_typ that `beisize size lna` writes, and the gm and Cgg of M1 and M2 are the notes it writes at the top of the sizes file.
 
 .. list-table::
    :header-rows: 1

@@ -258,6 +258,29 @@ def test_rppd_length_closed_form(resistance, width):
     assert abs(closed - resistance) <= 260.0 * 0.005 / (width + 0.006) + 1e-9
 
 
+@pytest.mark.parametrize("capacitance", [0.5e-15, 3.9e-15])
+def test_mim_at_the_kit_least_side(capacitance):
+    result = sizing.mim(capacitance)
+    print(f"lna sizing: {capacitance * 1e15:g} fF gives a {result['width_um']:g} um side, "
+          f"{result['capacitance_ff']:.3f} fF")
+
+    # The kit draws no cap_cmim below 1.14 um, so a smaller one is raised to 1.15 um and reports
+    # what that side gives, never the value asked.
+    assert result["width_um"] >= 1.15
+    assert result["capacitance_ff"] == pytest.approx(sizing.mim_capacitance(result["width_um"],
+                                                                            result["width_um"]) * 1e15)
+
+
+@pytest.mark.parametrize("width1, fails", [(150.0, True), (200.0, False)])
+def test_mirror_needs_whole_fingers_of_m1(table, width1, fails):
+    print(f"lna sizing: M1 of {width1:g} um against a 1/{sizing.MIRROR_RATIO} mirror of 5 um fingers")
+    if fails:
+        with pytest.raises(ValueError, match="times a whole number of fingers"):
+            sizing.size_lna(table, BUILD / "mirror_fingers", width1=width1)
+    else:
+        assert width1 % (sizing.MIRROR_RATIO * sizing.FINGER) == 0
+
+
 def test_nmos_whole_fingers():
     print("lna sizing: 200 um as 40 fingers of 5 um")
     assert sizing.nmos(200.0) == {"kind": "nmos", "width_um": 200.0, "length_um": LENGTH, "fingers": 40}
