@@ -14,7 +14,7 @@ TABLE_FILES := $(foreach device,$(DEVICES),$(foreach corner,$(CORNERS),$(TABLES)
 XSCHEM := HOME=$(CURDIR)/build/home xschem --rcfile xschem/xschemrc -n -s -q -x \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all check setup tables published trap lna signoff signoff-trap signoff-lna test pending clean
+.PHONY: all check setup tables published trap lna optimise bench-optimiser signoff signoff-trap signoff-lna test pending clean
 
 # main job
 all: setup tables published signoff-trap signoff-lna
@@ -63,6 +63,29 @@ $(LNA)/lna.spice: xschem/lna.sch xschem/spiral.sym
 	$(XSCHEM) -o $(LNA) -N lna.spice xschem/lna.sch
 	test -s $@
 	! grep -q 'IS MISSING' $@
+
+# optimiser, outside CI
+SEED ?= 1
+BENCH_TRIALS ?= 600
+BENCH := build/bench-optimiser
+
+# a global search from the first cut, then a search within 1.25 times of its best
+optimise: models/spiral.lib $(TABLE_FILES)
+	$(PYTHON) -m beisize optimise lna --seed 1 --trials 1000 -j $(JOBS) --work build/optimise \
+		--out design/search/stage1.toml --schematic ''
+	$(PYTHON) -m beisize optimise lna --seed 2 --trials 700 -j $(JOBS) --work build/optimise2 \
+		--start design/search/stage1.toml --around 1.25
+
+bench-optimiser: models/spiral.lib $(TABLE_FILES)
+	mkdir -p $(BENCH)
+	for sampler in tpe random; do \
+		$(PYTHON) -m beisize optimise lna --sampler $$sampler --seed $(SEED) --trials $(BENCH_TRIALS) -j $(JOBS) \
+			--work $(BENCH)/$$sampler --out $(BENCH)/$$sampler.toml --schematic '' \
+			> $(BENCH)/$$sampler.log 2>&1 || echo "$$sampler: exit $$?, see $(BENCH)/$$sampler.log"; \
+	done
+	for sampler in tpe random; do \
+		echo "$$sampler, seed $(SEED), $(BENCH_TRIALS) trials, -j $(JOBS):"; grep '^optimise: ' $(BENCH)/$$sampler.log; \
+	done
 
 # sign-off
 signoff-trap: trap

@@ -5,13 +5,14 @@ import sys
 
 TRAP_SIZES = "design/trap_sizes.toml"
 LNA_SIZES = "design/lna_sizes.toml"
+LNA_FIRST_CUT = "design/lna_first_cut.toml"
 
 
 def _netlist(args):
     from beisize import netlist
     cells = {
         "trap": (TRAP_SIZES, "xschem/trap.sch", netlist.write_trap_schematic),
-        "lna": ("design/lna_sizes.toml", "xschem/lna.sch", netlist.write_lna_schematic),
+        "lna": (LNA_SIZES, "xschem/lna.sch", netlist.write_lna_schematic),
     }
     if args.cell not in cells:
         raise SystemExit(f"beisize netlist: no generator for cell {args.cell}")
@@ -47,9 +48,14 @@ def _size(args):
     command = "beisize size lna" + "".join(f" --{name} {getattr(args, name):g}" for name in ("rf", "image")
                                            if getattr(args, name) != {"rf": 5.9, "image": 7.3}[name])
     try:
-        sizing.main_lna(args.out or LNA_SIZES, args.tables, args.work, args.rf * 1e9, args.image * 1e9, command)
+        sizing.main_lna(args.out or LNA_FIRST_CUT, args.tables, args.work, args.rf * 1e9, args.image * 1e9, command)
     except (ValueError, FileNotFoundError) as error:
         raise SystemExit(f"beisize size: {error}") from error
+
+
+def _optimise(args):
+    from beisize import optimise
+    return optimise.main(args.argv)
 
 
 def _tables(args):
@@ -113,7 +119,8 @@ def main(argv=None):
     # size
     command = commands.add_parser("size", help="first-cut sizes of a cell")
     command.add_argument("cell")
-    command.add_argument("--out", default=None, help="sizes file, design/<cell>_sizes.toml by default")
+    command.add_argument("--out", default=None,
+                         help="sizes file, design/trap_sizes.toml or design/lna_first_cut.toml by default")
     command.add_argument("--tables", default="build/tables")
     command.add_argument("--work", default="build/size_lna", help="run folder of the stage runs")
     command.add_argument("--rf", type=float, default=5.9, help="RF frequency in GHz")
@@ -141,6 +148,11 @@ def main(argv=None):
     command.add_argument("--read-back", action="store_true",
                          help="draw probe spirals, run the kit's deck and print what it reads")
     command.set_defaults(run=_extract)
+
+    # optimise
+    command = commands.add_parser("optimise", help="optuna search of the sizes", add_help=False)
+    command.add_argument("rest", nargs=argparse.REMAINDER)
+    command.set_defaults(run=_optimise)
 
     # tables
     from beisize import sizing, tables

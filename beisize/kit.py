@@ -92,6 +92,22 @@ def corner_lines(cap="typ", res=None, mos=None, kit=KIT):
     return lines
 
 
+def corner_header(corner, includes=(), kit=KIT):
+    """Model, temperature and supply lines of one corner of a limits file, as signoff gives a bench."""
+    lines = corner_lines(corner.get("cap", "typ"), res=corner.get("res", "typ"), mos=corner["process"], kit=kit)
+    lines += [f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}"]
+    lines += [f".include {Path(path).resolve()}" for path in includes]
+    return lines
+
+
+def bench_deck(bench, netlist, header):
+    """A bench deck with its header lines and the cell netlist in front of its .end."""
+    body, end = Path(bench).read_text().rsplit(".end", 1)
+    if end.strip():
+        raise ValueError(f"{bench}: text after .end")
+    return "\n".join([body.rstrip(), *header, netlist.strip(), ".end", ""])
+
+
 def run_ngspice(deck, folder, kit=KIT):
     """Run one deck in batch in its own folder with one thread, returning its printed figures."""
     return parse_figures(run_ngspice_output(deck, folder, kit))

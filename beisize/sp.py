@@ -241,7 +241,8 @@ def main(argv=None):
 
     # print the good figures, then fail on the rest
     for name, value in results.items():
-        print(f"{name} = {value:.6g}")
+        # Print ten digits, because mu of a DC-blocked port sits a few 1e-6 above 1 at 0.1 GHz.
+        print(f"{name} = {value:.10g}")
     for name, reason in failures.items():
         print(f"sp: error: no {name}: {reason}", file=sys.stderr)
     return 1 if failures else 0

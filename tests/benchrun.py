@@ -9,13 +9,11 @@ ROOT = Path(__file__).resolve().parent.parent
 
 def bench_deck(bench, netlist, cap="typ", temp=27, res=None, mos=None, vdd=None):
     """A bench with the cell's netlist, the kit's corners and the spiral model, as signoff builds it."""
-    text = (ROOT / "benches" / bench).read_text()
-    body, end = text.rsplit(".end", 1)
-    lines = [body.rstrip(), f".temp {temp}"] + kit.corner_lines(cap, res=res, mos=mos)
+    header = [f".temp {temp}"] + kit.corner_lines(cap, res=res, mos=mos)
     if vdd is not None:
-        lines.append(f".param vdd={vdd:g}")
-    lines += [f".include {ROOT / 'models' / 'spiral.lib'}", netlist.strip(), ".end", ""]
-    return "\n".join(lines)
+        header.append(f".param vdd={vdd:g}")
+    header.append(f".include {ROOT / 'models' / 'spiral.lib'}")
+    return kit.bench_deck(ROOT / "benches" / bench, netlist, header)
 
 
 def run_bench(bench, netlist, folder, **corner):

@@ -90,3 +90,38 @@ def test_drc_rules(tmp_path):
     short.write_text('{"drc_rules": {"TV2_b": 1.06}}')
     with pytest.raises(KeyError, match="TV2_a"):
         kit.drc_rule("TV2_a", short)
+
+
+# bench decks
+
+def test_corner_header_of_slow_hot(tmp_path):
+    corner = {"name": "slow_hot", "process": "ss", "vdd": 1.2, "temp": 85, "res": "wcs", "cap": "wcs"}
+    header = kit.corner_header(corner, [tmp_path / "spiral.lib"])
+    print("kit: slow_hot header", header)
+    assert any(line.endswith("cornerMOSlv.lib mos_ss") for line in header)
+    assert any(line.endswith("cornerRES.lib res_wcs") for line in header)
+    assert any(line.endswith("cornerCAP.lib cap_wcs") for line in header)
+    assert ".temp 85" in header and ".param vdd=1.2" in header
+    assert header[-1] == f".include {tmp_path / 'spiral.lib'}"
+
+
+def test_corner_header_typical_takes_typical_passives():
+    header = kit.corner_header({"name": "typical", "process": "tt", "vdd": 1.2, "temp": 27})
+    assert any(line.endswith("cornerRES.lib res_typ") for line in header)
+    assert any(line.endswith("cornerCAP.lib cap_typ") for line in header)
+
+
+def test_bench_deck_puts_the_cell_before_end(tmp_path):
+    bench = tmp_path / "bench.sp"
+    bench.write_text("title\nXdut a b cell\n.end\n")
+    deck = kit.bench_deck(bench, ".subckt cell a b\nr1 a b 1\n.ends\n", [".temp 27"])
+    print(deck)
+    assert deck.splitlines() == ["title", "Xdut a b cell", ".temp 27", ".subckt cell a b", "r1 a b 1", ".ends",
+                                 ".end"]
+
+
+def test_bench_deck_with_text_after_end_fails(tmp_path):
+    bench = tmp_path / "bench.sp"
+    bench.write_text("title\n.end\nR1 a b 1\n")
+    with pytest.raises(ValueError, match="text after .end"):
+        kit.bench_deck(bench, "", [])

@@ -1,0 +1,360 @@
+# LNA optimiser scores and study
+import itertools
+import math
+
+import optuna
+import pytest
+
+from beisize import kit, optimise, sizes, tables
+from benchrun import ROOT, fresh
+
+BUILD = ROOT / "build" / "tests" / "optimise"
+CASES = ROOT / "tests" / "cases"
+
+# small tt grid around M1, M2 and the mirror diode
+GRID = {
+    "vgs": [round(0.4 + 0.025 * index, 4) for index in range(17)],
+    "vds": [0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75],
+    "vsb": [0.0, 0.4, 0.5, 0.6],
+    "l": [0.13, 0.18],
+    "temp": [27.0, 85.0],
+}
+CORNERS = ("typical", "slow_hot", "fast_cold")
+
+
+@pytest.fixture(scope="module")
+def rows():
+    return optimise.read_limits(ROOT / optimise.LIMITS)[1]
+
+
+@pytest.fixture(scope="module")
+def table_folder():
+    path = fresh(BUILD / "tables")
+    print("optimise: building sg13_lv_nmos tt on a small grid")
+    tables.build("sg13_lv_nmos", "tt", path, GRID)
+    return path
+
+
+def meeting(**changes):
+    """Figures of one corner that meet every binding row, with some changed."""
+    figures = {"sp.s21_db": 16.0, "noise.nf_db": 2.0, "sp.s11_db": -12.0, "sp.rejection_db": 18.0,
+               "sp.idd_ma": 4.5, "sp.k_min": 1.5, "sp.mu_min": 1.2, optimise.NODEX_FIGURE: 1.0}
+    figures.update(changes)
+    return figures
+
+
+# limits file
+
+def test_limits_give_three_corners_and_seven_rows(rows):
+    corners, _ = optimise.read_limits(ROOT / optimise.LIMITS)
+    print(f"optimise: corners {[corner['name'] for corner in corners]}, rows {[row['name'] for row in rows]}")
+    assert [corner["name"] for corner in corners] == list(CORNERS)
+    assert [row["name"] for row in rows] == list(optimise.BINDING)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("optimise_limits_no_row.toml", "no binding row k_min"),
+    ("optimise_limits_no_corner.toml", r"no \[\[corner\]\]"),
+    ("optimise_limits_garbled.toml", "not valid TOML"),
+])
+def test_bad_limits_fail(case, message):
+    print(f"optimise: {case} must fail")
+    with pytest.raises(ValueError, match=message):
+        optimise.read_limits(CASES / case)
+
+
+# margins against each limit
+
+@pytest.mark.parametrize("row_name, inside, outside", [
+    ("s21_db", 12.01, 11.99),
+    ("nf_db", 3.99, 4.01),
+    ("nf_db", 0.01, -0.01),
+    ("s11_db", -10.01, -9.99),
+    ("rejection_db", 15.01, 14.99),
+    ("idd_ma", 5.99, 6.01),
+    ("k_min", 1.001, 0.999),
+    ("mu_min", 1.001, 0.999),
+])
+def test_margin_just_past_each_limit(rows, row_name, inside, outside):
+    row = next(row for row in rows if row["name"] == row_name)
+    print(f"optimise: {row_name} at {inside} and {outside}")
+    assert optimise.row_margin(row, inside) > 0
+    assert optimise.row_margin(row, outside) < 0
+
+
+def test_margin_is_a_fraction_of_the_limit(rows):
+    row = next(row for row in rows if row["name"] == "s21_db")
+    print("optimise: s21_db of 15 dB is 3 dB above 12 dB, a quarter of the limit")
+    assert optimise.row_margin(row, 15.0) == pytest.approx(0.25)
+    row = next(row for row in rows if row["name"] == "nf_db")
+    assert optimise.row_margin(row, 3.0) == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, None])
+def test_margin_of_no_number_fails(rows, value):
+    with pytest.raises(optimise.EvaluationError):
+        optimise.row_margin(rows[0], value)
+
+
+# worst corner
+
+@pytest.mark.parametrize("order", list(itertools.permutations(CORNERS)))
+def test_worst_corner_in_every_order(rows, order):
+    results = {"typical": meeting(), "slow_hot": meeting(**{"sp.s21_db": 12.6}),
+               "fast_cold": meeting(**{"sp.k_min": 1.03})}
+    ordered = {name: results[name] for name in order}
+    print(f"optimise: corners in the order {order}")
+    margins = optimise.row_margins(ordered, rows)
+    assert margins["s21_db"] == (pytest.approx(0.05), "slow_hot")
+    assert margins["k_min"] == (pytest.approx(0.03), "fast_cold")
+    assert optimise.worst(margins) == (pytest.approx(0.03), "k_min", "fast_cold")
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations(CORNERS)))
+def test_worst_row_that_fails(rows, order):
+    results = {"typical": meeting(**{"sp.s11_db": -9.0}), "slow_hot": meeting(**{"noise.nf_db": 4.2}),
+               "fast_cold": meeting(**{"sp.idd_ma": 6.3})}
+    ordered = {name: results[name] for name in order}
+    margin, row, corner = optimise.worst(optimise.row_margins(ordered, rows))
+    print(f"optimise: order {order} gives {row} at {corner}, {margin:+.4f}")
+    assert (row, corner) == ("s11_db", "typical")
+    assert margin == pytest.approx(-0.1)
+
+
+def test_missing_figure_fails(rows):
+    results = {"typical": meeting(), "slow_hot": meeting(), "fast_cold": meeting()}
+    del results["slow_hot"]["noise.nf_db"]
+    with pytest.raises(optimise.EvaluationError, match="slow_hot: no noise.nf_db"):
+        optimise.row_margins(results, rows)
+
+
+def test_no_results_fail(rows):
+    with pytest.raises(optimise.EvaluationError):
+        optimise.row_margins({}, rows)
+
+
+def test_score_counts_the_rows_near_the_worst(rows):
+    plain = {"typical": meeting(**{"sp.mu_min": 1.000004, "sp.s11_db": -10.05}), "slow_hot": meeting(),
+             "fast_cold": meeting()}
+    better = dict(plain, typical=dict(plain["typical"], **{"sp.s11_db": -10.5}))
+    low, high = (optimise.score(optimise.row_margins(results, rows)) for results in (plain, better))
+    print(f"optimise: same worst margin, score {low:.5f} and {high:.5f}")
+    assert optimise.worst(optimise.row_margins(plain, rows))[0] == pytest.approx(4e-6)
+    assert optimise.worst(optimise.row_margins(better, rows))[0] == pytest.approx(4e-6)
+    assert high > low
+
+    # hand value of the soft minimum for two rows
+    margins = {"a": (0.0, "typical"), "b": (0.02, "typical")}
+    assert optimise.score(margins) == pytest.approx(-0.02 * math.log(1 + math.exp(-1)))
+    assert optimise.score({"a": (0.02, "x"), "b": (0.0, "y")}) == pytest.approx(optimise.score(margins))
+
+    # a row far above the worst counts for nothing
+    far, farther = (dict(plain, typical=dict(plain["typical"], **{"sp.s21_db": gain})) for gain in (20.0, 30.0))
+    assert optimise.score(optimise.row_margins(far, rows)) == pytest.approx(
+        optimise.score(optimise.row_margins(farther, rows)), abs=1e-9)
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations(CORNERS)))
+def test_least_conductance_in_every_order(order):
+    results = {"typical": meeting(), "slow_hot": meeting(**{optimise.NODEX_FIGURE: 0.4}),
+               "fast_cold": meeting(**{optimise.NODEX_FIGURE: -0.2})}
+    ordered = {name: results[name] for name in order}
+    assert optimise.least_conductance(ordered) == (-0.2, "fast_cold")
+
+
+def test_conductance_missing_fails():
+    with pytest.raises(optimise.EvaluationError, match="no nodex.g_min_ms"):
+        optimise.least_conductance({"typical": {"sp.s21_db": 16.0}})
+
+
+def test_conductance_not_a_number_fails():
+    with pytest.raises(optimise.EvaluationError, match="is nan"):
+        optimise.least_conductance({"typical": meeting(**{optimise.NODEX_FIGURE: math.nan})})
+
+
+def test_space_around_a_point(table_folder):
+    point = optimise.point_of(sizes.read_lna(ROOT / optimise.FIRST_CUT), tables.load("sg13_lv_nmos", "tt", table_folder))
+    narrowed = {parameter.name: parameter for parameter in optimise.space_around(point, 1.25)}
+    whole = {parameter.name: parameter for parameter in optimise.SPACE}
+    print(f"optimise: L1 from {narrowed['l1_nh'].low:.4f} to {narrowed['l1_nh'].high:.4f} nH")
+    assert narrowed["l1_nh"].low == pytest.approx(point["l1_nh"] / 1.25)
+    assert narrowed["l1_nh"].high == pytest.approx(point["l1_nh"] * 1.25)
+
+    # clipped at the whole space, whole fingers outward
+    assert narrowed["rb2_ohm"].high == whole["rb2_ohm"].high
+    assert (narrowed["m2_fingers"].low, narrowed["m2_fingers"].high) == (16, 25)
+    for name, parameter in narrowed.items():
+        assert whole[name].low <= parameter.low <= point[name] <= parameter.high <= whole[name].high
+
+
+@pytest.mark.parametrize("factor", [1.0, 0.8])
+def test_space_around_needs_room(factor, table_folder):
+    point = optimise.point_of(sizes.read_lna(ROOT / optimise.FIRST_CUT), tables.load("sg13_lv_nmos", "tt", table_folder))
+    with pytest.raises(ValueError, match="no room"):
+        optimise.space_around(point, factor)
+
+
+def test_point_and_candidate_round_trip(table_folder):
+    table = tables.load("sg13_lv_nmos", "tt", table_folder)
+    first = sizes.read_lna(ROOT / optimise.FIRST_CUT)
+    point = optimise.point_of(first, table)
+    again = optimise.point_of(optimise.candidate(point, first, table), table)
+    for name, value in point.items():
+        print(f"optimise: {name} {value:.6g} and back {again[name]:.6g}")
+        assert again[name] == pytest.approx(value, rel=2e-3)
+
+
+def test_output_match_presents_the_load():
+    omega = 2 * math.pi * 5.9e9
+    params = {"load_ohm": 100.0, "output_detune": 1.0, "m2_fingers": 20}
+    cout, ld = optimise.output_match(params)
+    branch = 1 / (50 + 1 / (1j * omega * cout))
+    drain = optimise.DRAIN_CAPACITANCE * 100
+    print(f"optimise: Cout {cout * 1e15:.2f} fF, Ld {ld * 1e9:.4f} nH")
+    assert cout == pytest.approx(1 / (omega * 50), rel=1e-9)
+    assert 1 / branch.real == pytest.approx(100.0, rel=1e-9)
+    assert 1 / (omega * ld) == pytest.approx(omega * drain + branch.imag, rel=1e-9)
+    assert optimise.output_match(dict(params, output_detune=1.2))[1] == pytest.approx(1.2 * ld)
+
+
+def made_trial(value, worst, shortfall):
+    return optuna.trial.create_trial(value=value, user_attrs={"worst": [worst, "s11_db", "typical"],
+                                                              "nodex_shortfall_ms": shortfall})
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations(range(3))))
+def test_best_prefers_a_trial_that_meets_every_row(order):
+    made = [made_trial(0.05, -0.01, -1.0), made_trial(-0.02, 0.0001, -1.0), made_trial(0.5, 0.2, 0.1)]
+    study = optuna.create_study(direction="maximize")
+    for index in order:
+        study.add_trial(made[index])
+    best = optimise.best_trial(study.trials)
+    print(f"optimise: order {order}, best value {best.value}")
+    assert best.value == -0.02
+    assert optimise.first_meeting(study.trials) == order.index(1) + 1
+
+
+def test_best_of_trials_that_all_miss_is_the_greatest_score():
+    study = optuna.create_study(direction="maximize")
+    for trial in (made_trial(-0.3, -0.2, -1.0), made_trial(-0.1, -0.05, -1.0), made_trial(-0.2, -0.1, -1.0)):
+        study.add_trial(trial)
+    assert optimise.best_trial(study.trials).value == -0.1
+    assert optimise.first_meeting(study.trials) is None
+
+
+def test_shares_add_up():
+    for trials, jobs in ((10, 3), (3, 4), (400, 7)):
+        counts = optimise.shares(trials, jobs)
+        print(f"optimise: {trials} trials on {jobs} workers: {counts}")
+        assert sum(counts) == trials and max(counts) - min(counts) <= 1
+
+
+# trials
+
+def settings(name, table_folder, **changes):
+    values = dict(trials=3, seed=5, jobs=1, sampler="tpe", first_cut=str(ROOT / optimise.FIRST_CUT),
+                  limits=str(ROOT / optimise.LIMITS), tables=str(table_folder), work=str(BUILD / name))
+    values.update(changes)
+    return optimise.Settings(**values)
+
+
+def made_up(sizes_data, folder, corners):
+    """Figures that follow the sizes without a simulation, for the study's own tests."""
+    width = sizes_data["M2"]["width_um"]
+    inductance = sizes_data["L1"]["inductance_nh"]
+    figures = meeting(**{"sp.s21_db": 11 + width / 100 + inductance / 3, "sp.k_min": 1.5, "sp.mu_min": 1.5,
+                         optimise.NODEX_FIGURE: 0.5 - 0.1 * inductance})
+    return {corner["name"]: dict(figures) for corner in corners}
+
+
+def test_same_seed_gives_the_same_best(table_folder, monkeypatch):
+    monkeypatch.setattr(optimise, "evaluate", made_up)
+    found = []
+    for run in range(2):
+        study = optimise.run_study(settings(f"seed{run}", table_folder, trials=26))
+        best = optimise.best_trial(study.trials)
+        print(f"optimise: run {run}, best trial {best.number}, value {best.value:.6f}")
+        found.append((best.number, best.params, best.value))
+    assert found[0] == found[1]
+    other = optimise.best_trial(optimise.run_study(settings("seed_other", table_folder, seed=6, trials=26)).trials)
+    assert (other.number, other.params) != found[0][:2]
+
+
+def test_failed_ngspice_run_fails_the_trial(table_folder, monkeypatch):
+    # Swap the cell for one that names a model the kit does not have, so ngspice stops with an error.
+    broken = (CASES / "optimise_unknown_model.cir").read_text()
+    monkeypatch.setattr(optimise, "write_netlist", lambda *args: broken)
+    study = optimise.run_study(settings("ngspice_fails", table_folder, trials=2))
+    states = [trial.state for trial in study.trials]
+    print(f"optimise: states {states}, errors {[trial.user_attrs.get('error') for trial in study.trials]}")
+    assert states == [optuna.trial.TrialState.FAIL] * 2
+    assert all(trial.value is None for trial in study.trials)
+    assert "ngspice" in study.trials[0].user_attrs["error"]
+    assert optimise.best_trial(study.trials) is None
+    assert optimise.first_meeting(study.trials) is None
+
+
+@pytest.mark.parametrize("written, message", [
+    ({}, "no such data file"),
+    ({"sp_s.data": "frequency S_1_1 S_1_1\n1e8 0.5 not-a-number\n", "sp_op.data": "idd\n4e-3\n"},
+     "not a row of numbers"),
+])
+def test_missing_or_garbled_bench_output_fails(table_folder, monkeypatch, written, message):
+    def fake_run(deck, folder, kit_name=kit.KIT):
+        folder.mkdir(parents=True, exist_ok=True)
+        for name, text in written.items():
+            (folder / name).write_text(text)
+        return ""
+
+    monkeypatch.setattr(kit, "run_ngspice_output", fake_run)
+    first = sizes.read_lna(ROOT / optimise.FIRST_CUT)
+    corners, _ = optimise.read_limits(ROOT / optimise.LIMITS)
+    print(f"optimise: sp writes {sorted(written)}")
+    with pytest.raises(optimise.EvaluationError, match=message) as error:
+        optimise.evaluate(first, BUILD / "bad_output", corners)
+    assert str(error.value).startswith("typical sp: ")
+
+
+def test_no_feasible_trial_writes_nothing(table_folder, monkeypatch, tmp_path):
+    def below_margin(sizes_data, folder, corners):
+        results = made_up(sizes_data, folder, corners)
+        for figures in results.values():
+            figures[optimise.NODEX_FIGURE] = -1.0
+        return results
+
+    monkeypatch.setattr(optimise, "evaluate", below_margin)
+    study = optimise.run_study(settings("infeasible", table_folder, trials=2))
+    out = tmp_path / "sizes.toml"
+    with pytest.raises(RuntimeError, match="node-x margin"):
+        optimise.write_best(study, settings("infeasible", table_folder, trials=2), "test", out, None)
+    assert not out.exists()
+
+
+def test_one_real_trial_writes_sizes_and_schematic(table_folder):
+    work = BUILD / "real"
+    out, schematic = BUILD / "real_sizes.toml", BUILD / "real.sch"
+    for path in (out, schematic):
+        path.unlink(missing_ok=True)
+    start = ROOT / optimise.SIZES
+    arguments = ["lna", "--trials", "1", "--seed", "4", "--start", str(start), "--tables", str(table_folder),
+                 "--work", str(work), "--out", str(out), "--schematic", str(schematic)]
+    print(f"optimise: beisize optimise {' '.join(arguments)}")
+    assert optimise.main(arguments) == 0
+    text = out.read_text()
+    assert "Generated by 'beisize optimise lna --sampler tpe --seed 4 --trials 1 -j 1 --start " in text
+    assert "best trial 0" in text
+    assert "Generated by 'beisize netlist lna'" in schematic.read_text()
+
+    # The one trial is the start, so every element comes back but the mirror reference, which
+    # follows the small table's diode.
+    data, committed = sizes.read_lna(out), sizes.read_lna(start)
+    for name in sizes.LNA_ELEMENTS:
+        print(f"optimise: {name} {data[name]}")
+        if name == "Rref":
+            assert data[name]["resistance_ohm"] == pytest.approx(committed[name]["resistance_ohm"], rel=0.01)
+            continue
+        assert set(data[name]) == set(committed[name])
+        for key, value in committed[name].items():
+            assert data[name][key] == (value if isinstance(value, str) else pytest.approx(value, rel=1e-3))
+    for corner in CORNERS:
+        assert (work / "worker0" / corner / "noise" / "noise_spectrum.data").is_file()

@@ -10,7 +10,7 @@ The first cell through the whole flow is the image trap: L1, an own symmetric oc
 | x | trap output, the gate of the second stage |
 | vss | substrate tie under the spiral |
 
-The LNA itself stands at its first cut on the schematic (doc/lna.rst). Its ports are rfin, rfout, vdd and vss, and it makes its own bias.
+The LNA itself is sized by the optimiser and judged on the schematic (doc/lna.rst). Its ports are rfin, rfout, vdd and vss, and it makes its own bias.
 
 ## Set-up
 
@@ -51,7 +51,9 @@ The Python packages (numpy, scipy, optuna, scikit-rf, spicelib, jinja2, pytest, 
 | extraction | `beisize extract trap` | build/trap/trap_extracted.spice |
 | spiral read-back | `beisize extract --read-back` | printed table of drawn against read spiral geometry |
 | sign-off | `signoff run signoff/trap.toml` | build/signoff/trap/report.json |
-| LNA sizes | `beisize size lna` | design/lna_sizes.toml |
+| LNA first cut | `beisize size lna` | design/lna_first_cut.toml |
+| LNA sizes | `make optimise` (`beisize optimise lna`), outside CI | design/lna_sizes.toml and xschem/lna.sch |
+| optimiser benchmark | `make bench-optimiser`, outside CI | printed trials to the first candidate and best margin of each sampler |
 | LNA schematic | `beisize netlist lna` | xschem/lna.sch |
 | LNA netlist | `make lna` (xschem) | build/lna/lna.spice |
 | trap from node y | `beisize trap --from-y design/lna_sizes.toml` | printed rejection of the trap alone at each corner |
@@ -65,7 +67,8 @@ The specification is the locked file signoff/trap.limits.toml (and signoff/lna.l
 |---|---|
 | doc/tables_and_trap.rst | the device tables, the trap's closed forms, the published case and the first cut |
 | doc/trap.rst | the image trap cell, its sizes and sign-off results |
-| doc/lna.rst | the LNA's first cut, its bias and its results on the schematic |
+| doc/lna.rst | the LNA's first cut and optimised sizes, its benches, its bias and its results on the schematic |
+| doc/optimiser.rst | the optuna search of the LNA sizes, how you rerun it, and the sampler benchmark |
 | doc/spiral_geometry.rst | the spiral geometry that the generator draws, the model reads and the trace check measures |
 | doc/spiral_model.rst | the lumped spiral model and its skin-effect ladder |
 | doc/spirals.rst | the own extraction, what the kit's tools make of a spiral, and the trace check |
