@@ -1,11 +1,10 @@
 # Noise figure bench figures
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from beisize.sp import BenchDataError, EDGE_SLACK, read_columns
+from beisize.sp import BenchDataError, EDGE_SLACK, drop_not_finite, post_main, read_columns
 
 SPECTRUM_FILE = "noise_spectrum.data"
 TRANSFER_FILE = "noise_ac.data"
@@ -94,14 +93,7 @@ def figures(input_noise, transfer):
         "nf_db": float(10 * np.log10(noise_factor(input_noise))),
         "nf_gain_db": transducer_gain_db(transfer),
     }
-    failures = {}
-
-    # drop figures that are not finite numbers
-    for name, value in list(results.items()):
-        if not np.isfinite(value):
-            failures[name] = f"{name} is {value}"
-            del results[name]
-    return results, failures
+    return drop_not_finite(results, {})
 
 
 def bench_figures(folder):
@@ -114,28 +106,7 @@ def bench_figures(folder):
 
 
 def main(argv=None):
-    arguments = sys.argv[1:] if argv is None else list(argv)
-    if len(arguments) > 1:
-        print("usage: noise.py [RUN_FOLDER]", file=sys.stderr)
-        return 2
-    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("noise: error: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-
-    # print no figure from bad data
-    try:
-        results, failures = bench_figures(folder)
-    except BenchDataError as error:
-        print(f"noise: error: {error}", file=sys.stderr)
-        return 1
-
-    # print the good figures, then fail on the rest
-    for name, value in results.items():
-        print(f"{name} = {value:.10g}")
-    for name, reason in failures.items():
-        print(f"noise: error: no {name}: {reason}", file=sys.stderr)
-    return 1 if failures else 0
+    return post_main("noise", bench_figures, argv)
 
 
 if __name__ == "__main__":

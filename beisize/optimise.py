@@ -6,7 +6,6 @@ import multiprocessing
 import os
 import shutil
 import subprocess
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -334,7 +333,7 @@ def bench_figures(bench, folder):
     return results
 
 
-def evaluate(sizes_data, folder, corners, first_text=None):
+def evaluate(sizes_data, folder, corners):
     """Figures of every bench at every corner, named as the limits name them (sp.s21_db)."""
     folder = Path(folder)
     if folder.exists():
@@ -547,9 +546,18 @@ def write_best(study, settings, command, out_path, schematic_path):
     return trial
 
 
+def best_margin(trials):
+    """The feasible trial of the greatest worst-corner margin, the lowest number on a tie."""
+    found = None
+    for trial in sorted(trials, key=lambda trial: trial.number):
+        if feasible(trial) and (found is None or trial.user_attrs["worst"][0] > found.user_attrs["worst"][0]):
+            found = trial
+    return found
+
+
 def report(study):
     """Lines of the benchmark report of one study."""
-    trial = best_trial(study.trials)
+    trial = best_margin(study.trials)
     first = first_meeting(study.trials)
     failed = sum(trial.state == optuna.trial.TrialState.FAIL for trial in study.trials)
     return [f"trials run: {len(study.trials)} ({failed} failed)",

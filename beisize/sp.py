@@ -207,7 +207,11 @@ def figures(freq, s11, s21, s12, s22, idd):
     except FigureError as error:
         failures["notch_ghz"] = str(error)
 
-    # drop figures that are not finite numbers
+    return drop_not_finite(results, failures)
+
+
+def drop_not_finite(results, failures):
+    """Move each figure that is not a finite number from the results to the failures."""
     for name, value in list(results.items()):
         if not np.isfinite(value):
             failures[name] = f"{name} is {value}"
@@ -222,30 +226,40 @@ def bench_figures(folder):
     return figures(*sweep, read_supply(folder / SUPPLY_FILE))
 
 
-def main(argv=None):
+def post_main(name, bench_figures, argv=None, note=None):
+    """A bench's post script: figures of the run folder given or of SIGNOFF_DIR, printed as 'name = value'.
+
+    It prints no figure from bad data, prints the good figures before failing on the rest, and
+    passes the printed figures to note, whose message goes to stderr."""
     arguments = sys.argv[1:] if argv is None else list(argv)
     if len(arguments) > 1:
-        print("usage: sp.py [RUN_FOLDER]", file=sys.stderr)
+        print(f"usage: {name}.py [RUN_FOLDER]", file=sys.stderr)
         return 2
     folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
     if not folder:
-        print("sp: error: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        print(f"{name}: error: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
 
     # print no figure from bad data
     try:
         results, failures = bench_figures(folder)
     except BenchDataError as error:
-        print(f"sp: error: {error}", file=sys.stderr)
+        print(f"{name}: error: {error}", file=sys.stderr)
         return 1
 
-    # print the good figures, then fail on the rest
-    for name, value in results.items():
-        # Print ten digits, because mu of a DC-blocked port sits a few 1e-6 above 1 at 0.1 GHz.
-        print(f"{name} = {value:.10g}")
-    for name, reason in failures.items():
-        print(f"sp: error: no {name}: {reason}", file=sys.stderr)
+    # Print ten digits, because mu of a DC-blocked port sits a few 1e-6 above 1 at 0.1 GHz.
+    for figure, value in results.items():
+        print(f"{figure} = {value:.10g}")
+    for figure, reason in failures.items():
+        print(f"{name}: error: no {figure}: {reason}", file=sys.stderr)
+    message = note(results) if note else None
+    if message:
+        print(f"{name}: {message}", file=sys.stderr)
     return 1 if failures else 0
+
+
+def main(argv=None):
+    return post_main("sp", bench_figures, argv)
 
 
 if __name__ == "__main__":

@@ -26,7 +26,7 @@ The design review of the LNA plan worked cases through it before any design work
      - Q enhancement with Cbs of 1 to 10 pF gives 2 to 7 times the L1 loss, and a kicked first cut oscillated
      - medium
      - Cbs is a sized MIM and the optimiser keeps the conductance at x positive with margin
-     - tests/test_trap.py: Z_in of M2 with Cbs and its conductance against an ngspice .ac run at 1, 5.9 and 20 GHz, and the conductance against its high-frequency limit. The first cut sizes Cbs from that limit (doc/lna.rst). Not built yet: the node-x check of the stability part (lna:spec:k_min, lna:spec:ring_mv)
+     - tests/test_trap.py: Z_in of M2 with Cbs and its conductance against an ngspice .ac run at 1, 5.9 and 20 GHz, and the conductance against its high-frequency limit. The first cut sizes Cbs from that limit (doc/lna.rst). The node-x check (beisize/checks/nodex.py, benches/nodex.sp) holds the net conductance into x at 0.1 mS or more from 0.1 to 20 GHz, as the optimiser's constraint and in tests/test_lna_design.py at the three corners. tests/test_nodex.py compares it with the closed forms and fails a planted small Cbs. It failed the first cut (-3.02 mS at fast_cold), and the optimised sizes hold at least 1.44 mS
    * - 4
      - Magic does not extract IHP inductors and merges the nets on either side of each spiral; the kit's KLayout deck drops the metal inside the marker from connectivity
      - high
@@ -51,7 +51,7 @@ The design review of the LNA plan worked cases through it before any design work
      - K and mu at the ports can't see the loop at node x, and a start-up bench with a slow ramp misses a slowly growing oscillation
      - high
      - Own node-x check from 0.1 to 20 GHz at every corner, and a start-up bench with a ramp of 10 ns or less and an input step after settling
-     - Not built yet: the stability part (lna:spec:ring_mv, beisize:bench:startup)
+     - The node-x check of finding 3, and K and mu of at least 1 on the optimised schematic at the three corners in `signoff run signoff/lna.toml`. Not built yet: the start-up bench (lna:spec:ring_mv, beisize:bench:startup)
    * - 9
      - Driven from M1 instead of a voltage source, the trap gives 10.6 to 13.8 dB of rejection, and 10 % more C1 moves the pole from 5.87 to 5.68 GHz
      - high

@@ -1,9 +1,9 @@
-Current-reuse LNA, first cut
-============================
+Current-reuse LNA
+=================
 
-The LNA stacks two sg13_lv_nmos stages on one current at 1.2 V, sized for 4.4 mA. M1 is the inductively degenerated input stage. Its drain current flows up through L2 into the source of M2, which Cbs holds at AC ground, and its signal goes through C2 and the image trap (L1 in parallel with C1) to the gate of M2. The path from y through C2, the trap and the input capacitance of M2 (Cin2) is sized to be series resonant at 5.9 GHz, so that the current of M1 is forced into Cin2 and builds the voltage at x. In this first cut the loop resonates lower, near 5.0 GHz (see Results). At 7.3 GHz the trap is parallel resonant and blocks that path. Ld and Cout load the drain of M2 and feed rfout. A mirror (Mb, Rref, Rb1) sets the current from inside the block, and Rb2 holds the gate of M2 at vdd, so the drain of M1 sits at vdd minus VGS2.
+The LNA stacks two sg13_lv_nmos stages on one current at 1.2 V, sized for 4.4 mA. M1 is the inductively degenerated input stage. Its drain current flows up through L2 into the source of M2, which Cbs holds at AC ground, and its signal goes through C2 and the image trap (L1 in parallel with C1) to the gate of M2. The path from y through C2, the trap and the input capacitance of M2 (Cin2) is sized to be series resonant at 5.9 GHz, so that the current of M1 is forced into Cin2 and builds the voltage at x. At 7.3 GHz the trap is parallel resonant and blocks that path. Ld and Cout load the drain of M2 and feed rfout. A mirror (Mb, Rref, Rb1) sets the current from inside the block, and Rb2 holds the gate of M2 at vdd, so the drain of M1 sits at vdd minus VGS2.
 
-This page describes the first cut on the schematic. There is no layout yet, so every figure below comes from the schematic netlist.
+The sizes come in two steps. `beisize size lna` writes a first cut from the tables and closed forms, and the optimiser (doc/optimiser.rst) searches from it for sizes that meet every binding row at the three corners. There is no layout yet, so every figure below comes from the schematic netlist.
 
 .. list-table::
    :header-rows: 1
@@ -19,10 +19,10 @@ This page describes the first cut on the schematic. There is no layout yet, so e
    * - vss
      - ground and substrate
 
-Sizes
------
+First cut
+---------
 
-`beisize size lna` writes design/lna_sizes.toml from the typical device tables, the closed forms and the spiral inverse. It also runs small ngspice .ac runs of the stages, biased as in the LNA: one reads the drain admittance of M1 and M2, one the admittance into M2 with Cbs, Ld, Cout and the port, and three more the impedance into the gate of M1 with Ls and the sized inter-stage network, which correct Ls and Lg in turn. `beisize netlist lna` renders xschem/lna.sch from the same file, and `make lna` netlists it to build/lna/lna.spice. Every spiral is w = 10 um and s = 3 um with a 10 um margin. L and Q are the spiral model's at 5.9 GHz and 27 C, as `beisize spiral --turns N --width 10 --spacing 3 --inner-diameter D --q-at 5.9` prints them. C is the cap_cmim value at cap_typ that `beisize size lna` writes, and the gm and Cgg of M1 and M2 are the notes it writes at the top of the sizes file.
+`beisize size lna` writes design/lna_first_cut.toml from the typical device tables, the closed forms and the spiral inverse. It also runs small ngspice .ac runs of the stages, biased as in the LNA: one reads the drain admittance of M1 and M2, one the admittance into M2 with Cbs, Ld, Cout and the port, and three more the impedance into the gate of M1 with Ls and the sized inter-stage network, which correct Ls and Lg in turn. Every spiral is w = 10 um and s = 3 um with a 10 um margin. L and Q are the spiral model's at 5.9 GHz and 27 C, as `beisize spiral --turns N --width 10 --spacing 3 --inner-diameter D --q-at 5.9` prints them. C is the cap_cmim value at cap_typ that `beisize size lna` writes, and the gm and Cgg of M1 and M2 are the notes it writes at the top of the sizes file.
 
 .. list-table::
    :header-rows: 1
@@ -122,10 +122,63 @@ Four choices of the first cut are not closed forms of the plan, and the optimise
 * The first estimate of the input capacitance of M1 counts Cgd1 twice. The gate runs then replace it with the real gate impedance.
 * Cbs is sized for a positive conductance at x on Rb2 alone at high frequency, which leaves little Q enhancement near 5.9 GHz.
 
+Optimised sizes
+---------------
+
+design/lna_sizes.toml holds the best trial of `make optimise` (doc/optimiser.rst), and its header names the command, seed and trial count. `beisize netlist lna` renders xschem/lna.sch from it, and `make lna` netlists it to build/lna/lna.spice. The elements outside the search (Cin, Rb1, Mb) are the first cut's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Size
+     - Value
+   * - M1
+     - 295 um, 59 fingers of 5 um
+     -
+   * - M2
+     - 125 um, 25 fingers of 5 um
+     -
+   * - Lg
+     - 2 turns, din 222.70 um
+     - 2.090 nH
+   * - Ls
+     - 1 turn, din 353.79 um
+     - 0.941 nH
+   * - L2
+     - 2 turns, din 278.92 um
+     - 2.692 nH
+   * - Cbs
+     - 3 cap_cmim of 54.9 x 54.9 um
+     - 13.59 pF
+   * - C2
+     - cap_cmim 29.65 x 29.65 um
+     - 1323 fF
+   * - L1
+     - 2 turns, din 130.02 um
+     - 1.132 nH
+   * - C1
+     - cap_cmim 16.55 x 16.55 um
+     - 413.5 fF, trap zero at 7.37 GHz with L1
+   * - Rb2
+     - rppd w = 2 um, l = 1.57 um
+     - 238.5 ohm
+   * - Ld
+     - 2 turns, din 151.39 um
+     - 1.347 nH
+   * - Cout
+     - cap_cmim 18.05 x 18.05 um
+     - 491.6 fF, 110 ohm at d2
+   * - Rref
+     - rppd w = 1 um, l = 18.43 um
+     - 4.83 kohm, for 4.0 mA with a mirror ratio of 29.5
+
+Against the first cut, the search took M1 wider and the current lower, Ls larger for the same input resistance, Rb2 down from 2 kohm to 238 ohm, and Ld below the drain's resonance. Rb2 now damps node x, which holds its net conductance positive and K above 1 at fast_cold at the cost of some gain.
+
 Bias
 ----
 
-benches/op.sp prints the operating point. The figures come from `signoff sim signoff/lna.toml op --schematic`.
+benches/op.sp prints the operating point. The figures come from `signoff sim signoff/lna.toml op --schematic --samples 0` on the optimised sizes.
 
 .. list-table::
    :header-rows: 1
@@ -135,36 +188,151 @@ benches/op.sp prints the operating point. The figures come from `signoff sim sig
      - slow_hot
      - fast_cold
    * - VDS1 (V)
-     - 0.4934
-     - 0.4818
-     - 0.5014
+     - 0.5201
+     - 0.5090
+     - 0.5284
    * - VGS2 (V)
-     - 0.6972
-     - 0.7082
-     - 0.6906
+     - 0.6663
+     - 0.6765
+     - 0.6600
    * - VDS minus VDSAT of M1 (mV)
-     - 309.1
-     - 295.4
-     - 321.8
+     - 355.4
+     - 340.6
+     - 371.1
    * - VDS minus VDSAT of M2 (mV)
-     - 469.8
-     - 482.2
-     - 462.3
+     - 459.8
+     - 470.4
+     - 454.4
    * - mirror current (uA)
-     - 221.0
-     - 194.9
-     - 250.5
+     - 136.5
+     - 120.5
+     - 154.7
    * - supply current (mA)
-     - 4.219
-     - 3.649
-     - 4.879
+     - 3.841
+     - 3.317
+     - 4.441
 
-The stack runs at 4.00 mA at typical, not the 4.4 mA of the plan, because M1 sits at 0.49 V of VDS where the mirror diode sits at its VGS of 0.58 V. The two headroom rows of signoff/lna.toml (at least 50 mV for M1 and for M2) are own rows. The bench reads VDSAT from the devices, so signoff can judge them on the schematic only.
+The stack runs at 3.70 mA at typical, below the 4.0 mA that the mirror is sized for, because M1 sits at 0.52 V of VDS where the mirror diode sits at its VGS. The two headroom rows of signoff/lna.toml (at least 50 mV for M1 and for M2) are own rows. The bench reads VDSAT from the devices, so signoff can judge them on the schematic only.
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Prints
+   * - benches/sp.sp with benches/sp_post.py
+     - s21_db, s11_db, s22_db, rejection_db, idd_ma, k_min, mu_min, notch_ghz
+   * - benches/noise.sp with benches/noise_post.py
+     - nf_db, nf_gain_db
+   * - benches/op.sp
+     - m1_headroom_mv, m2_headroom_mv, vds1_v, vgs2_v, mirror_ua, idd_ma
+   * - benches/nodex.sp with benches/nodex_post.py
+     - g_min_ms, g_min_ghz
+
+The noise figure is found at 5.9 GHz with a one-point ngspice noise analysis. rfin is driven from a 50 ohm source and rfout loaded with 50 ohm, both noiseless. The post script adds the source's own noise at 290 K to the input-referred noise density, F = 1 + S_in / (4 k 290 K 50 ohm), so the reference stays at 290 K when the circuit runs at 85 C or -40 C, and the load's noise stays out of the figure. It also prints nf_gain_db, the transducer gain of the same circuit, which equals S21.
+
+The nodex bench drives a 1 A test current into the gate of M2 (node x) with rfin and rfout terminated in 50 ohm, so v(xdut.x) is the driving-point impedance of that node. Its post script takes the real part of 1/v(xdut.x) from 0.1 to 20 GHz and prints the least value and its frequency. A negative conductance at x can make the loop through M2, Cbs and the trap oscillate while K and mu at the ports still look stable. The least net conductance must be at least 0.1 mS at every corner. signoff judges own rows on the extracted netlist too, which the LNA does not have yet, so this limit is held by tests/test_lna_design.py in CI on the committed sizes and by the optimiser as its constraint, and the bench is not listed in signoff/lna.toml. On the first cut the check fails with -2.18 mS at 1.42 GHz at typical and -3.02 mS at fast_cold, because below about 2 GHz L2 ties s2 to y, and C2 with the trap then adds to the gate-source capacitance of M2 against Cbs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least net conductance into x (mS)
+     - At (GHz)
+   * - typical
+     - 1.737
+     - 1.08
+   * - slow_hot
+     - 1.896
+     - 0.88
+   * - fast_cold
+     - 1.440
+     - 1.31
+
+These figures come from `python3 -m pytest -q -s tests/test_lna_design.py` on the committed sizes.
 
 Results
 -------
 
-benches/sp.sp runs one S-parameter sweep from 0.1 to 20 GHz in 10 MHz steps with 50 ohm ports and writes it to its run folder. benches/sp_post.py prints the figures under the names of the locked limits. The figures below come from `signoff sim signoff/lna.toml sp --schematic --samples 0`, and the Monte Carlo rows from `signoff run signoff/lna.toml`. Both ran on this first cut.
+The figures come from `signoff run signoff/lna.toml` on the committed sizes, with the 30 mismatch samples of sp at typical. Every binding row that has a bench is met on the schematic at the three corners. ring_mv has no start-up bench yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - typical
+     - slow_hot
+     - fast_cold
+   * - s21_db
+     - at least 12 dB
+     - 14.77
+     - 12.57
+     - 16.74
+   * - nf_db
+     - at most 4 dB
+     - 2.69
+     - 3.65
+     - 1.87
+   * - s11_db
+     - at most -10 dB
+     - -15.62
+     - -10.50
+     - -10.71
+   * - rejection_db
+     - at least 15 dB
+     - 20.83
+     - 16.04
+     - 15.61
+   * - idd_ma
+     - at most 6 mA
+     - 3.841
+     - 3.317
+     - 4.441
+   * - k_min
+     - at least 1
+     - 1.371
+     - 1.464
+     - 1.066
+   * - mu_min
+     - at least 1
+     - 1.0000156
+     - 1.0000225
+     - 1.0000097
+   * - rejection_mc_db
+     - at least 15 dB in 30 samples
+     - 20.71 least
+     -
+     -
+   * - s22_db (stretch)
+     - at most -10 dB
+     - -9.43
+     - -8.89
+     - -9.01
+   * - notch_mc_spread (stretch)
+     - at most 0.01
+     - 0.00031
+     -
+     -
+   * - paper_s21_db, paper_nf_db, paper_rejection_db (stretch)
+     - 15.2 dB, 3.2 dB, 27 dB
+     - missed at the worst corner (12.57, 3.65, 15.61)
+     -
+     -
+   * - paper_power_ma (stretch)
+     - at most 5.08 mA
+     - 3.841
+     - 3.317
+     - 4.441
+
+mu_min falls at 0.1 GHz at every corner. There the output DC block Cout makes |S22| nearly 1, and mu tends to 1/|S22|, so it stands a few parts in 1e6 above 1 on any design. sp_post.py prints ten digits for this reason. The margins of s11_db, rejection_db and k_min are small at the worst corner, because the search trades them against each other and against S21 at slow_hot.
+
+Results of the first cut
+------------------------
+
+benches/sp.sp runs one S-parameter sweep from 0.1 to 20 GHz in 10 MHz steps with 50 ohm ports and writes it to its run folder. benches/sp_post.py prints the figures under the names of the locked limits. The figures below come from `signoff sim signoff/lna.toml sp --schematic --samples 0`, and the Monte Carlo rows from `signoff run signoff/lna.toml`. Both ran on the first cut.
 
 .. list-table::
    :header-rows: 1
@@ -217,7 +385,13 @@ benches/sp.sp runs one S-parameter sweep from 0.1 to 20 GHz in 10 MHz steps with
      -
      -
      - met
-   * - nf_db, ring_mv
+   * - nf_db
+     - at most 4 dB
+     - 1.83
+     - 2.60
+     - 1.22
+     - met, from a later `signoff sim` of the noise bench on the first cut
+   * - ring_mv
      - binding
      - not measured
      -
@@ -271,7 +445,7 @@ The first cut is not stable. In the sweeps of that `signoff sim` run, K is below
 Trap driven from node y
 -----------------------
 
-Design-review finding 9 asks for the rejection of the trap alone, driven from the real impedance at node y, beside the whole LNA's rejection at both cap corners. `beisize trap --from-y design/lna_sizes.toml` works it out from the closed form at each corner of the specification. M1 drives y as a current, so the figure is |Vx / I| into y, with ro of M1 and Cdd1 from a stage run, the L2 branch (the spiral model in series with Cbs), C2, and L1 and C1 at the corner's temperature and cap corner. Cin2 and the conductance at x come from a stage run of the loaded M2 at the same corner. The ideal-source figure drives t from a voltage source. The rejection_db column comes from the `signoff sim` run of the Results section. The cap corners come with their MOS corners here (cap wcs at slow_hot, cap bcs at fast_cold), because the crossings with opposite passives are not run yet.
+Design-review finding 9 asks for the rejection of the trap alone, driven from the real impedance at node y, beside the whole LNA's rejection at both cap corners. `beisize trap --from-y design/lna_first_cut.toml` works it out from the closed form at each corner of the specification. M1 drives y as a current, so the figure is |Vx / I| into y, with ro of M1 and Cdd1 from a stage run, the L2 branch (the spiral model in series with Cbs), C2, and L1 and C1 at the corner's temperature and cap corner. Cin2 and the conductance at x come from a stage run of the loaded M2 at the same corner. The ideal-source figure drives t from a voltage source. The rejection_db column comes from the `signoff sim` run of the Results section. The cap corners come with their MOS corners here (cap wcs at slow_hot, cap bcs at fast_cold), because the crossings with opposite passives are not run yet.
 
 .. list-table::
    :header-rows: 1
@@ -317,3 +491,11 @@ Tests
      - the first cut on a small table, its failures, and its figures against second calculations
    * - tests/test_interstage.py
      - the trap alone from node y against an ngspice run of the same network
+   * - tests/test_noise_bench.py
+     - the noise bench on 3 dB and 6 dB resistive pads at -40, 27 and 85 C against F = 1 + (L - 1) T / 290 within 0.002 dB, a noiseless pad, and missing or garbled data files
+   * - tests/test_nodex.py
+     - the node-x conductance of an ideal trap and M2 against the closed forms within 0.1 %, a planted small Cbs that must fail the margin, cases just above and below it, the least-of pick in both orders, and bad data files
+   * - tests/test_optimise.py
+     - the margins just past each limit, the worst corner and row in every order, the score and best-trial picks, a failed ngspice run and bad bench files failing their trial, the same best trial from the same seed, and one real trial from the committed sizes
+   * - tests/test_lna_design.py
+     - the committed sizes' header, and their node-x conductance against the 0.1 mS margin at the three corners

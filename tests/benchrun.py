@@ -1,5 +1,8 @@
 # Bench runner for tests
+import os
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 from beisize import kit
@@ -14,6 +17,15 @@ def bench_deck(bench, netlist, cap="typ", temp=27, res=None, mos=None, vdd=None)
         header.append(f".param vdd={vdd:g}")
     header.append(f".include {ROOT / 'models' / 'spiral.lib'}")
     return kit.bench_deck(ROOT / "benches" / bench, netlist, header)
+
+
+def run_post(script, folder):
+    """A bench's post script as signoff starts it, from the project root with SIGNOFF_DIR set."""
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    result = subprocess.run([sys.executable, script], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, timeout=120)
+    print(result.stdout + result.stderr, end="")
+    return result.returncode, kit.parse_figures(result.stdout), result.stdout, result.stderr
 
 
 def run_bench(bench, netlist, folder, **corner):

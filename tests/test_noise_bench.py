@@ -1,14 +1,11 @@
 # Noise figure bench figures
 import math
-import os
 import shutil
-import subprocess
-import sys
 
 import pytest
 
 from beisize import kit, noise
-from benchrun import ROOT, bench_deck, fresh
+from benchrun import ROOT, bench_deck, fresh, run_post
 
 BUILD = ROOT / "build" / "tests" / "noise"
 CASES = ROOT / "tests" / "cases"
@@ -34,12 +31,7 @@ def run_case(case, temp):
 
 
 def post(folder):
-    """benches/noise_post.py as signoff starts it, from the project root with SIGNOFF_DIR set."""
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, "benches/noise_post.py"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=120)
-    print(result.stdout + result.stderr, end="")
-    return result.returncode, kit.parse_figures(result.stdout), result.stdout, result.stderr
+    return run_post("benches/noise_post.py", folder)
 
 
 def data_folder(name, spectrum=None, transfer=None):

@@ -234,6 +234,16 @@ def test_best_prefers_a_trial_that_meets_every_row(order):
     assert optimise.first_meeting(study.trials) == order.index(1) + 1
 
 
+@pytest.mark.parametrize("order", list(itertools.permutations(range(3))))
+def test_best_margin_in_every_order(order):
+    made = [made_trial(0.05, -0.01, -1.0), made_trial(-0.02, 0.0001, -1.0), made_trial(0.5, 0.2, 0.1)]
+    study = optuna.create_study(direction="maximize")
+    for index in order:
+        study.add_trial(made[index])
+    assert optimise.best_margin(study.trials).user_attrs["worst"][0] == 0.0001
+    assert "best worst-corner margin: +0.0001" in optimise.report(study)[2]
+
+
 def test_best_of_trials_that_all_miss_is_the_greatest_score():
     study = optuna.create_study(direction="maximize")
     for trial in (made_trial(-0.3, -0.2, -1.0), made_trial(-0.1, -0.05, -1.0), made_trial(-0.2, -0.1, -1.0)):

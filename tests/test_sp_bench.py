@@ -1,15 +1,12 @@
 # S-parameter bench figures
 import math
-import os
 import shutil
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
 from beisize import kit, sp
-from benchrun import ROOT, bench_deck, fresh
+from benchrun import ROOT, bench_deck, fresh, run_post
 
 BUILD = ROOT / "build" / "tests" / "sp"
 CASES = ROOT / "tests" / "cases"
@@ -32,12 +29,7 @@ def run_case(case):
 
 
 def post(folder):
-    """benches/sp_post.py as signoff starts it, from the project root with SIGNOFF_DIR set."""
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, "benches/sp_post.py"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, timeout=120)
-    print(result.stdout + result.stderr, end="")
-    return result.returncode, kit.parse_figures(result.stdout), result.stdout, result.stderr
+    return run_post("benches/sp_post.py", folder)
 
 
 def data_folder(name, sweep=None, supply="sp_op.data"):

@@ -1,5 +1,4 @@
 # Node-x conductance check
-import os
 import sys
 from pathlib import Path
 
@@ -16,7 +15,8 @@ SPAN = (0.1e9, 20e9)
 # A coarser sweep can step over the dip of a trap resonance of Q 15, which is about 400 MHz wide.
 MAX_STEP = 100e6
 
-# 0.1 mS (a 10 kohm shunt) is a fifth of Rb2's 0.5 mS and 40 % of the 0.25 mS Q enhancement that sizing allows.
+# Least net conductance accepted, a 10 kohm shunt. It is 40 % of the 0.25 mS of Q enhancement that the first cut's
+# sizing allows M2, so x stays damped if that conductance grows by so much beyond the corners.
 MARGIN_MS = 0.1
 
 
@@ -101,30 +101,15 @@ def meets(results, margin=MARGIN_MS):
     return bool(value >= margin)
 
 
-def main(argv=None):
-    arguments = sys.argv[1:] if argv is None else list(argv)
-    if len(arguments) > 1:
-        print("usage: nodex.py [RUN_FOLDER]", file=sys.stderr)
-        return 2
-    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("nodex: error: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-
-    # print no figure from bad data
-    try:
-        results = figures(folder)
-    except BenchDataError as error:
-        print(f"nodex: error: {error}", file=sys.stderr)
-        return 1
-
-    # A conductance under the margin is still printed, so that signoff's row fails on it.
-    for name, value in results.items():
-        print(f"{name} = {value:.10g}")
+def under_margin(results):
     if not meets(results):
-        print(f"nodex: g_min_ms {results['g_min_ms']:.6g} is under the margin of {MARGIN_MS:g} mS",
-              file=sys.stderr)
-    return 0
+        return f"g_min_ms {results['g_min_ms']:.6g} is under the margin of {MARGIN_MS:g} mS"
+    return None
+
+
+def main(argv=None):
+    # A conductance under the margin is still printed, so that a row on it fails.
+    return sp.post_main("nodex", bench_figures, argv, note=under_margin)
 
 
 if __name__ == "__main__":
