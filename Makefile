@@ -78,14 +78,16 @@ optimise: models/spiral.lib $(TABLE_FILES)
 
 bench-optimiser: models/spiral.lib $(TABLE_FILES)
 	mkdir -p $(BENCH)
+	status=0; \
 	for sampler in tpe random; do \
 		$(PYTHON) -m beisize optimise lna --sampler $$sampler --seed $(SEED) --trials $(BENCH_TRIALS) -j $(JOBS) \
 			--work $(BENCH)/$$sampler --out $(BENCH)/$$sampler.toml --schematic '' \
-			> $(BENCH)/$$sampler.log 2>&1 || echo "$$sampler: exit $$?, see $(BENCH)/$$sampler.log"; \
-	done
+			> $(BENCH)/$$sampler.log 2>&1 || { echo "$$sampler: exit $$?, see $(BENCH)/$$sampler.log"; status=1; }; \
+	done; \
 	for sampler in tpe random; do \
 		echo "$$sampler, seed $(SEED), $(BENCH_TRIALS) trials, -j $(JOBS):"; grep '^optimise: ' $(BENCH)/$$sampler.log; \
-	done
+	done; \
+	exit $$status
 
 # sign-off
 signoff-trap: trap

@@ -104,7 +104,7 @@ The figures of the committed sizes are in doc/lna.rst (Results).
 Sampler benchmark
 -----------------
 
-`make bench-optimiser` runs the first study twice from the first cut, once with TPE and once with optuna's random sampler, with the same seed and trial budget (SEED = 1, BENCH_TRIALS = 600, -j JOBS), and prints for each the trials run up to the first candidate that meets every binding row at all three corners with the node-x margin held, and the best worst-corner margin. Its output goes to build/bench-optimiser. This is a benchmark, not a test, and CI does not run it.
+`make bench-optimiser` runs the first study twice from the first cut, once with TPE and once with optuna's random sampler, with the same seed and trial budget (SEED = 1, BENCH_TRIALS = 600, -j JOBS), and prints for each the trials run up to the first candidate that meets every binding row at all three corners with the node-x margin held, and the best worst-corner margin. Its logs go to build/bench-optimiser, and it exits non-zero when either study fails. This is a benchmark, not a test, and CI does not run it.
 
 The recorded run is `make bench-optimiser JOBS=6` (SEED = 1, 600 trials for each sampler, 6 workers), made on the code of commit 7a462f4. Its report lines, recomputed from the two study journals with the report function as committed, are:
 

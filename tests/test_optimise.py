@@ -222,12 +222,18 @@ def made_trial(value, worst, shortfall):
                                                               "nodex_shortfall_ms": shortfall})
 
 
-@pytest.mark.parametrize("order", list(itertools.permutations(range(3))))
-def test_best_prefers_a_trial_that_meets_every_row(order):
+def study_in_order(order):
+    """A missing trial of high score, a meeting one of low score and an infeasible one, in an order."""
     made = [made_trial(0.05, -0.01, -1.0), made_trial(-0.02, 0.0001, -1.0), made_trial(0.5, 0.2, 0.1)]
     study = optuna.create_study(direction="maximize")
     for index in order:
         study.add_trial(made[index])
+    return study
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations(range(3))))
+def test_best_prefers_a_trial_that_meets_every_row(order):
+    study = study_in_order(order)
     best = optimise.best_trial(study.trials)
     print(f"optimise: order {order}, best value {best.value}")
     assert best.value == -0.02
@@ -236,10 +242,7 @@ def test_best_prefers_a_trial_that_meets_every_row(order):
 
 @pytest.mark.parametrize("order", list(itertools.permutations(range(3))))
 def test_best_margin_in_every_order(order):
-    made = [made_trial(0.05, -0.01, -1.0), made_trial(-0.02, 0.0001, -1.0), made_trial(0.5, 0.2, 0.1)]
-    study = optuna.create_study(direction="maximize")
-    for index in order:
-        study.add_trial(made[index])
+    study = study_in_order(order)
     assert optimise.best_margin(study.trials).user_attrs["worst"][0] == 0.0001
     assert "best worst-corner margin: +0.0001" in optimise.report(study)[2]
 

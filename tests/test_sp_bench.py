@@ -329,3 +329,13 @@ def test_no_run_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert sp.main([]) != 0
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_post_prints_enough_digits_to_fail_just_below_one(capsys):
+    # mu just under 1 must not print as 1
+    print("sp post: mu_min of 0.9999996")
+    status = sp.post_main("sp", lambda folder: ({"mu_min": 0.9999996}, {}), ["unused"])
+    printed = kit.parse_figures(capsys.readouterr().out)
+    assert status == 0
+    assert printed["mu_min"] < 1
+
