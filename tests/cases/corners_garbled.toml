@@ -1,0 +1,3 @@
+# Corners test: not TOML
+include = "tests/cases/corners_limits.toml
+[[corner]

@@ -1,0 +1,2 @@
+# Corners test: no corner at all
+kind = "analog"
