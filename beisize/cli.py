@@ -58,6 +58,11 @@ def _optimise(args):
     return optimise.main(args.argv)
 
 
+def _sweep(args):
+    from beisize import sweep
+    return sweep.main(args.argv)
+
+
 def _tables(args):
     from beisize import tables
     return tables.run(args, args.argv)
@@ -153,6 +158,11 @@ def main(argv=None):
     command = commands.add_parser("optimise", help="optuna search of the sizes", add_help=False)
     command.add_argument("rest", nargs=argparse.REMAINDER)
     command.set_defaults(run=_optimise)
+
+    # sweep
+    command = commands.add_parser("sweep", help="one LNA element swept by a factor", add_help=False)
+    command.add_argument("rest", nargs=argparse.REMAINDER)
+    command.set_defaults(run=_sweep)
 
     # tables
     from beisize import sizing, tables

@@ -329,6 +329,135 @@ The figures come from `signoff run signoff/lna.toml` on the committed sizes, wit
 
 mu_min falls at 0.1 GHz at every corner. There the output DC block Cout makes |S22| nearly 1, and mu tends to 1/|S22|, so it stands a few parts in 1e6 above 1 on any design. sp_post.py prints ten digits for this reason. The margins of s11_db, rejection_db and k_min are small at the worst corner, because the search trades them against each other and against S21 at slow_hot.
 
+C1 at the slow cap corners
+--------------------------
+
+The crossing corner ss_bcs (ss, 85 C, bcs passives) differs from slow_hot (ss, 85 C, wcs passives) in its passives only, and those pull the trap's notch apart. On the committed sizes the notch lies at 7.06 GHz at slow_hot and at 7.79 GHz at ss_bcs, on either side of the 7.3 GHz image, and ss_bcs gets 13.98 dB of rejection, below the 15 dB limit. C1 sets where the notch falls between the two corners, so a sweep of C1 alone shows how much rejection the notch position can give at both.
+
+You sweep one element of a sizes file with `beisize sweep`. It scales the element by each factor, keeps every other size, and runs the sp, noise and nodex benches on the xschem netlist of each point at the corners named, one point after another in its own run folder under --work. A MIM is scaled in capacitance with its unit count kept, an nmos in whole fingers (halves rounded up), and an rppd in resistance at its own width. A spiral is refused. The table gives the factor asked and the factor drawn, because the MIM grid, the finger count and the rppd grid round the element. A factor that gives an element already drawn at an earlier factor, or one that can't be drawn (under one finger, or an rppd under the kit's least length), is skipped and printed with its reason. A point whose run fails is printed with its error, and the command then exits non-zero. The corners are those of the main and the crossings configurations, by name, and the whole table is also written as sweep.csv in the work folder.
+
+The figures below come from this run on the sizes of commit 7a462f4:
+
+.. code-block:: sh
+
+   beisize sweep lna C1 --sizes design/lna_sizes.toml --from 0.9 --to 1.1 --steps 11 --corners slow_hot,ss_bcs --work build/sweep/c1
+
+C1 is the capacitance drawn at cap_typ, within 0.3 % of the factor asked. The sum is taken before rounding.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Factor
+     - C1 (fF)
+     - rejection_db slow_hot
+     - rejection_db ss_bcs
+     - Sum (dB)
+     - notch_ghz slow_hot
+     - notch_ghz ss_bcs
+     - s21_db slow_hot
+     - s21_db ss_bcs
+   * - 0.90
+     - 372.2
+     - 19.01
+     - 8.97
+     - 27.98
+     - 7.433
+     - 8.199
+     - 13.20
+     - 14.05
+   * - 0.92
+     - 379.4
+     - 19.31
+     - 9.72
+     - 29.03
+     - 7.364
+     - 8.123
+     - 13.14
+     - 14.05
+   * - 0.94
+     - 389.0
+     - 18.94
+     - 10.81
+     - 29.74
+     - 7.274
+     - 8.023
+     - 13.02
+     - 14.05
+   * - 0.96
+     - 396.3
+     - 18.23
+     - 11.69
+     - 29.92
+     - 7.208
+     - 7.950
+     - 12.91
+     - 14.04
+   * - 0.98
+     - 406.1
+     - 17.01
+     - 12.96
+     - 29.97
+     - 7.122
+     - 7.855
+     - 12.73
+     - 14.03
+   * - 1.00
+     - 413.5
+     - 16.04
+     - 13.98
+     - 30.01
+     - 7.058
+     - 7.785
+     - 12.57
+     - 14.01
+   * - 1.02
+     - 421.0
+     - 15.06
+     - 15.03
+     - 30.10
+     - 6.996
+     - 7.717
+     - 12.38
+     - 13.99
+   * - 1.04
+     - 431.1
+     - 13.80
+     - 16.47
+     - 30.27
+     - 6.915
+     - 7.627
+     - 12.07
+     - 13.95
+   * - 1.06
+     - 438.8
+     - 12.87
+     - 17.50
+     - 30.37
+     - 6.855
+     - 7.561
+     - 11.79
+     - 13.92
+   * - 1.08
+     - 446.5
+     - 11.97
+     - 18.39
+     - 30.36
+     - 6.797
+     - 7.497
+     - 11.47
+     - 13.87
+   * - 1.10
+     - 454.3
+     - 11.07
+     - 19.02
+     - 30.09
+     - 6.739
+     - 7.433
+     - 11.10
+     - 13.82
+
+Only a C1 of 421.0 fF (factor 1.02) gives 15 dB at both corners, 15.06 dB at slow_hot and 15.03 dB at ss_bcs, and there S11 at slow_hot rises to -9.57 dB, above its -10 dB limit. From a factor of 0.96 to 1.1 the sum of the two rejections stays between 29.9 and 30.4 dB, so moving the notch trades one corner against the other nearly dB for dB. 16 dB at slow_hot (the limit plus the 1 dB that the search keeps in reserve) together with 15 dB at ss_bcs needs 31 dB, which no C1 gives, so the notch position alone can't reach it.
+
 Results of the first cut
 ------------------------
 
@@ -499,3 +628,5 @@ Tests
      - the margins just past each limit, the worst corner and row in every order, the score and best-trial picks, a failed ngspice run and bad bench files failing their trial, the same best trial from the same seed, and one real trial from the committed sizes
    * - tests/test_lna_design.py
      - the committed sizes' header, and their node-x conductance against the 0.1 mS margin at the three corners
+   * - tests/test_sweep.py
+     - the scaled MIM, nmos and rppd against hand calculations, the skipped points, each refusal with nothing run, failed points, and one real point against optimise.evaluate of the same sizes
