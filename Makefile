@@ -14,10 +14,10 @@ TABLE_FILES := $(foreach device,$(DEVICES),$(foreach corner,$(CORNERS),$(TABLES)
 XSCHEM := HOME=$(CURDIR)/build/home xschem --rcfile xschem/xschemrc -n -s -q -x \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all check setup tables published trap lna optimise bench-optimiser signoff signoff-trap signoff-lna test pending clean
+.PHONY: all check setup tables published trap lna optimise bench-optimiser signoff signoff-trap signoff-lna signoff-crossings test pending clean
 
 # main job
-all: setup tables published signoff-trap signoff-lna
+all: setup tables published signoff-trap signoff-lna signoff-crossings
 
 # tests
 check: setup test
@@ -71,9 +71,9 @@ BENCH := build/bench-optimiser
 
 # a global search from the first cut, then a search within 1.25 times of its best
 optimise: models/spiral.lib $(TABLE_FILES)
-	$(PYTHON) -m beisize optimise lna --seed 1 --trials 1000 -j $(JOBS) --work build/optimise \
+	$(PYTHON) -m beisize optimise lna --seed 1 --trials 3000 -j $(JOBS) --work build/optimise \
 		--out design/search/stage1.toml --schematic ''
-	$(PYTHON) -m beisize optimise lna --seed 2 --trials 700 -j $(JOBS) --work build/optimise2 \
+	$(PYTHON) -m beisize optimise lna --seed 2 --trials 1500 -j $(JOBS) --work build/optimise2 \
 		--start design/search/stage1.toml --around 1.25
 
 bench-optimiser: models/spiral.lib $(TABLE_FILES)
@@ -96,7 +96,10 @@ signoff-trap: trap
 signoff-lna: lna
 	signoff run signoff/lna.toml
 
-signoff: signoff-trap signoff-lna
+signoff-crossings: lna
+	signoff run signoff/lna_crossings.toml
+
+signoff: signoff-trap signoff-lna signoff-crossings
 
 test:
 	$(PYTHON) -m pytest -q

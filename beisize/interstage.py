@@ -118,11 +118,6 @@ def rppd_conductance(entry, res, temp, folder, freq=RF):
 
 # spiral pieces
 
-def geometry_of(entry):
-    return spiral.Spiral(int(entry["turns"]), entry["width_um"], entry["spacing_um"],
-                         entry["inner_diameter_um"], entry["margin_um"])
-
-
 def l2_branch(geometry, cbs, freq, temp):
     """Impedance from y into L2 and Cbs, with the end plate at y to ground and the one at s2 across Cbs."""
     values = spiral.network(geometry)
@@ -162,7 +157,8 @@ def elements(sizes, corner, tables_folder=tables.FOLDER, work=WORK, spec=SPEC):
 
     # take the MIMs at the cap corner
     area = cap_area(setting["cap"])
-    c1, c2, cbs, cout = (mim_value(data[name], area) for name in ("C1", "C2", "Cbs", "Cout"))
+    c1, c2, cbs = (mim_value(data[name], area) for name in ("C1", "C2", "Cbs"))
+    cout = sizing.output_capacitance(data, RF, temp, area)
 
     # bias the stack from the corner's table. The current is held at its sized
     # value, so the mirror's own shift at the corner is not counted.
@@ -178,18 +174,18 @@ def elements(sizes, corner, tables_folder=tables.FOLDER, work=WORK, spec=SPEC):
     values = {"rf": RF, "vdd": vdd, "current": current, "width1": width1, "width2": width2,
               "vgs1": vgs1, "vds1": vds1, "cbs": cbs}
     stages = sizing.stage_admittances(values, folder / "stages", setting["process"], temp,
-                                      load=(geometry_of(data["Ld"]), cout))
+                                      load=(sizing.spiral_geometry(data["Ld"]), cout))
     if stages["g_dd1"] <= 0:
         raise ValueError(f"the stage run in {folder / 'stages'} gave g_dd1 = {stages['g_dd1']:g} S")
     g_rb2 = rppd_conductance(data["Rb2"], setting["res"], temp, folder / "rb2")
 
-    l1 = geometry_of(data["L1"])
+    l1 = sizing.spiral_geometry(data["L1"])
     plates = spiral.network(l1)
     return {
         "corner": corner, **setting, "cap_area": area,
         "vgs1": vgs1, "vds1": vds1, "vgs2": vgs2,
         "ro1": 1 / stages["g_dd1"], "cdd1": stages["b_dd1"] / omega,
-        "l2": geometry_of(data["L2"]), "cbs": cbs, "c2": c2, "c1": c1, "cout": cout,
+        "l2": sizing.spiral_geometry(data["L2"]), "cbs": cbs, "c2": c2, "c1": c1, "cout": cout,
         "l1": l1, "l1_inductance": plates.inductance, "l1_end": plates.end_capacitance,
         "l1_crossing": plates.crossing_capacitance,
         "cin2": stages["b_in2"] / omega, "g_in2": stages["g_in2"], "g_rb2": g_rb2,

@@ -57,7 +57,9 @@ LNA_PINS = {
     "M2": ("d2", "x", "s2", "vss"),
     "Rb2": ("vdd", "x"),
     "Ld": ("vdd", "d2", "vss"),
-    "Cout": ("d2", "rfout"),
+    "L3": ("d2", "o", "vss"),
+    "C3": ("d2", "o"),
+    "Cout": ("o", "rfout"),
     "Mb": ("nb", "nb", "vss", "vss"),
     "Rref": ("vdd", "nb"),
     "Rb1": ("nb", "n1"),
@@ -79,7 +81,7 @@ LNA_SECTIONS = (
     ("Input stage", 0, (("Cin", "Lg"), ("M1", "Ls"))),
     ("Interstage", 0, (("L2", "Cbs"), ("C2",))),
     ("Image trap", 0, (("L1",), ("C1",))),
-    ("Output stage", 0, (("Ld", "M2"), ("Cout", "Rb2"))),
+    ("Output stage", 0, (("Ld", "M2"), ("L3", "C3"), ("Cout", "Rb2"))),
     ("Bias", 1, (("Rref", "Mb", "Rb1"),)),
 )
 COLUMN_PITCH = 200

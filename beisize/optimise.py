@@ -1,6 +1,7 @@
 # LNA optimiser
 import argparse
 import copy
+import importlib
 import math
 import multiprocessing
 import os
@@ -11,13 +12,12 @@ from pathlib import Path
 
 import optuna
 
-from beisize import kit, netlist, sizes, sizing, sp, spiral
+from beisize import corners, kit, netlist, sizes, sizing, spiral
 
 ROOT = Path(__file__).resolve().parent.parent
 FIRST_CUT = "design/lna_first_cut.toml"
 SIZES = "design/lna_sizes.toml"
 SCHEMATIC = "xschem/lna.sch"
-LIMITS = "signoff/lna.limits.toml"
 SPIRAL_LIB = "models/spiral.lib"
 WORK = "build/optimise"
 STUDY = "lna"
@@ -26,7 +26,19 @@ STUDY = "lna"
 BINDING = ("s21_db", "nf_db", "s11_db", "rejection_db", "idd_ma", "k_min", "mu_min")
 BENCHES = ("sp", "noise", "nodex")
 NODEX_FIGURE = "nodex.g_min_ms"
-SOFTNESS = 0.02
+BENCH_MODULES = {"sp": "beisize.sp", "noise": "beisize.noise", "nodex": "beisize.checks.nodex",
+                 "startup": "beisize.startup"}
+
+# design reserve at the corners of the main configuration, in each row's unit
+RESERVE = {"s21_db": 0.5, "nf_db": 0.2, "s11_db": 1.0, "rejection_db": 1.0, "idd_ma": 0.3, "k_min": 0.05}
+
+# mu at 0.1 GHz is 1/|S22| through the output DC block, a few 1e-5 above 1 on every design, so
+# it is judged pass or fail and never ranked.
+PASS_FAIL = ("mu_min",)
+
+# start-up bench row, run on the finalists only
+STARTUP_ROW = "ring_mv"
+FINALISTS = 5
 
 # mirror device, as in the first cut
 MIRROR_WIDTH = 10.0
@@ -34,6 +46,9 @@ MIRROR_WIDTH = 10.0
 # Below 1 kohm a 0.5 um rppd gets shorter than it is wide, so the gate feed is drawn 2 um wide there.
 RB2_WIDE = 1000.0
 RB2_WIDE_WIDTH = 2.0
+
+# spirals whose turns and strip width are searched
+SPIRALS = ("Lg", "Ls", "L2", "L1", "Ld", "L3")
 
 
 class EvaluationError(RuntimeError):
@@ -71,6 +86,12 @@ SPACE = (
     Parameter("rb2_ohm", 100.0, 2500.0, unit="ohm"),
     Parameter("load_ohm", 51.0, 400.0, unit="ohm"),
     Parameter("output_detune", 0.3, 1.5),
+    Parameter("l3_nh", 0.4, 2.0, unit="nH"),
+    Parameter("output_zero_ghz", 6.8, 8.0, log=False, unit="GHz"),
+    # Above about 3 kohm the gate of M1 is still settling when the start-up bench steps its input.
+    Parameter("rb1_ohm", 1000.0, 3000.0, unit="ohm"),
+    *(Parameter(f"{name.lower()}_extra_turns", 0, 2, step=1) for name in SPIRALS),
+    *(Parameter(f"{name.lower()}_width_um", 4, 16, step=1, unit="um") for name in SPIRALS),
 )
 
 # drain capacitance of M2 per um, from the first cut's stage run (63.9 fF at 100 um)
@@ -91,28 +112,26 @@ def space_around(point, factor):
     return tuple(narrowed)
 
 
-# limits file
+# rows and corners
 
-def read_limits(path=LIMITS):
-    """Corners and binding rows of the locked limits, failing on a row that is missing."""
-    data = sizes.read_toml(path, "limits file")
-    corners = data.get("corner") or []
-    if not corners:
-        raise ValueError(f"{path}: no [[corner]]")
-    for corner in corners:
-        for key in ("name", "process", "vdd", "temp"):
-            if key not in corner:
-                raise ValueError(f"{path}: a corner has no {key}")
-    rows = {row.get("name"): row for row in data.get("spec", [])}
-    binding = []
-    for name in BINDING:
+def read_rows(path=corners.MAIN, names=BINDING, root=ROOT):
+    """The rows named, from a configuration and its included files, failing on one that is missing."""
+    rows = {row.get("name"): row for row in corners.read_config(path, root)["spec"]}
+    found = []
+    for name in names:
         row = rows.get(name)
         if row is None:
             raise ValueError(f"{path}: no binding row {name}")
         if "min" not in row and "max" not in row:
             raise ValueError(f"{path}: row {name} has no limit")
-        binding.append({key: row[key] for key in ("name", "figure", "min", "max") if key in row})
-    return corners, binding
+        found.append({key: row[key] for key in ("name", "figure", "min", "max") if key in row})
+    return found
+
+
+def search_corners(main=corners.MAIN, crossings=corners.CROSSINGS, root=ROOT):
+    """Corners of both configurations, each once, and the names of the main one's, which hold the reserve."""
+    reserved = [corner["name"] for corner in corners.read_corners(main, root)]
+    return corners.union([main, crossings], root), reserved
 
 
 # scores
@@ -125,29 +144,34 @@ def row_scale(row):
     return scale
 
 
-def row_margin(row, value):
-    """Signed margin of one figure against its row, positive when met."""
+def row_margin(row, value, reserve=0.0):
+    """Signed margin of one figure against its row's limits tightened by a reserve, positive when met."""
     if value is None or not math.isfinite(value):
         raise EvaluationError(f"{row['figure']} is {value}")
     scale = row_scale(row)
     margins = []
     if "min" in row:
-        margins.append((value - row["min"]) / scale)
+        margins.append((value - row["min"] - reserve) / scale)
     if "max" in row:
-        margins.append((row["max"] - value) / scale)
+        margins.append((row["max"] - reserve - value) / scale)
     return min(margins)
 
 
+def figure_of(results, corner, row):
+    figures = results[corner]
+    if row["figure"] not in figures:
+        raise EvaluationError(f"{corner}: no {row['figure']}")
+    return figures[row["figure"]]
+
+
 def row_margins(results, rows):
-    """Each row's margin at its worst corner, with that corner, the first found on a tie."""
+    """Each row's margin against its limits at its worst corner, with that corner, the first found on a tie."""
     if not results:
         raise EvaluationError("no corner results")
     margins = {}
     for row in rows:
-        for corner, figures in results.items():
-            if row["figure"] not in figures:
-                raise EvaluationError(f"{corner}: no {row['figure']}")
-            margin = row_margin(row, figures[row["figure"]])
+        for corner in results:
+            margin = row_margin(row, figure_of(results, corner, row))
             if row["name"] not in margins or margin < margins[row["name"]][0]:
                 margins[row["name"]] = (margin, corner)
     return margins
@@ -161,17 +185,44 @@ def worst(margins):
     return margins[name][0], name, margins[name][1]
 
 
-def score(margins):
-    """Soft minimum of the rows' worst-corner margins, which tends to the worst margin as SOFTNESS falls.
+def shortfalls(results, rows, reserved, reserve=RESERVE):
+    """Shortfall of each ranked row at each corner, as a fraction of the row's larger limit.
 
-    mu at 0.1 GHz is 1/|S22| through the output DC block, a few 1e-6 above 1 on any design, so the
-    worst margin alone stops there and can't rank the candidates that meet every row. The soft
-    minimum still counts each row that lies within a few SOFTNESS of the worst."""
-    if not margins:
-        raise EvaluationError("no rows")
-    least = worst(margins)[0]
-    total = sum(math.exp(-(value - least) / SOFTNESS) for value, _ in margins.values())
-    return least - SOFTNESS * math.log(total)
+    The reserve tightens the limits at the reserved corners only, and the pass-or-fail rows are left out."""
+    if not results:
+        raise EvaluationError("no corner results")
+    missing = [name for name in reserved if name not in results]
+    if missing:
+        raise EvaluationError(f"no results at the reserved corner {missing[0]}")
+    found = {}
+    for row in rows:
+        if row["name"] in PASS_FAIL:
+            continue
+        for corner in results:
+            held = reserve.get(row["name"], 0.0) if corner in reserved else 0.0
+            found[(row["name"], corner)] = max(0.0, -row_margin(row, figure_of(results, corner, row), held))
+    return found
+
+
+def passes(results, rows):
+    """Whether every pass-or-fail row holds its limits at every corner."""
+    return all(row_margin(row, figure_of(results, corner, row)) >= 0
+               for row in rows if row["name"] in PASS_FAIL for corner in results)
+
+
+def spiral_area(data):
+    """Total area of the spirals' marker boxes, mm2."""
+    return sum(sizing.spiral_geometry(data[name]).marker ** 2 for name in SPIRALS) * 1e-6
+
+
+# Below zero the objective ranks by area, and any candidate with no shortfall stays below every one
+# with some. No set of drawable spirals reaches this area.
+AREA_CEILING = len(SPIRALS) * 0.16
+
+
+def objective(shortfall, area):
+    """Value that the search lowers: the summed shortfall, or with none the area less the ceiling."""
+    return shortfall if shortfall > 0 else area - AREA_CEILING
 
 
 def least_conductance(results):
@@ -213,7 +264,8 @@ def input_match(params, table, cin, vdd):
 
 
 def output_match(params):
-    """Cout for the load wanted at d2, and Ld that tunes out the drain with it, in F and H."""
+    """The series capacitance to the port for the load wanted at d2, and Ld that tunes out the drain
+    with it, in F and H."""
     omega = 2 * math.pi * sizing.LNA_RF
     quality = math.sqrt(params["load_ohm"] / sizing.PORT - 1)
     cout = 1 / (omega * quality * sizing.PORT)
@@ -222,37 +274,64 @@ def output_match(params):
     return cout, params["output_detune"] / (omega * (omega * drain + port.imag))
 
 
+def tank_reactance(geometry, side):
+    """Reactance of a spiral in parallel with a square MIM at f_RF and 27 C, ohm."""
+    return complex(sizing.trap_impedance(geometry, side, sizing.LNA_RF, plates=False)).imag
+
+
+def coil_of(inductance, name, params):
+    """The spiral of the searched width with the searched turns above the fewest that reach the inductance.
+
+    Where that many turns can't reach it, the most that can below them are taken, so that every
+    point of the search can be drawn."""
+    width = float(params[f"{name.lower()}_width_um"])
+    fewest = sizing.coil(inductance, name, width=width)
+    for turns in range(fewest.turns + params[f"{name.lower()}_extra_turns"], fewest.turns, -1):
+        try:
+            return sizing.coil(inductance, name, turns=turns, width=width)
+        except ValueError:
+            continue
+    return fewest
+
+
 def candidate(params, first, table):
     """Sizes of one point of the search, with the elements outside the search taken from the first cut."""
     result = copy.deepcopy(first)
     vdd = first["bias"]["vdd_v"]
+    omega = 2 * math.pi * sizing.LNA_RF
     try:
         width1 = params["m1_fingers"] * sizing.FINGER
         result["M1"] = sizing.nmos(width1)
         result["M2"] = sizing.nmos(params["m2_fingers"] * sizing.FINGER)
 
-        # matches
+        # matches and the spirals
         ls, lg = input_match(params, table, first["Cin"]["capacitance_ff"] * 1e-15, vdd)
-        cout, ld = output_match(params)
-        wanted = {"Lg": lg, "Ls": ls, "L2": params["l2_nh"] * 1e-9, "L1": params["l1_nh"] * 1e-9, "Ld": ld}
-        for name, inductance in wanted.items():
-            result[name] = sizing.spiral_entry(sizing.coil(inductance, name))
-        result["Cout"] = sizing.mim(cout)
+        series, ld = output_match(params)
+        wanted = {"Lg": lg, "Ls": ls, "L2": params["l2_nh"] * 1e-9, "L1": params["l1_nh"] * 1e-9, "Ld": ld,
+                  "L3": params["l3_nh"] * 1e-9}
+        coils = {name: coil_of(inductance, name, params) for name, inductance in wanted.items()}
+        for name, geometry in coils.items():
+            result[name] = sizing.spiral_entry(geometry)
+
+        # output trap, and Cout that keeps the match's series reactance with it at f_RF
+        result["C3"] = sizing.trap_capacitor(coils["L3"], params["output_zero_ghz"] * 1e9)
+        reactance = tank_reactance(coils["L3"], result["C3"]["width_um"])
+        result["Cout"] = sizing.mim(1 / (omega * (1 / (omega * series) + reactance)))
 
         # trap and inter-stage
         result["C2"] = sizing.mim(params["c2_ff"] * 1e-15)
-        l1 = sizing.coil(params["l1_nh"] * 1e-9, "L1")
-        result["C1"] = sizing.trap_capacitor(l1, params["zero_ghz"] * 1e9)
+        result["C1"] = sizing.trap_capacitor(coils["L1"], params["zero_ghz"] * 1e9)
         result["Cbs"] = sizing.mim(params["cbs_pf"] * 1e-12)
         rb2 = params["rb2_ohm"]
         result["Rb2"] = sizing.rppd(rb2, RB2_WIDE_WIDTH if rb2 < RB2_WIDE else sizing.RPPD_WIDTH)
 
-        # mirror reference for the wanted current at M1's density
+        # mirror reference for the wanted current at M1's density, and its feed to the gate
         current = params["current_ma"] * 1e-3
         ratio = width1 / MIRROR_WIDTH
         result["Mb"] = sizing.nmos(MIRROR_WIDTH)
         vgsb = sizing.diode_bias(table, current / width1)
         result["Rref"] = sizing.rppd((vdd - vgsb) / (current / ratio), sizing.RREF_WIDTH)
+        result["Rb1"] = sizing.rppd(params["rb1_ohm"])
     except ValueError as error:
         raise EvaluationError(f"sizes: {error}") from error
     result["bias"] = dict(first["bias"], current_ma=params["current_ma"], mirror_ratio=ratio)
@@ -262,8 +341,7 @@ def candidate(params, first, table):
 def point_of(data, table):
     """A sizes file as a point of the search space, clipped into it."""
     omega = 2 * math.pi * sizing.LNA_RF
-    l1 = spiral.Spiral(*(data["L1"][key] for key in ("turns", "width_um", "spacing_um", "inner_diameter_um",
-                                                       "margin_um")))
+    coils = {name: sizing.spiral_geometry(data[name]) for name in SPIRALS}
     point = {
         "current_ma": data["bias"]["current_ma"],
         "m1_fingers": data["M1"]["fingers"],
@@ -272,13 +350,21 @@ def point_of(data, table):
         "cbs_pf": data["Cbs"]["capacitance_ff"] / 1e3,
         "c2_ff": data["C2"]["capacitance_ff"],
         "l1_nh": data["L1"]["inductance_nh"],
-        "zero_ghz": sizing.trap_notch(l1, data["C1"]["width_um"], plates=False)[0] / 1e9,
+        "zero_ghz": sizing.trap_notch(coils["L1"], data["C1"]["width_um"], plates=False)[0] / 1e9,
         "rb2_ohm": data["Rb2"]["resistance_ohm"],
+        "l3_nh": data["L3"]["inductance_nh"],
+        "output_zero_ghz": sizing.trap_notch(coils["L3"], data["C3"]["width_um"], plates=False)[0] / 1e9,
+        "rb1_ohm": data["Rb1"]["resistance_ohm"],
     }
+    for name, geometry in coils.items():
+        fewest = sizing.coil(spiral.inductance(geometry), name, width=geometry.width)
+        point[f"{name.lower()}_extra_turns"] = geometry.turns - fewest.turns
+        point[f"{name.lower()}_width_um"] = geometry.width
 
-    # invert the matches
+    # invert the matches, the output through the series reactance that Cout and the trap keep
     cout = data["Cout"]["capacitance_ff"] * 1e-15
-    point["load_ohm"] = sizing.PORT * (1 + (1 / (omega * cout * sizing.PORT)) ** 2)
+    series = 1 / (omega * cout) - tank_reactance(coils["L3"], data["C3"]["width_um"])
+    point["load_ohm"] = sizing.PORT * (1 + (max(series, 0.0) / sizing.PORT) ** 2)
     point["output_detune"] = data["Ld"]["inductance_nh"] * 1e-9 / output_match(dict(point, output_detune=1.0))[1]
     gm, cgs, cin1 = input_stage(table, point["current_ma"] * 1e-3, data["M1"]["width_um"], data["M2"]["width_um"],
                                 data["bias"]["vdd_v"])
@@ -322,9 +408,7 @@ def write_netlist(sizes_path, folder, home):
 
 def bench_figures(bench, folder):
     """Figures of one bench run, as its post script or its own prints give them."""
-    from beisize import noise
-    from beisize.checks import nodex
-    module = {"sp": sp, "noise": noise, "nodex": nodex}[bench]
+    module = importlib.import_module(BENCH_MODULES[bench])
     results, failures = module.bench_figures(folder)
 
     # A post script that fails voids every figure of its run in signoff, so the trial fails too.
@@ -333,8 +417,8 @@ def bench_figures(bench, folder):
     return results
 
 
-def evaluate(sizes_data, folder, corners):
-    """Figures of every bench at every corner, named as the limits name them (sp.s21_db)."""
+def evaluate(sizes_data, folder, corners, benches=BENCHES):
+    """Figures of the benches at every corner, named as the limits name them (sp.s21_db)."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -346,7 +430,7 @@ def evaluate(sizes_data, folder, corners):
     for corner in corners:
         header = kit.corner_header(corner, [ROOT / SPIRAL_LIB])
         figures = {}
-        for bench in BENCHES:
+        for bench in benches:
             run = folder / corner["name"] / bench
             deck = kit.bench_deck(ROOT / "benches" / f"{bench}.sp", cell, header)
             try:
@@ -370,9 +454,18 @@ class Settings:
     first_cut: str = FIRST_CUT
     start: str = ""
     around: float = 0.0
-    limits: str = LIMITS
+    main: str = corners.MAIN
+    crossings: str = corners.CROSSINGS
     tables: str = "build/tables"
     work: str = WORK
+    reserve: dict = None
+
+    def __post_init__(self):
+        if self.reserve is None:
+            self.reserve = dict(RESERVE)
+        unknown = sorted(set(self.reserve) - set(BINDING) | set(self.reserve) & set(PASS_FAIL))
+        if unknown:
+            raise ValueError(f"no reserve can be held on {unknown[0]}")
 
 
 def make_sampler(name, seed):
@@ -392,7 +485,8 @@ class Objective:
         from beisize import tables
         from beisize.checks import nodex
         self.settings = settings
-        self.corners, self.rows = read_limits(settings.limits)
+        self.corners, self.reserved = search_corners(settings.main, settings.crossings)
+        self.rows = read_rows(settings.main)
         self.first = sizes.read_lna(settings.first_cut)
         self.space = search_space(settings)
         self.table = tables.load("sg13_lv_nmos", "tt", settings.tables)
@@ -402,24 +496,34 @@ class Objective:
     def __call__(self, trial):
         params = {parameter.name: parameter.suggest(trial) for parameter in self.space}
         trial.set_user_attr("nodex_shortfall_ms", math.inf)
+        trial.set_user_attr("passes", False)
         try:
-            results = evaluate(candidate(params, self.first, self.table), self.folder, self.corners)
-            margins = row_margins(results, self.rows)
-            margin, row, corner = worst(margins)
+            data = candidate(params, self.first, self.table)
+            results = evaluate(data, self.folder, self.corners)
+            found = shortfalls(results, self.rows, self.reserved, self.settings.reserve)
+            held = passes(results, self.rows)
+            margin, row, corner = worst(row_margins(results, self.rows))
             conductance, where = least_conductance(results)
         except EvaluationError as error:
             trial.set_user_attr("error", str(error))
             print(f"trial {trial.number}: failed, {error}", flush=True)
             raise
-        # Trials short of the node-x margin are steered away from, not dropped, through the constraint.
+
+        # Trials short of the node-x margin or failing mu are steered away from, not dropped.
+        shortfall, area = sum(found.values()), spiral_area(data)
         trial.set_user_attr("nodex_shortfall_ms", self.margin - conductance)
+        trial.set_user_attr("passes", held)
         trial.set_constraint("nodex", self.margin - conductance)
+        trial.set_constraint("pass_fail", 0.0 if held else 1.0)
+        trial.set_user_attr("shortfall", shortfall)
+        trial.set_user_attr("area_mm2", area)
+        trial.set_user_attr("short_rows", sorted({name for (name, _), value in found.items() if value > 0}))
         trial.set_user_attr("worst", [margin, row, corner])
         trial.set_user_attr("nodex", [conductance, where])
         trial.set_user_attr("results", results)
-        print(f"trial {trial.number}: worst {row} at {corner}, margin {margin:+.4f}, "
-              f"node x {conductance:.3f} mS at {where}", flush=True)
-        return score(margins)
+        print(f"trial {trial.number}: shortfall {shortfall:.4f} ({', '.join(trial.user_attrs['short_rows'])}), "
+              f"area {area:.4f} mm2, node x {conductance:.3f} mS at {where}", flush=True)
+        return objective(shortfall, area)
 
 
 def search_space(settings):
@@ -454,7 +558,7 @@ def run_study(settings):
         shutil.rmtree(work)
     work.mkdir(parents=True)
     path = work / "study.journal"
-    study = optuna.create_study(study_name=STUDY, storage=journal(path), direction="maximize")
+    study = optuna.create_study(study_name=STUDY, storage=journal(path), direction="minimize")
 
     # start from the first cut, or the sizes named
     from beisize import tables
@@ -480,37 +584,73 @@ def run_study(settings):
 
 
 def feasible(trial):
+    """A finished trial that holds the node-x margin and every pass-or-fail row."""
     return (trial.state == optuna.trial.TrialState.COMPLETE
-            and trial.user_attrs.get("nodex_shortfall_ms", math.inf) <= 0)
+            and trial.user_attrs.get("nodex_shortfall_ms", math.inf) <= 0
+            and trial.user_attrs.get("passes", False))
+
+
+def rank(trial):
+    """Least summed shortfall first, then the least spiral area, then the lowest number."""
+    return trial.user_attrs["shortfall"], trial.user_attrs["area_mm2"], trial.number
+
+
+def ranked(trials):
+    return sorted((trial for trial in trials if feasible(trial)), key=rank)
 
 
 def best_trial(trials):
-    """The feasible trial of the greatest score, among those that meet every row if any do.
-
-    The lowest number is taken on a tie."""
-    found = None
-    for trial in sorted(trials, key=lambda trial: trial.number):
-        if not feasible(trial):
-            continue
-        key = (trial.user_attrs["worst"][0] >= 0, trial.value)
-        if found is None or key > found[0]:
-            found = (key, trial)
-    return found[1] if found else None
+    found = ranked(trials)
+    return found[0] if found else None
 
 
 def first_meeting(trials):
-    """Trials run before the first feasible one that meets every binding row, or None."""
+    """Trials run up to the first feasible one with no shortfall, or None."""
     for count, trial in enumerate(sorted(trials, key=lambda trial: trial.number), start=1):
-        if feasible(trial) and trial.user_attrs["worst"][0] >= 0:
+        if feasible(trial) and trial.user_attrs["shortfall"] == 0:
             return count
     return None
+
+
+def startup_check(data, folder, corner_list, row):
+    """Run the start-up bench at every corner, returning ring_mv of each and the first failure or None."""
+    try:
+        results = evaluate(data, folder, corner_list, benches=("startup",))
+    except EvaluationError as error:
+        return {}, str(error)
+    rings = {name: figure_of(results, name, row) for name in results}
+    for name, value in rings.items():
+        if row_margin(row, value) < 0:
+            return rings, f"{row['name']} {value:.4g} at {name}"
+    return rings, None
+
+
+def pick_finalist(trials, settings, first, table, count=FINALISTS):
+    """The best-ranked of the first few feasible trials whose start-up bench passes at every corner.
+
+    Returns the trial, its sizes, its ring_mv at each corner and a line for each finalist tried."""
+    corner_list, _ = search_corners(settings.main, settings.crossings)
+    row = read_rows(settings.main, (STARTUP_ROW,))[0]
+    lines = []
+    for place, trial in enumerate(ranked(trials)[:count], start=1):
+        data = candidate(trial.params, first, table)
+        rings, failure = startup_check(data, Path(settings.work) / "startup" / f"trial{trial.number}",
+                                       corner_list, row)
+        verdict = f"fails, {failure}" if failure else f"passes, most {max(rings.values()):.3g} mV"
+        lines.append(f"finalist {place}, trial {trial.number}: start-up {verdict}")
+        print(f"optimise: {lines[-1]}", flush=True)
+        if not failure:
+            return trial, data, rings, lines
+    return None, None, {}, lines
 
 
 def summary_lines(trial):
     """Notes of the best trial for the sizes file, a line a corner."""
     margin, row, corner = trial.user_attrs["worst"]
     conductance, where = trial.user_attrs["nodex"]
-    lines = [f"score {trial.value:+.4f}, worst margin {margin:+.4f} of its limit ({row} at {corner}), "
+    short = ", ".join(trial.user_attrs["short_rows"]) or "none"
+    lines = [f"summed shortfall {trial.user_attrs['shortfall']:.4f} (rows {short}), spiral area "
+             f"{trial.user_attrs['area_mm2']:.4f} mm2, worst margin {margin:+.5f} of its limit ({row} at {corner}), "
              f"node x at least {conductance:.3f} mS ({where})"]
     for name, figures in trial.user_attrs["results"].items():
         shown = ", ".join(f"{key.split('.', 1)[1]} {figures[key]:.4g}" for key in
@@ -521,16 +661,22 @@ def summary_lines(trial):
 
 
 def write_best(study, settings, command, out_path, schematic_path):
-    """Write the best feasible trial's sizes and schematic, or fail with nothing written."""
+    """Write the best feasible trial whose start-up bench passes, or fail with nothing written."""
     from beisize import tables
-    trial = best_trial(study.trials)
-    if trial is None:
-        raise RuntimeError("no trial meets the node-x margin, so no sizes are written")
+    if best_trial(study.trials) is None:
+        raise RuntimeError("no trial meets the node-x margin and mu, so no sizes are written")
     first = sizes.read_lna(settings.first_cut)
     table = tables.load("sg13_lv_nmos", "tt", settings.tables)
-    data = candidate(trial.params, first, table)
-    notes = [f"sampler {settings.sampler}, seed {settings.seed}, {settings.trials} trials, best trial {trial.number}"]
+    trial, data, rings, tried = pick_finalist(study.trials, settings, first, table)
+    if trial is None:
+        raise RuntimeError(f"none of the {len(tried)} finalists passes the start-up bench, so no sizes are written")
+    reserve = ", ".join(f"{name} {value:g}" for name, value in settings.reserve.items())
+    _, reserved = search_corners(settings.main, settings.crossings)
+    notes = [f"sampler {settings.sampler}, seed {settings.seed}, {settings.trials} trials, best trial {trial.number}",
+             f"corners of {settings.main} and {settings.crossings}; reserve at {', '.join(reserved)}: {reserve}"]
     notes += summary_lines(trial)
+    notes += tried
+    notes.append("start-up ring_mv: " + ", ".join(f"{name} {value:.3g}" for name, value in rings.items()))
     notes += [f"{parameter.name} = {trial.params[parameter.name]:.6g}" for parameter in SPACE]
     text = sizing.lna_text(data, notes, command, source=settings.first_cut, edit="the search")
 
@@ -546,25 +692,16 @@ def write_best(study, settings, command, out_path, schematic_path):
     return trial
 
 
-def best_margin(trials):
-    """The feasible trial of the greatest worst-corner margin, the lowest number on a tie."""
-    found = None
-    for trial in sorted(trials, key=lambda trial: trial.number):
-        if feasible(trial) and (found is None or trial.user_attrs["worst"][0] > found.user_attrs["worst"][0]):
-            found = trial
-    return found
-
-
 def report(study):
     """Lines of the benchmark report of one study."""
-    trial = best_margin(study.trials)
+    trial = best_trial(study.trials)
     first = first_meeting(study.trials)
     failed = sum(trial.state == optuna.trial.TrialState.FAIL for trial in study.trials)
     return [f"trials run: {len(study.trials)} ({failed} failed)",
-            f"trials to the first that meets every binding row: {first if first else 'none'}",
-            f"best worst-corner margin: {trial.user_attrs['worst'][0]:+.4f} (trial {trial.number}, "
-            f"{trial.user_attrs['worst'][1]} at {trial.user_attrs['worst'][2]})" if trial
-            else "best worst-corner margin: no trial meets the node-x margin"]
+            f"trials to the first with no shortfall: {first if first else 'none'}",
+            f"least summed shortfall: {trial.user_attrs['shortfall']:.4f} (trial {trial.number}, rows "
+            f"{', '.join(trial.user_attrs['short_rows']) or 'none'}, {trial.user_attrs['area_mm2']:.4f} mm2)"
+            if trial else "least summed shortfall: no trial meets the node-x margin and mu"]
 
 
 def main(argv=None):
@@ -585,14 +722,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.cell != "lna":
         raise SystemExit(f"beisize optimise: no search for cell {args.cell}")
-    settings = Settings(args.trials, args.seed, args.jobs, args.sampler, args.first_cut, args.start, args.around,
-                        LIMITS, args.tables, args.work)
     command = f"beisize optimise lna --sampler {args.sampler} --seed {args.seed} --trials {args.trials} -j {args.jobs}"
     if args.start:
         command += f" --start {args.start}"
     if args.around:
         command += f" --around {args.around:g}"
     try:
+        settings = Settings(args.trials, args.seed, args.jobs, args.sampler, args.first_cut, args.start,
+                            args.around, tables=args.tables, work=args.work)
         study = run_study(settings)
         for line in report(study):
             print(f"optimise: {line}")

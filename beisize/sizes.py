@@ -29,7 +29,7 @@ def read_trap(path):
 LNA_ELEMENTS = {
     "Cin": "mim", "Lg": "spiral", "M1": "nmos", "Ls": "spiral", "L2": "spiral", "Cbs": "mim",
     "C2": "mim", "L1": "spiral", "C1": "mim", "M2": "nmos", "Rb2": "rppd", "Ld": "spiral",
-    "Cout": "mim", "Mb": "nmos", "Rref": "rppd", "Rb1": "rppd",
+    "L3": "spiral", "C3": "mim", "Cout": "mim", "Mb": "nmos", "Rref": "rppd", "Rb1": "rppd",
 }
 KIND_KEYS = {
     "spiral": ("turns", "width_um", "spacing_um", "inner_diameter_um", "margin_um", "inductance_nh"),

@@ -28,10 +28,10 @@ def mim_capacitance(width, length, area=MIM_AREA):
     return area * width * length + MIM_EDGE * 2 * (width + length)
 
 
-def trap_impedance(geometry, side, freq, temp=spiral.TNOM, plates=True):
+def trap_impedance(geometry, side, freq, temp=spiral.TNOM, plates=True, area=MIM_AREA):
     """Impedance between t and x of L1 in parallel with a square C1 of the given side."""
     omega = 2 * np.pi * np.asarray(freq, dtype=float)
-    capacitor = MIM_SERIES + 1 / (1j * omega * mim_capacitance(side, side))
+    capacitor = MIM_SERIES + 1 / (1j * omega * mim_capacitance(side, side, area))
     return 1 / (1 / spiral.impedance(geometry, freq, temp, plates=plates) + 1 / capacitor)
 
 
@@ -56,7 +56,7 @@ def check_drawable(geometry):
     """Refuse a spiral whose inner diameter the layout generator can't draw."""
     drawable = inner_diameter_min(geometry.turns, geometry.width, geometry.spacing, geometry.margin)
     if geometry.inner_diameter < drawable:
-        raise ValueError(f"L1 needs din {geometry.inner_diameter:g} um, below the {drawable:g} um "
+        raise ValueError(f"the spiral needs din {geometry.inner_diameter:g} um, below the {drawable:g} um "
                          "that the generator can draw")
     return geometry
 
@@ -211,6 +211,9 @@ SPIRAL_WIDTH = 10.0
 SPIRAL_SPACING = 3.0
 MIM_UNIT_MAX = 5e-12
 
+# The output trap L3 and C3 is a first guess, tuned to the image like the inter-stage trap.
+OUTPUT_TRAP_INDUCTANCE = 1.0e-9
+
 # Cout and the port present this resistance at d2. A full match to ro2 would
 # roughly triple the Miller part of Cin2, which costs more gain at x than it gives.
 OUTPUT_LOAD = 100.0
@@ -231,7 +234,9 @@ CBS_SHARE = 0.5
 # resonance of C2, the trap and Cin2 holds node y low, so Cgd1 counts twice.
 MILLER1 = 1.0
 
-RB1 = 10e3
+# Rb1 and Cin set how long the gate of M1 takes to settle after power-up, tens of ns at 10 kohm,
+# and the start-up bench steps its input once the bias has settled.
+RB1 = 2e3
 RB2 = 2e3
 RPPD_WIDTH = 0.5
 RREF_WIDTH = 1.0
@@ -280,6 +285,24 @@ def rppd(resistance, width=RPPD_WIDTH):
     return {"kind": "rppd", "width_um": width, "length_um": round(length, 2), "resistance_ohm": value}
 
 
+def spiral_geometry(entry):
+    """The spiral of a sizes-file entry."""
+    return spiral.Spiral(int(entry["turns"]), entry["width_um"], entry["spacing_um"],
+                         entry["inner_diameter_um"], entry["margin_um"])
+
+
+def output_capacitance(sizes, freq, temp=spiral.TNOM, area=MIM_AREA):
+    """Cout in series with the output trap (L3 and C3), as one capacitance at freq, F."""
+    omega = 2 * math.pi * freq
+    cout = sizes["Cout"]["count"] * mim_capacitance(sizes["Cout"]["width_um"], sizes["Cout"]["length_um"], area)
+    tank = complex(trap_impedance(spiral_geometry(sizes["L3"]), sizes["C3"]["width_um"], freq, temp,
+                                  plates=False, area=area))
+    reactance = tank.imag - 1 / (omega * cout)
+    if reactance >= 0:
+        raise ValueError(f"Cout and the output trap are not capacitive at {freq / 1e9:g} GHz")
+    return -1 / (omega * reactance)
+
+
 def spiral_entry(geometry):
     return {"kind": "spiral", "turns": geometry.turns, "width_um": geometry.width,
             "spacing_um": geometry.spacing, "inner_diameter_um": geometry.inner_diameter,
@@ -293,12 +316,12 @@ def nmos(width, length=FIRST_CUT_LENGTH):
     return {"kind": "nmos", "width_um": width, "length_um": length, "fingers": int(fingers)}
 
 
-def coil(wanted, name):
-    """The spiral of the project's width and spacing for a wanted L, named in a refusal."""
+def coil(wanted, name, turns=None, width=SPIRAL_WIDTH):
+    """The spiral of the project's spacing for a wanted L, fewest turns unless given, named in a refusal."""
     if wanted <= 0:
         raise ValueError(f"{name} would need {wanted * 1e9:g} nH")
     try:
-        return check_drawable(spiral.design(wanted, SPIRAL_WIDTH, SPIRAL_SPACING))
+        return check_drawable(spiral.design(wanted, width, SPIRAL_SPACING, turns=turns))
     except ValueError as error:
         raise ValueError(f"{name}: {error}") from error
 
@@ -431,10 +454,9 @@ def size_lna(table, folder, rf=LNA_RF, image=LNA_IMAGE, vdd=FIRST_CUT_VDD, curre
     notes.append(f"drain capacitance M1 {cdd1 * 1e15:.1f} fF, M2 {cdd2 * 1e15:.1f} fF, "
                  f"ro2 {1 / stages['g_dd2']:.0f} ohm")
 
-    # output L-match, Cout in series with the port and Ld across d2
+    # output L-match, a series capacitance to the port and Ld across d2
     quality = math.sqrt(OUTPUT_LOAD / PORT - 1)
-    sizes["Cout"] = mim(1 / (omega * quality * PORT))
-    cout = sizes["Cout"]["capacitance_ff"] * 1e-15
+    cout = 1 / (omega * quality * PORT)
     port = 1 / (PORT + 1 / (1j * omega * cout))
     ld_wanted = 1 / (omega * (omega * cdd2 + port.imag))
     for _ in range(3):
@@ -443,6 +465,15 @@ def size_lna(table, folder, rf=LNA_RF, image=LNA_IMAGE, vdd=FIRST_CUT_VDD, curre
         ld_wanted = 1 / (omega * (omega * (cdd2 + plate) + port.imag))
     sizes["Ld"] = spiral_entry(ld)
     notes.append(f"Cout and the port give {1 / port.real:.1f} ohm at d2")
+
+    # output trap, with Cout grown so that the two keep the match's reactance at f_RF
+    l3 = coil(OUTPUT_TRAP_INDUCTANCE, "L3")
+    sizes["L3"] = spiral_entry(l3)
+    sizes["C3"] = trap_capacitor(l3, image)
+    tank = complex(trap_impedance(l3, sizes["C3"]["width_um"], rf, temp, plates=False))
+    sizes["Cout"] = mim(1 / (omega * (1 / (omega * cout) + tank.imag)))
+    cout = output_capacitance(sizes, rf, temp)
+    notes.append(f"L3 and C3 trap the image at the output, and with Cout show {cout * 1e15:.1f} fF at f_RF")
 
     # Cin2 of the loaded M2
     stages = stage_admittances(values, Path(folder) / "loaded", temp=temp,

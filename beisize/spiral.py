@@ -460,8 +460,8 @@ def largest_diameter(turns, width, spacing, margin=DEFAULT_MARGIN):
     return round(math.floor(room / DIAMETER_GRID + 1e-6) * DIAMETER_GRID, 2)
 
 
-def design(wanted, width, spacing, margin=DEFAULT_MARGIN, kit=None):
-    """Fewest whole turns, then the inner diameter on the grid, that give the wanted L in H."""
+def design(wanted, width, spacing, margin=DEFAULT_MARGIN, kit=None, turns=None):
+    """Fewest whole turns, or the turns given, then the inner diameter on the grid, that give the wanted L in H."""
     kit = kit or kit_values()
 
     # refuse a width, spacing or margin that no diameter mends
@@ -472,7 +472,8 @@ def design(wanted, width, spacing, margin=DEFAULT_MARGIN, kit=None):
 
     # search the turns from the fewest up, from the least drawable diameter to the marker limit
     reach = []
-    for turns in range(TURNS_MIN, TURNS_MAX + 1):
+    counts = range(TURNS_MIN, TURNS_MAX + 1) if turns is None else (turns,)
+    for turns in counts:
         try:
             low = inner_diameter_min(turns, width, spacing, margin)
         except ValueError:

@@ -1,12 +1,12 @@
 LNA optimiser
 =============
 
-`beisize optimise lna` searches the LNA sizes with optuna and ngspice in the loop. Every trial builds a sizes file from one point of the search, renders the xschem schematic, netlists it with xschem as `make lna` does, and runs benches/sp.sp, benches/noise.sp and benches/nodex.sp at typical, slow_hot and fast_cold. Each run has its own folder under the worker's folder and one ngspice thread, with the corner lines that signoff gives a bench. The post-script functions of the three benches read the run folders, so a trial sees the figures that `signoff run` prints for the same sizes.
+`beisize optimise lna` searches the LNA sizes with optuna and ngspice in the loop. Every trial builds a sizes file from one point of the search, renders the xschem schematic, netlists it with xschem as `make lna` does, and runs benches/sp.sp, benches/noise.sp and benches/nodex.sp at every corner of signoff/lna.toml and signoff/lna_crossings.toml. The corners are read from those two configurations and the files they include (beisize/corners.py), never copied, so the search sees the three corners of the specification and the six crossings. Each run has its own folder under the worker's folder and one ngspice thread, with the corner lines that signoff gives a bench. The post-script functions of the three benches read the run folders, so a trial sees the figures that `signoff run` prints for the same sizes.
 
 Search space
 ------------
 
-The elements outside the search (Cin, Rb1, the mirror device Mb of 10 um) come from the first cut, design/lna_first_cut.toml. The matches are searched in coordinates that keep each one a match, so that Lg with Ls, and Ld with Cout, move together.
+The elements outside the search (Cin and the mirror device Mb of 10 um) come from the first cut, design/lna_first_cut.toml. The matches are searched in coordinates that keep each one a match, so that Lg with Ls, and Ld with Cout and the output trap, move together.
 
 .. list-table::
    :header-rows: 1
@@ -28,25 +28,61 @@ The elements outside the search (Cin, Rb1, the mirror device Mb of 10 um) come f
      - Lg, the detune times the inductance that resonates Cin1 in series with Cin at 5.9 GHz, less Ls
    * - load_ohm
      - 51 to 400 ohm
-     - Cout, the series element of an L-match from the 50 ohm port to this resistance at d2
+     - the series reactance from d2 to the port that, with the port, presents this resistance at d2
    * - output_detune
      - 0.3 to 1.5
-     - Ld, the detune times the inductance that tunes out the drain (0.639 fF/um of M2) and the Cout branch
+     - Ld, the detune times the inductance that tunes out the drain (0.639 fF/um of M2) and the series branch
+   * - l3_nh, output_zero_ghz
+     - 0.4 to 2.0 nH, 6.8 to 8.0 GHz
+     - L3, C3 from the spiral model's zero with it, and Cout so that Cout and the output trap keep the series reactance at 5.9 GHz
    * - l1_nh, zero_ghz
      - 0.8 to 2.0 nH, 6.8 to 7.8 GHz
      - L1, and C1 from the spiral model's trap zero with it
    * - l2_nh, cbs_pf, c2_ff, rb2_ohm
      - 0.5 to 3.0 nH, 2 to 40 pF, 150 to 3000 fF, 100 to 2500 ohm
      - L2, Cbs, C2 and Rb2
+   * - rb1_ohm
+     - 1 to 3 kohm
+     - Rb1, which with Cin sets how fast the gate of M1 settles after power-up
+   * - NAME_width_um, NAME_extra_turns
+     - 4 to 16 um, 0 to 2, for each of Lg, Ls, L2, L1, Ld and L3
+     - the strip width, and the turns above the fewest that reach the inductance at that width
 
-Spirals come from the spiral inverse at w = 10 um and s = 3 um, MIMs from the square cap_cmim of the sizing, and Rb2 is 2 um wide below 1 kohm. A point that can't be drawn fails its trial.
+Every spiral has a spacing of 3 um. Its inner diameter comes from the spiral inverse at the searched width and turns, on the grid that the generator draws and the trace check measures, and the generator's limits (2 to 30 um strips, at most a 400 um marker) bound it. Where the searched turns can't reach the inductance, the most turns below them that can are taken, so that every point of the width and turns can be drawn. MIMs come from the square cap_cmim of the sizing, and Rb2 is 2 um wide below 1 kohm. A point whose inductance no spiral reaches, or whose current the stack can't carry, fails its trial at once, without a simulation.
 
 Score
 -----
 
-Each binding row (s21_db, nf_db, s11_db, rejection_db, idd_ma, k_min, mu_min) is taken at its worst corner, and its margin is counted as a fraction of the row's larger limit, so 1.2 dB of S21 and 0.1 of K both count 0.1. The worst of these margins is positive when the trial meets every binding row. The score is a soft minimum of the margins with a softness of 0.02, which tends to the worst margin and still ranks the rows just above it. This matters, because mu at 0.1 GHz is 1/|S22| through the output DC block and sits a few 1e-6 above 1 on every design, so the worst margin alone is the same for every candidate that meets the rows.
+At the three corners of signoff/lna.toml each binding row must hold a design reserve beyond its limit, because the layout will take some of it back. At the crossings the limits alone apply. The reserve is a setting of the search (Settings.reserve), printed in the header of every sizes file it writes, and never a limit.
 
-The node-x check is a constraint: the least net conductance into x over the three corners must be at least 0.1 mS (beisize/checks/nodex.py). TPE steers away from trials that break it, and only trials that hold it can be written. Of those, a trial that meets every binding row wins over one that does not, and then the higher score wins. A trial whose sizes, xschem, ngspice or bench files fail is marked failed in the study with its message, and it never counts as a pass or a zero.
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Reserve at typical, slow_hot and fast_cold
+   * - s21_db
+     - 0.5 dB
+   * - nf_db
+     - 0.2 dB
+   * - s11_db
+     - 1 dB
+   * - rejection_db
+     - 1 dB
+   * - idd_ma
+     - 0.3 mA
+   * - k_min
+     - 0.05
+
+Each trial's shortfall is the sum, over the ranked rows and every corner, of how far the figure misses its limit plus reserve, counted as a fraction of the row's larger limit (so 1.2 dB of S21 and 0.1 of K both count 0.1). A candidate that misses is still ranked by how far it misses. mu_min is judged pass or fail and never ranked, because mu at 0.1 GHz is 1/\|S22\| through the output DC block and sits a few 1e-5 above 1 on every design.
+
+Among candidates with no shortfall, the least total spiral area wins, which is the sum of the squares of the spirals' markers. The value that TPE lowers is the shortfall, or with no shortfall the area less a ceiling that no set of drawable spirals reaches, so that every candidate with no shortfall ranks above every one with some.
+
+Two constraints steer TPE away from a trial, and a trial that breaks either is never written: the least net conductance into x over all nine corners must be at least 0.1 mS (beisize/checks/nodex.py), and mu_min must be met at every corner. Of the trials that hold both, the one of least shortfall, then least area, then lowest number wins. A trial whose sizes, xschem, ngspice or bench files fail is marked failed in the study with its message, and it never counts as a pass or a zero.
+
+Start-up on the finalists
+-------------------------
+
+The start-up bench (benches/startup.sp) runs a 100 ns transient, too slow for every trial. Once the study ends, the five best-ranked trials run it at every corner of both configurations in that order, and the first whose ring_mv meets its row at every corner is written. A finalist whose bench fails, whose bias has not settled when the input steps, or whose ring_mv is above 1 mV is passed over, and its line in the sizes header says why. When none of the five passes, nothing is written.
 
 Rerunning it
 ------------

@@ -93,9 +93,9 @@ def loaded_stages(table, sized):
 # sizes file of the first cut
 
 def test_first_cut_writes_every_element(first_cut, sized):
-    print(f"lna sizing: {first_cut} holds [bias] and the 16 elements")
+    print(f"lna sizing: {first_cut} holds [bias] and the 18 elements")
     assert set(sized) == set(sizes.LNA_ELEMENTS) | {"bias"}
-    assert len(sizes.LNA_ELEMENTS) == 16
+    assert len(sizes.LNA_ELEMENTS) == 18
     for name, kind in sizes.LNA_ELEMENTS.items():
         assert sized[name]["kind"] == kind, name
 
@@ -171,7 +171,7 @@ def test_typical_case_reads():
     ("zero", r"\[C1\] width_um must be positive"),
     ("negative", r"\[Rb1\] resistance_ohm must be positive"),
     ("half_finger", r"\[M2\] fingers must be a whole number"),
-    ("unknown", r"unknown section \[L3\]"),
+    ("unknown", r"unknown section \[L4\]"),
 ])
 def test_bad_sizes_fail(name, message):
     print(f"lna sizing: lna_sizes_{name}.toml must fail")

@@ -5,7 +5,7 @@ import math
 import optuna
 import pytest
 
-from beisize import kit, optimise, sizes, tables
+from beisize import corners, kit, optimise, sizes, tables
 from benchrun import ROOT, fresh
 
 BUILD = ROOT / "build" / "tests" / "optimise"
@@ -20,11 +20,12 @@ GRID = {
     "temp": [27.0, 85.0],
 }
 CORNERS = ("typical", "slow_hot", "fast_cold")
+CROSSINGS = ("ss_cold", "ff_hot_low", "tt_wcs", "tt_bcs", "ss_bcs", "ff_wcs")
 
 
 @pytest.fixture(scope="module")
 def rows():
-    return optimise.read_limits(ROOT / optimise.LIMITS)[1]
+    return optimise.read_rows()
 
 
 @pytest.fixture(scope="module")
@@ -43,24 +44,37 @@ def meeting(**changes):
     return figures
 
 
-# limits file
+# rows and corners
 
-def test_limits_give_three_corners_and_seven_rows(rows):
-    corners, _ = optimise.read_limits(ROOT / optimise.LIMITS)
-    print(f"optimise: corners {[corner['name'] for corner in corners]}, rows {[row['name'] for row in rows]}")
-    assert [corner["name"] for corner in corners] == list(CORNERS)
+def test_corners_are_the_union_of_both_configurations(rows):
+    found, reserved = optimise.search_corners()
+    union = corners.union([corners.MAIN, corners.CROSSINGS])
+    print(f"optimise: corners {[corner['name'] for corner in found]}, reserve at {reserved}")
+    assert found == union
+    assert [corner["name"] for corner in found] == list(CORNERS + CROSSINGS)
+    assert reserved == list(CORNERS)
     assert [row["name"] for row in rows] == list(optimise.BINDING)
 
 
 @pytest.mark.parametrize("case, message", [
     ("optimise_limits_no_row.toml", "no binding row k_min"),
-    ("optimise_limits_no_corner.toml", r"no \[\[corner\]\]"),
     ("optimise_limits_garbled.toml", "not valid TOML"),
 ])
-def test_bad_limits_fail(case, message):
+def test_bad_rows_fail(case, message):
     print(f"optimise: {case} must fail")
     with pytest.raises(ValueError, match=message):
-        optimise.read_limits(CASES / case)
+        optimise.read_rows(CASES / case)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("optimise_limits_no_corner.toml", r"no \[\[corner\]\]"),
+    ("corners_unknown_process.toml", "unknown process 'nokit'"),
+    ("corners_no_process.toml", "corner cold has no process"),
+])
+def test_bad_corners_fail(case, message):
+    print(f"optimise: corners of {case} must fail")
+    with pytest.raises(ValueError, match=message):
+        optimise.search_corners(main=CASES / case)
 
 
 # margins against each limit
@@ -133,25 +147,98 @@ def test_no_results_fail(rows):
         optimise.row_margins({}, rows)
 
 
-def test_score_counts_the_rows_near_the_worst(rows):
-    plain = {"typical": meeting(**{"sp.mu_min": 1.000004, "sp.s11_db": -10.05}), "slow_hot": meeting(),
-             "fast_cold": meeting()}
-    better = dict(plain, typical=dict(plain["typical"], **{"sp.s11_db": -10.5}))
-    low, high = (optimise.score(optimise.row_margins(results, rows)) for results in (plain, better))
-    print(f"optimise: same worst margin, score {low:.5f} and {high:.5f}")
-    assert optimise.worst(optimise.row_margins(plain, rows))[0] == pytest.approx(4e-6)
-    assert optimise.worst(optimise.row_margins(better, rows))[0] == pytest.approx(4e-6)
-    assert high > low
+# shortfall against the limits and the reserve
 
-    # hand value of the soft minimum for two rows
-    margins = {"a": (0.0, "typical"), "b": (0.02, "typical")}
-    assert optimise.score(margins) == pytest.approx(-0.02 * math.log(1 + math.exp(-1)))
-    assert optimise.score({"a": (0.02, "x"), "b": (0.0, "y")}) == pytest.approx(optimise.score(margins))
+def locked_and_crossing(**changes):
+    """Figures at typical and at ss_bcs that meet every row with its reserve, one figure changed at both."""
+    return {"typical": meeting(**changes), "ss_bcs": meeting(**changes)}
 
-    # a row far above the worst counts for nothing
-    far, farther = (dict(plain, typical=dict(plain["typical"], **{"sp.s21_db": gain})) for gain in (20.0, 30.0))
-    assert optimise.score(optimise.row_margins(far, rows)) == pytest.approx(
-        optimise.score(optimise.row_margins(farther, rows)), abs=1e-9)
+
+@pytest.mark.parametrize("row_name, figure, inside, outside", [
+    ("s21_db", "sp.s21_db", 12.51, 12.49),
+    ("nf_db", "noise.nf_db", 3.79, 3.81),
+    ("s11_db", "sp.s11_db", -11.01, -10.99),
+    ("rejection_db", "sp.rejection_db", 16.01, 15.99),
+    ("idd_ma", "sp.idd_ma", 5.69, 5.71),
+    ("k_min", "sp.k_min", 1.051, 1.049),
+])
+def test_reserve_holds_at_a_locked_corner_only(rows, row_name, figure, inside, outside):
+    print(f"optimise: {row_name} at {inside} and {outside}, with the reserve at typical only")
+    assert sum(optimise.shortfalls(locked_and_crossing(**{figure: inside}), rows, ["typical"]).values()) == 0
+    short = optimise.shortfalls(locked_and_crossing(**{figure: outside}), rows, ["typical"])
+    assert short[(row_name, "typical")] > 0
+    assert short[(row_name, "ss_bcs")] == 0
+    assert sum(short.values()) == short[(row_name, "typical")]
+
+
+@pytest.mark.parametrize("row_name, figure, inside, outside", [
+    ("s21_db", "sp.s21_db", 12.01, 11.99),
+    ("nf_db", "noise.nf_db", 3.99, 4.01),
+    ("s11_db", "sp.s11_db", -10.01, -9.99),
+    ("rejection_db", "sp.rejection_db", 15.01, 14.99),
+    ("idd_ma", "sp.idd_ma", 5.99, 6.01),
+    ("k_min", "sp.k_min", 1.001, 0.999),
+])
+def test_limits_alone_hold_at_a_crossing(rows, row_name, figure, inside, outside):
+    results = {"typical": meeting(), "ss_bcs": meeting(**{figure: inside})}
+    print(f"optimise: {row_name} at {inside} and {outside} at ss_bcs")
+    assert sum(optimise.shortfalls(results, rows, ["typical"]).values()) == 0
+    results["ss_bcs"][figure] = outside
+    short = optimise.shortfalls(results, rows, ["typical"])
+    assert short[(row_name, "ss_bcs")] > 0
+    assert sum(short.values()) == short[(row_name, "ss_bcs")]
+
+
+def test_shortfall_is_summed_over_rows_and_corners(rows):
+    results = {"typical": meeting(**{"sp.s21_db": 12.2, "sp.k_min": 0.95}), "ss_bcs": meeting(**{"sp.s21_db": 11.4})}
+    short = optimise.shortfalls(results, rows, ["typical"])
+    hand = (12.5 - 12.2) / 12 + (1.05 - 0.95) / 1 + (12.0 - 11.4) / 12
+    print(f"optimise: summed shortfall {sum(short.values()):.5f}, hand value {hand:.5f}")
+    assert sum(short.values()) == pytest.approx(hand)
+
+
+def test_mu_is_never_ranked(rows):
+    low, high = (optimise.shortfalls(locked_and_crossing(**{"sp.mu_min": mu}), rows, ["typical"])
+                 for mu in (1.00001, 1.3))
+    print("optimise: mu of 1.00001 and 1.3 give the same shortfall")
+    assert low == high
+    assert all(name != "mu_min" for name, _ in low)
+    assert optimise.passes(locked_and_crossing(**{"sp.mu_min": 1.00001}), rows)
+    assert not optimise.passes({"typical": meeting(), "ss_bcs": meeting(**{"sp.mu_min": 0.99999})}, rows)
+
+
+def test_missing_reserved_corner_fails(rows):
+    with pytest.raises(optimise.EvaluationError, match="no results at the reserved corner fast_cold"):
+        optimise.shortfalls(locked_and_crossing(), rows, ["typical", "fast_cold"])
+
+
+def test_missing_or_not_finite_figure_fails_the_shortfall(rows):
+    results = locked_and_crossing()
+    del results["ss_bcs"]["sp.rejection_db"]
+    with pytest.raises(optimise.EvaluationError, match="ss_bcs: no sp.rejection_db"):
+        optimise.shortfalls(results, rows, ["typical"])
+    with pytest.raises(optimise.EvaluationError, match="is nan"):
+        optimise.shortfalls(locked_and_crossing(**{"sp.k_min": math.nan}), rows, ["typical"])
+
+
+def test_objective_puts_every_met_candidate_first():
+    met = [optimise.objective(0.0, area) for area in (0.05, 0.3, optimise.AREA_CEILING * 0.999)]
+    print(f"optimise: objectives with no shortfall {met}")
+    assert met == sorted(met) and max(met) < 0
+    assert max(met) < optimise.objective(1e-9, 0.01)
+    assert optimise.objective(0.2, 0.5) == 0.2
+
+
+def test_spiral_area_against_the_boxes():
+    data = sizes.read_lna(ROOT / optimise.FIRST_CUT)
+    hand = 0.0
+    for name in optimise.SPIRALS:
+        entry = data[name]
+        side = entry["inner_diameter_um"] + 2 * entry["turns"] * entry["width_um"] \
+            + 2 * (entry["turns"] - 1) * entry["spacing_um"] + 2 * entry["margin_um"]
+        hand += side ** 2 * 1e-6
+    print(f"optimise: spiral area {optimise.spiral_area(data):.5f} mm2, hand value {hand:.5f} mm2")
+    assert optimise.spiral_area(data) == pytest.approx(hand, rel=1e-9)
 
 
 @pytest.mark.parametrize("order", list(itertools.permutations(CORNERS)))
@@ -217,42 +304,61 @@ def test_output_match_presents_the_load():
     assert optimise.output_match(dict(params, output_detune=1.2))[1] == pytest.approx(1.2 * ld)
 
 
-def made_trial(value, worst, shortfall):
-    return optuna.trial.create_trial(value=value, user_attrs={"worst": [worst, "s11_db", "typical"],
-                                                              "nodex_shortfall_ms": shortfall})
+def made_trial(shortfall, area, nodex=-1.0, held=True):
+    return optuna.trial.create_trial(value=optimise.objective(shortfall, area),
+                                     user_attrs={"shortfall": shortfall, "area_mm2": area, "passes": held,
+                                                 "nodex_shortfall_ms": nodex, "short_rows": []})
 
 
-def study_in_order(order):
-    """A missing trial of high score, a meeting one of low score and an infeasible one, in an order."""
-    made = [made_trial(0.05, -0.01, -1.0), made_trial(-0.02, 0.0001, -1.0), made_trial(0.5, 0.2, 0.1)]
-    study = optuna.create_study(direction="maximize")
+def study_of(made, order):
+    study = optuna.create_study(direction="minimize")
     for index in order:
         study.add_trial(made[index])
     return study
 
 
-@pytest.mark.parametrize("order", list(itertools.permutations(range(3))))
-def test_best_prefers_a_trial_that_meets_every_row(order):
-    study = study_in_order(order)
+@pytest.mark.parametrize("order", list(itertools.permutations(range(4))))
+def test_best_is_the_least_shortfall_that_holds_node_x_and_mu(order):
+    made = [made_trial(0.05, 0.1), made_trial(0.01, 0.4), made_trial(0.0, 0.3, nodex=0.1),
+            made_trial(0.0, 0.2, held=False)]
+    best = optimise.best_trial(study_of(made, order).trials)
+    print(f"optimise: order {order}, best shortfall {best.user_attrs['shortfall']}")
+    assert (best.user_attrs["shortfall"], best.user_attrs["area_mm2"]) == (0.01, 0.4)
+    assert optimise.first_meeting(study_of(made, order).trials) is None
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_no_shortfall_ranked_by_area(order):
+    made = [made_trial(0.0, 0.31), made_trial(0.0, 0.29)]
+    study = study_of(made, order)
     best = optimise.best_trial(study.trials)
-    print(f"optimise: order {order}, best value {best.value}")
-    assert best.value == -0.02
-    assert optimise.first_meeting(study.trials) == order.index(1) + 1
+    print(f"optimise: order {order}, best area {best.user_attrs['area_mm2']}")
+    assert best.user_attrs["area_mm2"] == 0.29
+    assert optimise.first_meeting(study.trials) == 1
+    assert [trial.user_attrs["area_mm2"] for trial in optimise.ranked(study.trials)] == [0.29, 0.31]
 
 
-@pytest.mark.parametrize("order", list(itertools.permutations(range(3))))
-def test_best_margin_in_every_order(order):
-    study = study_in_order(order)
-    assert optimise.best_margin(study.trials).user_attrs["worst"][0] == 0.0001
-    assert "best worst-corner margin: +0.0001" in optimise.report(study)[2]
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_trials_that_differ_only_in_mu_rank_equal(rows, order):
+    # Two candidates whose figures differ only in mu get the same shortfall, so the lower number wins.
+    made = []
+    for mu in (1.00001, 1.4):
+        results = {"typical": meeting(**{"sp.mu_min": mu}), "ss_bcs": meeting(**{"sp.mu_min": mu})}
+        shortfall = sum(optimise.shortfalls(results, rows, ["typical"]).values())
+        made.append(made_trial(shortfall, 0.3, held=optimise.passes(results, rows)))
+    study = study_of(made, order)
+    keys = [optimise.rank(trial)[:2] for trial in study.trials]
+    print(f"optimise: order {order}, rank keys {keys}")
+    assert keys[0] == keys[1]
+    assert optimise.best_trial(study.trials).number == 0
 
 
-def test_best_of_trials_that_all_miss_is_the_greatest_score():
-    study = optuna.create_study(direction="maximize")
-    for trial in (made_trial(-0.3, -0.2, -1.0), made_trial(-0.1, -0.05, -1.0), made_trial(-0.2, -0.1, -1.0)):
-        study.add_trial(trial)
-    assert optimise.best_trial(study.trials).value == -0.1
-    assert optimise.first_meeting(study.trials) is None
+def test_report_names_the_least_shortfall():
+    study = study_of([made_trial(0.2, 0.1), made_trial(0.03, 0.4)], (0, 1))
+    lines = optimise.report(study)
+    print(f"optimise: {lines}")
+    assert lines[1] == "trials to the first with no shortfall: none"
+    assert "least summed shortfall: 0.0300 (trial 1" in lines[2]
 
 
 def test_shares_add_up():
@@ -266,12 +372,12 @@ def test_shares_add_up():
 
 def settings(name, table_folder, **changes):
     values = dict(trials=3, seed=5, jobs=1, sampler="tpe", first_cut=str(ROOT / optimise.FIRST_CUT),
-                  limits=str(ROOT / optimise.LIMITS), tables=str(table_folder), work=str(BUILD / name))
+                  tables=str(table_folder), work=str(BUILD / name))
     values.update(changes)
     return optimise.Settings(**values)
 
 
-def made_up(sizes_data, folder, corners):
+def made_up(sizes_data, folder, corners, benches=optimise.BENCHES):
     """Figures that follow the sizes without a simulation, for the study's own tests."""
     width = sizes_data["M2"]["width_um"]
     inductance = sizes_data["L1"]["inductance_nh"]
@@ -321,15 +427,15 @@ def test_missing_or_garbled_bench_output_fails(table_folder, monkeypatch, writte
 
     monkeypatch.setattr(kit, "run_ngspice_output", fake_run)
     first = sizes.read_lna(ROOT / optimise.FIRST_CUT)
-    corners, _ = optimise.read_limits(ROOT / optimise.LIMITS)
+    found, _ = optimise.search_corners()
     print(f"optimise: sp writes {sorted(written)}")
     with pytest.raises(optimise.EvaluationError, match=message) as error:
-        optimise.evaluate(first, BUILD / "bad_output", corners)
+        optimise.evaluate(first, BUILD / "bad_output", found)
     assert str(error.value).startswith("typical sp: ")
 
 
 def test_no_feasible_trial_writes_nothing(table_folder, monkeypatch, tmp_path):
-    def below_margin(sizes_data, folder, corners):
+    def below_margin(sizes_data, folder, corners, benches=optimise.BENCHES):
         results = made_up(sizes_data, folder, corners)
         for figures in results.values():
             figures[optimise.NODEX_FIGURE] = -1.0
@@ -338,9 +444,49 @@ def test_no_feasible_trial_writes_nothing(table_folder, monkeypatch, tmp_path):
     monkeypatch.setattr(optimise, "evaluate", below_margin)
     study = optimise.run_study(settings("infeasible", table_folder, trials=2))
     out = tmp_path / "sizes.toml"
-    with pytest.raises(RuntimeError, match="node-x margin"):
+    with pytest.raises(RuntimeError, match="node-x margin and mu"):
         optimise.write_best(study, settings("infeasible", table_folder, trials=2), "test", out, None)
     assert not out.exists()
+
+
+@pytest.mark.parametrize("failing, written", [(1, True), (optimise.FINALISTS, False)])
+def test_finalist_that_rings_is_not_written(table_folder, monkeypatch, tmp_path, failing, written):
+    monkeypatch.setattr(optimise, "evaluate", made_up)
+    tried = []
+
+    def ringing_first(data, folder, corner_list, row):
+        tried.append(folder.name)
+        if len(tried) <= failing:
+            return {"typical": 3.0}, "ring_mv 3 at typical"
+        return {corner["name"]: 0.01 for corner in corner_list}, None
+
+    monkeypatch.setattr(optimise, "startup_check", ringing_first)
+    run = settings(f"finalists{failing}", table_folder, trials=8)
+    study = optimise.run_study(run)
+    out = tmp_path / "sizes.toml"
+    print(f"optimise: the first {failing} finalists ring")
+    if written:
+        trial = optimise.write_best(study, run, "test", out, None)
+        assert trial.number == optimise.ranked(study.trials)[1].number
+        assert tried == [f"trial{optimise.ranked(study.trials)[index].number}" for index in range(2)]
+        text = out.read_text()
+        assert "start-up fails, ring_mv 3 at typical" in text and "start-up passes" in text
+        assert "reserve at typical, slow_hot, fast_cold: s21_db 0.5, nf_db 0.2" in text
+    else:
+        with pytest.raises(RuntimeError, match="finalists passes the start-up bench"):
+            optimise.write_best(study, run, "test", out, None)
+        assert len(tried) == min(optimise.FINALISTS, len(optimise.ranked(study.trials))) > 1
+        assert not out.exists()
+
+
+def test_startup_check_reads_ring_against_the_row(monkeypatch):
+    row = optimise.read_rows(names=(optimise.STARTUP_ROW,))[0]
+    found = [{"typical": {"startup.ring_mv": 0.2}, "ss_bcs": {"startup.ring_mv": 0.99}},
+             {"typical": {"startup.ring_mv": 0.2}, "ss_bcs": {"startup.ring_mv": 1.01}}]
+    monkeypatch.setattr(optimise, "evaluate", lambda *args, **kwargs: found.pop(0))
+    print(f"optimise: ring_mv 0.99 and 1.01 against the row's {row['max']} mV")
+    assert optimise.startup_check({}, BUILD, [], row) == ({"typical": 0.2, "ss_bcs": 0.99}, None)
+    assert optimise.startup_check({}, BUILD, [], row)[1] == "ring_mv 1.01 at ss_bcs"
 
 
 def test_one_real_trial_writes_sizes_and_schematic(table_folder):

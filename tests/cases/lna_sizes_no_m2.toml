@@ -90,13 +90,28 @@ spacing_um = 3
 inner_diameter_um = 100
 margin_um = 10
 inductance_nh = 2.5
+[L3]
+kind = "spiral"
+turns = 2
+width_um = 10
+spacing_um = 3
+inner_diameter_um = 116.58
+margin_um = 10
+inductance_nh = 1
+
+[C3]
+kind = "mim"
+width_um = 17.75
+length_um = 17.75
+count = 1
+capacitance_ff = 475.434
 
 [Cout]
 kind = "mim"
-width_um = 12
-length_um = 12
+width_um = 8.85
+length_um = 8.85
 count = 1
-capacitance_ff = 223
+capacitance_ff = 118.9
 
 [Mb]
 kind = "nmos"

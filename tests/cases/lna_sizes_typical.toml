@@ -96,13 +96,28 @@ spacing_um = 3
 inner_diameter_um = 238.83
 margin_um = 10
 inductance_nh = 2.2613
+[L3]
+kind = "spiral"
+turns = 2
+width_um = 10
+spacing_um = 3
+inner_diameter_um = 116.58
+margin_um = 10
+inductance_nh = 1
+
+[C3]
+kind = "mim"
+width_um = 17.75
+length_um = 17.75
+count = 1
+capacitance_ff = 475.434
 
 [Cout]
 kind = "mim"
-width_um = 23.8
-length_um = 23.8
+width_um = 11.45
+length_um = 11.45
 count = 1
-capacitance_ff = 853.468
+capacitance_ff = 198.486
 
 [Mb]
 kind = "nmos"

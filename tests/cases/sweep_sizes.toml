@@ -1,4 +1,4 @@
-# LNA sizes of the optimised design, the copy the sweep tests scale
+# LNA sizes of an earlier optimised design with the first cut's output trap, the copy the sweep tests scale
 
 [bias]
 vdd_v = 1.2
@@ -96,13 +96,28 @@ spacing_um = 3
 inner_diameter_um = 151.39
 margin_um = 10
 inductance_nh = 1.3473
+[L3]
+kind = "spiral"
+turns = 2
+width_um = 10
+spacing_um = 3
+inner_diameter_um = 116.58
+margin_um = 10
+inductance_nh = 1
+
+[C3]
+kind = "mim"
+width_um = 17.75
+length_um = 17.75
+count = 1
+capacitance_ff = 475.434
 
 [Cout]
 kind = "mim"
-width_um = 18.05
-length_um = 18.05
+width_um = 10.6
+length_um = 10.6
 count = 1
-capacitance_ff = 491.592
+capacitance_ff = 170.236
 
 [Mb]
 kind = "nmos"

@@ -18,11 +18,13 @@ On a fresh machine with the tools listed below, you run the main job with
 
     make all
 
-which installs the package, builds the device tables, prints the published case and the first cut of the trap, builds the trap cell's spiral model, schematic netlist, layout and own extraction, runs `signoff run signoff/trap.toml`, netlists the LNA schematic and runs `signoff run signoff/lna.toml`. You run the tests with
+which installs the package, builds the device tables, prints the published case and the first cut of the trap, builds the trap cell's spiral model, schematic netlist, layout and own extraction, runs `signoff run signoff/trap.toml`, netlists the LNA schematic and runs `signoff run signoff/lna.toml` and `signoff run signoff/lna_crossings.toml`. You run the tests with
 
     make check
 
-CI (`.ci/run`) calls `make check`, prints signoff/pending, rebuilds the device tables and the published case, builds the trap cell and the LNA netlist, and runs `signoff run` on signoff/trap.toml and signoff/lna.toml.
+CI (`.ci/run`) calls `make check`, prints signoff/pending, rebuilds the device tables and the published case, builds the trap cell and the LNA netlist, and runs `signoff run` on signoff/trap.toml, signoff/lna.toml and signoff/lna_crossings.toml.
+
+signoff/lna.toml judges the LNA at the three corners of its specification. signoff/lna_crossings.toml judges it against the same limits at those corners and at six crossings of the specification's ranges (ss at -40 C, ff at 85 C and 1.14 V, tt with worst-case and with best-case passives, ss at 85 C with best-case passives and ff at -40 C with worst-case passives). Both include signoff/lna.cell.toml, which names the cell, its benches and its own rows.
 
 ## Tools
 
@@ -53,11 +55,13 @@ The Python packages (numpy, scipy, optuna, scikit-rf, spicelib, jinja2, pytest, 
 | sign-off | `signoff run signoff/trap.toml` | build/signoff/trap/report.json |
 | LNA first cut | `beisize size lna` | design/lna_first_cut.toml |
 | LNA sizes | `make optimise` (`beisize optimise lna`), outside CI | design/lna_sizes.toml and xschem/lna.sch |
+| one element swept | `beisize sweep lna ELEMENT --from F --to F --steps N --corners A,B`, outside CI | printed table and build/sweep/sweep.csv |
 | optimiser benchmark | `make bench-optimiser`, outside CI | printed trials to the first candidate and best margin of each sampler |
 | LNA schematic | `beisize netlist lna` | xschem/lna.sch |
 | LNA netlist | `make lna` (xschem) | build/lna/lna.spice |
 | trap from node y | `beisize trap --from-y design/lna_sizes.toml` | printed rejection of the trap alone at each corner |
 | LNA sign-off | `signoff run signoff/lna.toml` | build/signoff/lna/report.json |
+| LNA at the crossings | `signoff run signoff/lna_crossings.toml` | build/signoff/lna_crossings/report.json |
 
 The specification is the locked file signoff/trap.limits.toml (and signoff/lna.limits.toml for the LNA). You never edit these copies. What is not met yet, or not built yet, stands in signoff/pending with its reason.
 
