@@ -157,8 +157,7 @@ def elements(sizes, corner, tables_folder=tables.FOLDER, work=WORK, spec=SPEC):
 
     # take the MIMs at the cap corner
     area = cap_area(setting["cap"])
-    c1, c2, cbs = (mim_value(data[name], area) for name in ("C1", "C2", "Cbs"))
-    cout = sizing.output_capacitance(data, RF, temp, area)
+    c1, c2, cbs, c3, cout = (mim_value(data[name], area) for name in ("C1", "C2", "Cbs", "C3", "Cout"))
 
     # bias the stack from the corner's table. The current is held at its sized
     # value, so the mirror's own shift at the corner is not counted.
@@ -174,7 +173,8 @@ def elements(sizes, corner, tables_folder=tables.FOLDER, work=WORK, spec=SPEC):
     values = {"rf": RF, "vdd": vdd, "current": current, "width1": width1, "width2": width2,
               "vgs1": vgs1, "vds1": vds1, "cbs": cbs}
     stages = sizing.stage_admittances(values, folder / "stages", setting["process"], temp,
-                                      load=(sizing.spiral_geometry(data["Ld"]), cout))
+                                      load=(sizing.spiral_geometry(data["Ld"]), sizing.spiral_geometry(data["L3"]),
+                                            c3, cout))
     if stages["g_dd1"] <= 0:
         raise ValueError(f"the stage run in {folder / 'stages'} gave g_dd1 = {stages['g_dd1']:g} S")
     g_rb2 = rppd_conductance(data["Rb2"], setting["res"], temp, folder / "rb2")

@@ -291,18 +291,6 @@ def spiral_geometry(entry):
                          entry["inner_diameter_um"], entry["margin_um"])
 
 
-def output_capacitance(sizes, freq, temp=spiral.TNOM, area=MIM_AREA):
-    """Cout in series with the output trap (L3 and C3), as one capacitance at freq, F."""
-    omega = 2 * math.pi * freq
-    cout = sizes["Cout"]["count"] * mim_capacitance(sizes["Cout"]["width_um"], sizes["Cout"]["length_um"], area)
-    tank = complex(trap_impedance(spiral_geometry(sizes["L3"]), sizes["C3"]["width_um"], freq, temp,
-                                  plates=False, area=area))
-    reactance = tank.imag - 1 / (omega * cout)
-    if reactance >= 0:
-        raise ValueError(f"Cout and the output trap are not capacitive at {freq / 1e9:g} GHz")
-    return -1 / (omega * reactance)
-
-
 def spiral_entry(geometry):
     return {"kind": "spiral", "turns": geometry.turns, "width_um": geometry.width,
             "spacing_um": geometry.spacing, "inner_diameter_um": geometry.inner_diameter,
@@ -352,7 +340,8 @@ def stage_admittances(values, folder, corner="tt", temp=27.0, load=None):
         width2=f"{values['width2']:g}", fingers2=int(values["width2"] / FINGER),
         vgs1=f"{values['vgs1']:.6f}", vds1=f"{values['vds1']:.6f}", cbs=f"{values['cbs']:g}",
         load=load is not None, port=f"{PORT:g}",
-        ld=spiral.spice_parameters(load[0]) if load else "", cout=f"{load[1]:g}" if load else "",
+        ld=spiral.spice_parameters(load[0]) if load else "", l3=spiral.spice_parameters(load[1]) if load else "",
+        c3=f"{load[2]:g}" if load else "", cout=f"{load[3]:g}" if load else "",
     )
     figures = kit.run_ngspice(deck, folder)
     names = ["g_dd2", "b_dd2", "g_dd1", "b_dd1"] + (["g_in2", "b_in2"] if load else [])
@@ -472,12 +461,13 @@ def size_lna(table, folder, rf=LNA_RF, image=LNA_IMAGE, vdd=FIRST_CUT_VDD, curre
     sizes["C3"] = trap_capacitor(l3, image)
     tank = complex(trap_impedance(l3, sizes["C3"]["width_um"], rf, temp, plates=False))
     sizes["Cout"] = mim(1 / (omega * (1 / (omega * cout) + tank.imag)))
-    cout = output_capacitance(sizes, rf, temp)
-    notes.append(f"L3 and C3 trap the image at the output, and with Cout show {cout * 1e15:.1f} fF at f_RF")
+    notes.append(f"L3 and C3 trap the image at the output and add {tank.imag:.1f} ohm at f_RF, "
+                 "which Cout takes back")
 
     # Cin2 of the loaded M2
     stages = stage_admittances(values, Path(folder) / "loaded", temp=temp,
-                               load=(ld, cout))
+                               load=(ld, l3, sizes["C3"]["capacitance_ff"] * 1e-15,
+                                     sizes["Cout"]["capacitance_ff"] * 1e-15))
     cin2 = stages["b_in2"] / omega
     notes.append(f"Cin2 {cin2 * 1e15:.1f} fF and conductance {stages['g_in2'] * 1e3:.3f} mS "
                  "into the loaded M2 at f_RF")

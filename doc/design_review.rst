@@ -21,7 +21,7 @@ The design review of the LNA plan worked cases through it before any design work
      - A replica stack for the gate of M2 needs 1.21 to 1.38 V, and a resistor feed starves the current at ss and -40 C
      - high
      - Gate of M2 fed from vdd through Rb2, current set by a mirror on M1, VSB as a table axis
-     - benches/op.sp on the LNA schematic at the three corners in `signoff run signoff/lna.toml`, with the own rows m1_headroom_mv and m2_headroom_mv (at least 50 mV), and tests/test_op_bench.py against a second reading of the operating point. Not run yet: the crossings (beisize:crossing:*)
+     - benches/op.sp on the LNA schematic at the three corners in `signoff run signoff/lna.toml`, with the own rows m1_headroom_mv and m2_headroom_mv (at least 50 mV), and tests/test_op_bench.py against a second reading of the operating point. The same rows at the six crossings in `signoff run signoff/lna_crossings.toml`
    * - 3
      - Q enhancement with Cbs of 1 to 10 pF gives 2 to 7 times the L1 loss, and a kicked first cut oscillated
      - medium
@@ -51,12 +51,12 @@ The design review of the LNA plan worked cases through it before any design work
      - K and mu at the ports can't see the loop at node x, and a start-up bench with a slow ramp misses a slowly growing oscillation
      - high
      - Own node-x check from 0.1 to 20 GHz at every corner, and a start-up bench with a ramp of 10 ns or less and an input step after settling
-     - The node-x check of finding 3, and K and mu of at least 1 on the optimised schematic at the three corners in `signoff run signoff/lna.toml`. Not built yet: the start-up bench (lna:spec:ring_mv, beisize:bench:startup)
+     - The node-x check of finding 3 at all nine corners of both configurations, and K and mu of at least 1 on the optimised schematic in `signoff run signoff/lna.toml` and `signoff run signoff/lna_crossings.toml`. The start-up bench (benches/startup.sp) ramps vdd in 5 ns, steps the input by 10 mV at 60 ns once the supply current is within 1 % of its operating point, and gives ring_mv over 90 to 100 ns at every corner of both configurations. tests/test_startup_bench.py: a van der Pol tank must ring above 1 mV and the same tank damped below it, a damped sinusoid is read within 1 % of its formula, a bias that settles just inside and just outside 1 % passes and fails, and short, coarse, garbled and incomplete runs fail
    * - 9
      - Driven from M1 instead of a voltage source, the trap gives 10.6 to 13.8 dB of rejection, and 10 % more C1 moves the pole from 5.87 to 5.68 GHz
      - high
      - Budgets use the real impedance at y and the selectivity of both matches, the inter-stage loaded Q is kept near 5, and the crossings with opposite passives are run
-     - tests/test_trap.py: the ratio driven from 50 and 360 ohm and from a complex source, and the rejection from 360 ohm, against ngspice .ac runs. `beisize trap --published` prints the first cut's rejection from ro of M1, and `beisize trap --from-y` the LNA's trap alone from the real impedance at y at both cap corners, beside the sp bench's rejection_db (doc/lna.rst, tests/test_interstage.py). Not built yet: the crossing runs (beisize:crossing:*)
+     - tests/test_trap.py: the ratio driven from 50 and 360 ohm and from a complex source, and the rejection from 360 ohm, against ngspice .ac runs. `beisize trap --published` prints the first cut's rejection from ro of M1, and `beisize trap --from-y` the LNA's trap alone from the real impedance at y at both cap corners, beside the sp bench's rejection_db (doc/lna.rst, tests/test_interstage.py). The crossings tt_wcs, tt_bcs, ss_bcs and ff_wcs run in `signoff run signoff/lna_crossings.toml` in CI, and the C1 sweep at slow_hot and ss_bcs is recorded in doc/lna.rst
    * - 10
      - cap_cmim mismatch moves a 100 um2 C1 by 0.1 % and the spiral has no statistical term, so the Monte Carlo rows pass by construction
      - medium
@@ -122,3 +122,28 @@ The later review of the move from the one-strip spiral with an underpass to the 
      - medium
      - The trace check is rewritten for n TopMetal2 pieces and n - 1 bridges, and a good layout must pass before any fault counts
      - tests/test_spiral_trace.py: test_good_spiral_passes_and_measures_its_sizes for n = 1 to 4 and test_planted_fault_fails_only_its_broken_layout. The fault spiral_one_turn_short in `signoff run signoff/trap.toml` fails beisize extract with "spiral trace check failed"
+
+Later review: crossings, the search over them, and the layout
+-------------------------------------------------------------
+
+The later review of the crossings, the search over them with a reserve, and the planned layout found five faults. X1 and X2 are built. X3 to X5 belong to the layout and stay open in signoff/pending under beisize:layout:primitives, beisize:layout:lna and beisize:layout:shield_check until those parts land.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - With the crossings inside signoff/lna.toml, a row that fails at a crossing keeps its pending row open over the three corners of the specification too, so S11 could fall at typical with CI still OPEN, and the faults aimed at rejection_db, s11_db and k_min would fail without their patch
+     - high
+     - The crossings have their own configuration, signoff/lna_crossings.toml, which includes the same locked limits and the same cell and benches (signoff/lna.cell.toml), adds the six crossings and holds no faults. signoff/lna.toml keeps the three corners. A miss at a crossing is listed as lna_crossings:spec:ROW
+     - `signoff run signoff/lna_crossings.toml` and `signoff run signoff/lna.toml` in .ci/run. tests/test_corners.py: each configuration's corners, their union in both orders, and bad configurations (no process, the unknown process nokit, an unknown cap corner, a corner given twice or differing between configurations, a missing or looping include)
+   * - X2
+     - The earlier sizes miss the reserve by 3.15 dB of S11 at ff_wcs, 2.03 dB of rejection at ss_bcs and 0.20 of K at ff_wcs, the notch position alone can't give 16 dB at slow_hot and 15 dB at ss_bcs, and mu pins a worst-margin score
+     - high
+     - The reserve holds at the three corners of the specification and the limits alone at the crossings, the score is the summed shortfall against limit plus reserve, mu is pass or fail only, and the least spiral area breaks ties. The C1 sweep is recorded before the search, and the output match is made a second notch (L3 and C3)
+     - tests/test_optimise.py: each row just inside and just outside its reserve at a locked corner and at a crossing, the summed shortfall against a hand value, area ranking in both orders, two candidates that differ only in mu ranked equal, and the finalists' start-up check. tests/test_lna_design.py: the committed sizes hold the reserve at the three corners and the node-x margin at all nine. The C1 sweep in doc/lna.rst (C1 at the slow cap corners)

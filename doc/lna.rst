@@ -1,9 +1,16 @@
 Current-reuse LNA
 =================
 
-The LNA stacks two sg13_lv_nmos stages on one current at 1.2 V, sized for 4.4 mA. M1 is the inductively degenerated input stage. Its drain current flows up through L2 into the source of M2, which Cbs holds at AC ground, and its signal goes through C2 and the image trap (L1 in parallel with C1) to the gate of M2. The path from y through C2, the trap and the input capacitance of M2 (Cin2) is sized to be series resonant at 5.9 GHz, so that the current of M1 is forced into Cin2 and builds the voltage at x. At 7.3 GHz the trap is parallel resonant and blocks that path. Ld and Cout load the drain of M2 and feed rfout. A mirror (Mb, Rref, Rb1) sets the current from inside the block, and Rb2 holds the gate of M2 at vdd, so the drain of M1 sits at vdd minus VGS2.
+The LNA stacks two sg13_lv_nmos stages on one current at 1.2 V. M1 is the inductively degenerated input stage. Its drain current flows up through L2 into the source of M2, which Cbs holds at AC ground, and its signal goes through C2 and the image trap (L1 in parallel with C1) to the gate of M2. The path from y through C2, the trap and the input capacitance of M2 (Cin2) is sized to be series resonant at 5.9 GHz, so that the current of M1 is forced into Cin2 and builds the voltage at x. At 7.3 GHz the trap is parallel resonant and blocks that path. Ld loads the drain of M2, and a second trap (L3 in parallel with C3) in series with Cout feeds rfout, so the output match blocks the image too. A mirror (Mb, Rref, Rb1) sets the current from inside the block, and Rb2 holds the gate of M2 at vdd, so the drain of M1 sits at vdd minus VGS2.
 
-The sizes come in two steps. `beisize size lna` writes a first cut from the tables and closed forms, and the optimiser (doc/optimiser.rst) searches from it for sizes that meet every binding row at the three corners. There is no layout yet, so every figure below comes from the schematic netlist.
+The sizes come in two steps. `beisize size lna` writes a first cut from the tables and closed forms, and the optimiser (doc/optimiser.rst) searches from it for sizes that meet every binding row at the three corners of the specification with a design reserve, and at six crossings of its ranges. There is no layout yet, so every figure below comes from the schematic netlist.
+
+Output trap
+-----------
+
+The inter-stage trap alone can't hold the rejection at both cap corners. cornerCAP moves every MIM by 10 %, which moves the notch of L1 and C1 by about 5 %, and the C1 sweep below shows that moving that notch trades the rejection at slow_hot against the rejection at ss_bcs at a nearly fixed sum of 30 dB. So the output match is made a second notch: L3 in parallel with C3 sits in series with Cout between d2 and rfout. It is parallel resonant near the image and blocks it, while at 5.9 GHz it is inductive and Cout is made smaller so that the two keep the series reactance of the output match. The search tunes the two notches (zero_ghz and output_zero_ghz) apart where that helps, so that at each cap corner one of them lies near 7.3 GHz, and their rejections add in dB because they sit in different stages. The trap also loads the output below the band, which holds K above 1 at ff_wcs and ss_cold, where the old topology gave K of 0.849 and 0.966.
+
+L3 is one more spiral and C3 one more MIM. Scratch runs of the sp bench at the nine corners put the first cut's output trap (L3 of 1 nH tuned to 7.3 GHz, Cout retuned) into the earlier optimised sizes. The least rejection over the nine corners rose from 13.98 to 23.40 dB and the least K from 0.849 to 1.33, at a cost of up to 4.2 dB of S21 before the sizes were searched again. These runs are not kept. The search then sized the whole LNA with the trap in place.
 
 .. list-table::
    :header-rows: 1
@@ -39,8 +46,8 @@ First cut
      - five times the input capacitance of M1
    * - Lg
      - g1, n1
-     - spiral n = 2, din = 307.61 um
-     - 3.002 nH, Q 16.4
+     - spiral n = 2, din = 301.31 um
+     - 2.934 nH, Q 16.3
      - tunes the input to 5.9 GHz with Cin, Ls and the gate of the loaded M1
    * - M1
      - y, n1, s1
@@ -49,8 +56,8 @@ First cut
      - the planned width at 22 uA/um
    * - Ls
      - s1, vss
-     - spiral n = 1, din = 255.32 um
-     - 0.666 nH, Q 9.1
+     - spiral n = 1, din = 220.23 um
+     - 0.568 nH, Q 9.0
      - with the gate of the loaded M1 and the loss of Lg, gives the real part
    * - L2
      - y, s2
@@ -64,18 +71,18 @@ First cut
      - holds the conductance limit of M2 to half the conductance of Rb2
    * - C2
      - y, t
-     - cap_cmim 28.1 x 28.1 um
-     - 1189 fF
-     - five times Cin2 (237.9 fF)
+     - cap_cmim 27.25 x 27.25 um
+     - 1118 fF
+     - five times Cin2 (223.7 fF)
    * - L1
      - t, x
-     - spiral n = 2, din = 144.03 um
-     - 1.273 nH, Q 13.4
+     - spiral n = 2, din = 152.03 um
+     - 1.354 nH, Q 13.6
      - puts the pole at 5.9 GHz with C2 in series with Cin2, from an ideal source
    * - C1
      - t, x
-     - cap_cmim 15.75 x 15.75 um
-     - 374.6 fF
+     - cap_cmim 15.25 x 15.25 um
+     - 351.3 fF
      - puts the model's trap zero at 7.3 GHz, with the end plates of L1 left to ground
    * - M2
      - d2, x, s2
@@ -91,12 +98,22 @@ First cut
      - vdd, d2
      - spiral n = 2, din = 216.42 um
      - 2.023 nH, Q 15.1
-     - resonates d2 with the drain capacitance of M2, its own plate and the Cout branch
+     - resonates d2 with the drain capacitance of M2, its own plate and the output branch
+   * - L3
+     - d2, o
+     - spiral n = 2, din = 116.58 um
+     - 1.000 nH, Q 12.4
+     - output trap, a first guess of 1 nH
+   * - C3
+     - d2, o
+     - cap_cmim 17.75 x 17.75 um
+     - 475.4 fF
+     - puts the model's zero of the output trap at 7.3 GHz
    * - Cout
-     - d2, rfout
-     - cap_cmim 18.9 x 18.9 um
-     - 539 fF
-     - with the port, presents 100 ohm at d2
+     - o, rfout
+     - cap_cmim 10.75 x 10.75 um
+     - 175.1 fF
+     - takes back the 103.9 ohm that the output trap adds at 5.9 GHz, so that with the port it presents 100 ohm at d2
    * - Mb
      - nb, nb, vss
      - 10 um, 2 fingers of 5 um
@@ -109,9 +126,9 @@ First cut
      - 0.615 V across it at 220 uA
    * - Rb1
      - nb, n1
-     - rppd w = 0.5 um, l = 19.19 um
-     - 10.0 kohm
-     - feeds the mirror voltage to the gate of M1
+     - rppd w = 0.5 um, l = 3.62 um
+     - 2.00 kohm
+     - feeds the mirror voltage to the gate of M1, and with Cin settles it within a few tens of ns after power-up
 
 The input match counts the planned rfin pad, 60 um of TopMetal2 over a Metal1 shield tied to vss. Its plate capacitance from the kit's ITF is 13.43 fF, so the chain from Cin must show 49.97 + 1.24j ohm. The schematic has no pad, so its S11 sees that small offset.
 
@@ -125,7 +142,7 @@ Four choices of the first cut are not closed forms of the plan, and the optimise
 Optimised sizes
 ---------------
 
-design/lna_sizes.toml holds the best trial of `make optimise` (doc/optimiser.rst), and its header names the command, seed and trial count. `beisize netlist lna` renders xschem/lna.sch from it, and `make lna` netlists it to build/lna/lna.spice. The elements outside the search (Cin, Rb1, Mb) are the first cut's.
+design/lna_sizes.toml holds the best trial of `make optimise` (doc/optimiser.rst), and its header names the commands, seeds and trial counts, the reserve, the figures of the search at each corner and the finalists' start-up runs. `beisize netlist lna` renders xschem/lna.sch from it, and `make lna` netlists it to build/lna/lna.spice. The elements outside the search (Cin and Mb) are the first cut's. Q is the spiral model's at 5.9 GHz and 27 C.
 
 .. list-table::
    :header-rows: 1
@@ -134,51 +151,60 @@ design/lna_sizes.toml holds the best trial of `make optimise` (doc/optimiser.rst
      - Size
      - Value
    * - M1
-     - 295 um, 59 fingers of 5 um
-     -
+     - 260 um, 52 fingers of 5 um
+     - 
    * - M2
-     - 125 um, 25 fingers of 5 um
-     -
+     - 80 um, 16 fingers of 5 um
+     - 
    * - Lg
-     - 2 turns, din 222.70 um
-     - 2.090 nH
+     - 2 turns of 7 um, din 181.78 um
+     - 1.729 nH, Q 10.6
    * - Ls
-     - 1 turn, din 353.79 um
-     - 0.941 nH
+     - 1 turn of 13 um, din 231.12 um
+     - 0.584 nH, Q 11.3
    * - L2
-     - 2 turns, din 278.92 um
-     - 2.692 nH
+     - 4 turns of 4 um, din 54.47 um
+     - 1.703 nH, Q 6.4
    * - Cbs
-     - 3 cap_cmim of 54.9 x 54.9 um
-     - 13.59 pF
+     - 7 cap_cmim of 53.9 x 53.9 um
+     - 30.57 pF
    * - C2
-     - cap_cmim 29.65 x 29.65 um
-     - 1323 fF
+     - cap_cmim 18.8 x 18.8 um
+     - 533.2 fF
    * - L1
-     - 2 turns, din 130.02 um
-     - 1.132 nH
+     - 2 turns of 10 um, din 132.27 um
+     - 1.155 nH, Q 13.0
    * - C1
-     - cap_cmim 16.55 x 16.55 um
-     - 413.5 fF, trap zero at 7.37 GHz with L1
+     - cap_cmim 16.25 x 16.25 um
+     - 398.7 fF, zero at 7.42 GHz with L1
    * - Rb2
-     - rppd w = 2 um, l = 1.57 um
-     - 238.5 ohm
+     - rppd w = 2 um, l = 1.65 um
+     - 248.9 ohm
    * - Ld
-     - 2 turns, din 151.39 um
-     - 1.347 nH
+     - 2 turns of 10 um, din 227.25 um
+     - 2.138 nH, Q 15.3
+   * - L3
+     - 1 turn of 7 um, din 175.15 um
+     - 0.457 nH, Q 6.3
+   * - C3
+     - cap_cmim 27.1 x 27.1 um
+     - 1106 fF, zero at 7.09 GHz with L3
    * - Cout
-     - cap_cmim 18.05 x 18.05 um
-     - 491.6 fF, 110 ohm at d2
+     - cap_cmim 11.95 x 11.95 um
+     - 216.1 fF, 172 ohm at d2 with the output trap
    * - Rref
-     - rppd w = 1 um, l = 18.43 um
-     - 4.83 kohm, for 4.0 mA with a mirror ratio of 29.5
+     - rppd w = 1 um, l = 12.61 um
+     - 3.33 kohm, for 4.91 mA with a mirror ratio of 26
+   * - Rb1
+     - rppd w = 0.5 um, l = 4.46 um
+     - 2.43 kohm
 
-Against the first cut, the search took M1 wider and the current lower, Ls larger for the same input resistance, Rb2 down from 2 kohm to 238 ohm, and Ld below the drain's resonance. Rb2 now damps node x, which holds its net conductance positive and K above 1 at fast_cold at the cost of some gain.
+Every spiral has a spacing of 3 um and a 10 um margin. The six markers add to 0.3169 mm2. The search put the two notches apart, the inter-stage one at 7.42 GHz and the output one at 7.09 GHz, so that cap wcs pulls the first towards 7.3 GHz and cap bcs the second. The current rose to 4.91 mA, which puts fast_cold at 5.30 mA against the reserved 5.7 mA, and M2 came down to 80 um, where its gate shows more negative conductance. The search took L2 and L3 narrow (4 and 7 um), which lowers their Q to about 6 and saves area. Rb2 damps node x as before.
 
 Bias
 ----
 
-benches/op.sp prints the operating point. The figures come from `signoff sim signoff/lna.toml op --schematic --samples 0` on the optimised sizes.
+benches/op.sp prints the operating point. The figures come from `signoff sim signoff/lna_crossings.toml op --schematic --samples 0` on the committed sizes, which runs every corner of both configurations.
 
 .. list-table::
    :header-rows: 1
@@ -187,32 +213,74 @@ benches/op.sp prints the operating point. The figures come from `signoff sim sig
      - typical
      - slow_hot
      - fast_cold
+     - ss_cold
+     - ff_hot_low
+     - tt_wcs
+     - tt_bcs
+     - ss_bcs
+     - ff_wcs
    * - VDS1 (V)
-     - 0.5201
-     - 0.5090
-     - 0.5284
+     - 0.4430
+     - 0.4301
+     - 0.4531
+     - 0.4024
+     - 0.4413
+     - 0.4532
+     - 0.4314
+     - 0.4069
+     - 0.4739
    * - VGS2 (V)
-     - 0.6663
-     - 0.6765
-     - 0.6600
+     - 0.7332
+     - 0.7447
+     - 0.7267
+     - 0.7829
+     - 0.6675
+     - 0.7247
+     - 0.7429
+     - 0.7639
+     - 0.7088
    * - VDS minus VDSAT of M1 (mV)
-     - 355.4
-     - 340.6
-     - 371.1
+     - 265.0
+     - 249.4
+     - 280.6
+     - 250.3
+     - 243.4
+     - 278.4
+     - 249.6
+     - 219.5
+     - 309.0
    * - VDS minus VDSAT of M2 (mV)
-     - 459.8
-     - 470.4
-     - 454.4
+     - 482.3
+     - 497.0
+     - 472.3
+     - 564.8
+     - 390.3
+     - 479.7
+     - 485.2
+     - 503.7
+     - 468.0
    * - mirror current (uA)
-     - 136.5
-     - 120.5
-     - 154.7
+     - 189.9
+     - 167.5
+     - 215.1
+     - 169.1
+     - 194.2
+     - 174.9
+     - 207.7
+     - 198.6
+     - 180.9
    * - supply current (mA)
-     - 3.841
-     - 3.317
-     - 4.441
+     - 4.560
+     - 3.930
+     - 5.298
+     - 3.880
+     - 4.851
+     - 4.245
+     - 4.932
+     - 4.558
+     - 4.546
 
-The stack runs at 3.70 mA at typical, below the 4.0 mA that the mirror is sized for, because M1 sits at 0.52 V of VDS where the mirror diode sits at its VGS. The two headroom rows of signoff/lna.toml (at least 50 mV for M1 and for M2) are own rows. The bench reads VDSAT from the devices, so signoff can judge them on the schematic only.
+The stack runs below the current that the mirror is sized for (4.56 mA against 4.91 mA at typical), because M1 sits at 0.44 V of VDS where the mirror diode sits at its VGS. The least headroom of M1 is 219.5 mV at ss_bcs, and the budget's VDS1 above 0.45 V at ss and -40 C is not held (0.402 V at ss_cold), although M1 keeps 250 mV above VDSAT there. The two headroom rows of signoff/lna.cell.toml (at least 50 mV for M1 and for M2) are own rows. The bench reads VDSAT from the devices, so signoff can judge them on the schematic only.
 
 Benches
 -------
@@ -230,10 +298,12 @@ Benches
      - m1_headroom_mv, m2_headroom_mv, vds1_v, vgs2_v, mirror_ua, idd_ma
    * - benches/nodex.sp with benches/nodex_post.py
      - g_min_ms, g_min_ghz
+   * - benches/startup.sp with benches/startup_post.py
+     - ring_mv, idd_op_ma, idd_step_ma
 
 The noise figure is found at 5.9 GHz with a one-point ngspice noise analysis. rfin is driven from a 50 ohm source and rfout loaded with 50 ohm, both noiseless. The post script adds the source's own noise at 290 K to the input-referred noise density, F = 1 + S_in / (4 k 290 K 50 ohm), so the reference stays at 290 K when the circuit runs at 85 C or -40 C, and the load's noise stays out of the figure. It also prints nf_gain_db, the transducer gain of the same circuit, which equals S21.
 
-The nodex bench drives a 1 A test current into the gate of M2 (node x) with rfin and rfout terminated in 50 ohm, so v(xdut.x) is the driving-point impedance of that node. Its post script takes the real part of 1/v(xdut.x) from 0.1 to 20 GHz and prints the least value and its frequency. A negative conductance at x can make the loop through M2, Cbs and the trap oscillate while K and mu at the ports still look stable. The least net conductance must be at least 0.1 mS at every corner. signoff judges own rows on the extracted netlist too, which the LNA does not have yet, so this limit is held by tests/test_lna_design.py in CI on the committed sizes and by the optimiser as its constraint, and the bench is not listed in signoff/lna.toml. On the first cut the check fails with -2.18 mS at 1.42 GHz at typical and -3.02 mS at fast_cold, because below about 2 GHz L2 ties s2 to y, and C2 with the trap then adds to the gate-source capacitance of M2 against Cbs.
+The nodex bench drives a 1 A test current into the gate of M2 (node x) with rfin and rfout terminated in 50 ohm, so v(xdut.x) is the driving-point impedance of that node. Its post script takes the real part of 1/v(xdut.x) from 0.1 to 20 GHz and prints the least value and its frequency. A negative conductance at x can make the loop through M2, Cbs and the trap oscillate while K and mu at the ports still look stable. The least net conductance must be at least 0.1 mS at every corner of both configurations. signoff judges own rows on the extracted netlist too, which the LNA does not have yet, so this limit is held by tests/test_lna_design.py in CI on the committed sizes and by the optimiser as its constraint, and the bench is not listed in signoff/lna.cell.toml. On a first cut without the output trap the check failed with -2.18 mS at 1.42 GHz at typical and -3.02 mS at fast_cold, because below about 2 GHz L2 ties s2 to y, and C2 with the trap then adds to the gate-source capacitance of M2 against Cbs.
 
 .. list-table::
    :header-rows: 1
@@ -242,21 +312,41 @@ The nodex bench drives a 1 A test current into the gate of M2 (node x) with rfin
      - Least net conductance into x (mS)
      - At (GHz)
    * - typical
-     - 1.737
-     - 1.08
+     - 1.542
+     - 7.35
    * - slow_hot
-     - 1.896
-     - 0.88
+     - 2.331
+     - 7.02
    * - fast_cold
-     - 1.440
-     - 1.31
+     - 0.277
+     - 7.75
+   * - ss_cold
+     - 0.687
+     - 7.44
+   * - ff_hot_low
+     - 2.284
+     - 7.28
+   * - tt_wcs
+     - 1.468
+     - 7.05
+   * - tt_bcs
+     - 1.728
+     - 7.68
+   * - ss_bcs
+     - 2.702
+     - 7.65
+   * - ff_wcs
+     - 0.212
+     - 7.11
 
-These figures come from `python3 -m pytest -q -s tests/test_lna_design.py` on the committed sizes.
+These figures come from `python3 -m pytest -q -s tests/test_lna_design.py` on the committed sizes. On these sizes the least conductance lies near the two notches, 7.0 to 7.8 GHz, and no longer below 2 GHz.
+
+The start-up bench ramps vdd from 0 to its corner's value in 5 ns, drives rfin from a 50 ohm source that steps by 10 mV at 60 ns with a 10 ps edge, and loads rfout with 50 ohm. Its post script prints ring_mv, the peak-to-peak of rfout from 90 to 100 ns, with the supply current at the operating point and just before the step. The run's figures are void when the supply current at the step is more than 1 % off its operating point, because the input must step once the bias has settled, and when the run stops short of 100 ns or takes a time step above 5 ps in the window. Rb1 and Cin set how fast the gate of M1 settles, which is why the search keeps Rb1 at 3 kohm or less. The earlier 10 kohm Rb1 left the supply current at 2.62 mA at 60 ns against 3.84 mA at DC at typical, so that bench refused it.
 
 Results
 -------
 
-The figures come from `signoff run signoff/lna.toml` on the committed sizes, with the 30 mismatch samples of sp at typical. Every binding row that has a bench is met on the schematic at the three corners. ring_mv has no start-up bench yet.
+The figures come from `signoff run signoff/lna.toml` and `signoff run signoff/lna_crossings.toml` on the committed sizes, with the 30 mismatch samples of sp at typical. Every binding row is met on the schematic at every corner of both configurations, and at the three corners of the specification each ranked row also holds the search's reserve (in brackets). The two runs agree at the three corners that they share.
 
 .. list-table::
    :header-rows: 1
@@ -267,76 +357,202 @@ The figures come from `signoff run signoff/lna.toml` on the committed sizes, wit
      - slow_hot
      - fast_cold
    * - s21_db
-     - at least 12 dB
-     - 14.77
-     - 12.57
-     - 16.74
+     - at least 12 dB (12.5 dB reserved)
+     - 16.20
+     - 12.91
+     - 19.06
    * - nf_db
-     - at most 4 dB
-     - 2.69
-     - 3.65
-     - 1.87
+     - at most 4 dB (3.8 dB reserved)
+     - 2.63
+     - 3.64
+     - 1.78
    * - s11_db
-     - at most -10 dB
-     - -15.62
-     - -10.50
-     - -10.71
+     - at most -10 dB (-11 dB reserved)
+     - -15.51
+     - -11.42
+     - -13.59
    * - rejection_db
-     - at least 15 dB
-     - 20.83
-     - 16.04
-     - 15.61
+     - at least 15 dB (16 dB reserved)
+     - 23.24
+     - 16.85
+     - 17.60
    * - idd_ma
-     - at most 6 mA
-     - 3.841
-     - 3.317
-     - 4.441
+     - at most 6 mA (5.7 mA reserved)
+     - 4.560
+     - 3.929
+     - 5.298
    * - k_min
-     - at least 1
-     - 1.371
-     - 1.464
-     - 1.066
+     - at least 1 (1.05 reserved)
+     - 1.628
+     - 2.285
+     - 1.130
    * - mu_min
      - at least 1
-     - 1.0000156
-     - 1.0000225
-     - 1.0000097
+     - 1.0000062
+     - 1.0000090
+     - 1.0000038
+   * - ring_mv
+     - at most 1 mV
+     - 0.0084
+     - 0.0018
+     - 0.0174
+   * - m1_headroom_mv
+     - at least 50 mV (own row)
+     - 265.0
+     - 249.4
+     - 280.6
+   * - m2_headroom_mv
+     - at least 50 mV (own row)
+     - 482.3
+     - 497.0
+     - 472.3
+   * - s22_db
+     - at most -10 dB (stretch)
+     - -3.53
+     - -3.60
+     - -3.80
+
+At the crossings the limits alone apply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_cold
+     - ff_hot_low
+     - tt_wcs
+     - tt_bcs
+     - ss_bcs
+     - ff_wcs
+   * - s21_db
+     - at least 12 dB
+     - 17.15
+     - 14.89
+     - 14.66
+     - 17.40
+     - 15.70
+     - 16.41
+   * - nf_db
+     - at most 4 dB
+     - 1.98
+     - 3.29
+     - 2.89
+     - 2.48
+     - 3.16
+     - 2.11
+   * - s11_db
+     - at most -10 dB
+     - -14.90
+     - -15.05
+     - -11.61
+     - -14.71
+     - -14.41
+     - -11.71
+   * - rejection_db
+     - at least 15 dB
+     - 24.15
+     - 22.23
+     - 19.25
+     - 16.95
+     - 15.96
+     - 22.29
+   * - idd_ma
+     - at most 6 mA
+     - 3.880
+     - 4.851
+     - 4.245
+     - 4.932
+     - 4.557
+     - 4.546
+   * - k_min
+     - at least 1
+     - 1.222
+     - 2.061
+     - 1.655
+     - 1.579
+     - 2.139
+     - 1.135
+   * - mu_min
+     - at least 1
+     - 1.0000047
+     - 1.0000074
+     - 1.0000075
+     - 1.0000050
+     - 1.0000060
+     - 1.0000057
+   * - ring_mv
+     - at most 1 mV
+     - 0.0103
+     - 0.0037
+     - 0.0088
+     - 0.0088
+     - 0.0012
+     - 0.0082
+   * - m1_headroom_mv
+     - at least 50 mV (own row)
+     - 250.3
+     - 243.4
+     - 278.4
+     - 249.6
+     - 219.5
+     - 309.0
+   * - m2_headroom_mv
+     - at least 50 mV (own row)
+     - 564.8
+     - 390.3
+     - 479.7
+     - 485.2
+     - 503.7
+     - 468.0
+   * - s22_db
+     - at most -10 dB (stretch)
+     - -3.19
+     - -3.88
+     - -3.11
+     - -4.67
+     - -5.49
+     - -2.64
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
    * - rejection_mc_db
      - at least 15 dB in 30 samples
-     - 20.71 least
-     -
-     -
-   * - s22_db (stretch)
-     - at most -10 dB
-     - -9.43
-     - -8.89
-     - -9.01
+     - 23.00 dB least, at typical
    * - notch_mc_spread (stretch)
      - at most 0.01
      - 0.00031
-     -
-     -
-   * - paper_s21_db, paper_nf_db, paper_rejection_db (stretch)
-     - 15.2 dB, 3.2 dB, 27 dB
-     - missed at the worst corner (12.57, 3.65, 15.61)
-     -
-     -
+   * - rejection_stretch_db and paper_rejection_db (stretch)
+     - at least 25 dB and 27 dB
+     - missed, 15.96 dB at ss_bcs
+   * - paper_s21_db and paper_nf_db (stretch)
+     - at least 15.2 dB, at most 3.2 dB
+     - missed, 12.91 dB and 3.64 dB at slow_hot
    * - paper_power_ma (stretch)
      - at most 5.08 mA
-     - 3.841
-     - 3.317
-     - 4.441
+     - missed, 5.298 mA at fast_cold
+   * - iip3_dbm, paper_area_um2 (stretch)
+     - at least -10 dBm, at most 690000 um2
+     - not measured, no two-tone bench and no layout yet
 
-mu_min falls at 0.1 GHz at every corner. There the output DC block Cout makes |S22| nearly 1, and mu tends to 1/|S22|, so it stands a few parts in 1e6 above 1 on any design. sp_post.py prints ten digits for this reason. The margins of s11_db, rejection_db and k_min are small at the worst corner, because the search trades them against each other and against S21 at slow_hot.
+mu_min falls at 0.1 GHz at every corner. There the output DC block Cout makes \|S22\| nearly 1, and mu tends to 1/\|S22\|, so it stands a few parts in 1e6 above 1 on any design. sp_post.py prints ten digits for this reason. ring_mv stays below 0.02 mV at every corner, the tail of the bias settling, because a stable design rings down within a few ns of the step.
+
+The output trap costs S22. It reads -2.6 to -5.5 dB over the band at the nine corners, against -8.9 to -9.4 dB at the three corners of the specification before the trap. The search ranks only the binding rows, and s22_db is a stretch row.
+
+The thinnest margins against the limits are at slow_hot (S21 0.91 dB, NF 0.36 dB, S11 1.42 dB), at ss_bcs (rejection 0.96 dB) and at fast_cold and ff_wcs (K 0.13). The node-x margin is thinnest at ff_wcs (0.212 mS against 0.1 mS).
 
 C1 at the slow cap corners
 --------------------------
 
-The crossing corner ss_bcs (ss, 85 C, bcs passives) differs from slow_hot (ss, 85 C, wcs passives) in its passives only, and those pull the trap's notch apart. On the committed sizes the notch lies at 7.06 GHz at slow_hot and at 7.79 GHz at ss_bcs, on either side of the 7.3 GHz image, and ss_bcs gets 13.98 dB of rejection, below the 15 dB limit. C1 sets where the notch falls between the two corners, so a sweep of C1 alone shows how much rejection the notch position can give at both.
+The crossing corner ss_bcs (ss, 85 C, bcs passives) differs from slow_hot (ss, 85 C, wcs passives) in its passives only, and those pull the trap's notch apart. On the sizes of commit 7a462f4, before the output trap, the notch lies at 7.06 GHz at slow_hot and at 7.79 GHz at ss_bcs, on either side of the 7.3 GHz image, and ss_bcs gets 13.98 dB of rejection, below the 15 dB limit. C1 sets where the notch falls between the two corners, so a sweep of C1 alone shows how much rejection the notch position can give at both.
 
 You sweep one element of a sizes file with `beisize sweep`. It scales the element by each factor, keeps every other size, and runs the sp, noise and nodex benches on the xschem netlist of each point at the corners named, one point after another in its own run folder under --work. A MIM is scaled in capacitance with its unit count kept, an nmos in whole fingers (halves rounded up), and an rppd in resistance at its own width. A spiral is refused. The table gives the factor asked and the factor drawn, because the MIM grid, the finger count and the rppd grid round the element. A factor that gives an element already drawn at an earlier factor, or one that can't be drawn (under one finger, or an rppd under the kit's least length), is skipped and printed with its reason. A point whose run fails is printed with its error, and the command then exits non-zero. The corners are those of the main and the crossings configurations, by name, and the whole table is also written as sweep.csv in the work folder.
 
-The figures below come from this run on the sizes of commit 7a462f4:
+The figures below come from this run, made with the code of commit 1e2fa8f on the sizes that it holds (those of commit 7a462f4, which have no output trap and which today's sizes reader refuses):
 
 .. code-block:: sh
 
@@ -456,12 +672,12 @@ C1 is the capacitance drawn at cap_typ, within 0.3 % of the factor asked. The su
      - 11.10
      - 13.82
 
-Only a C1 of 421.0 fF (factor 1.02) gives 15 dB at both corners, 15.06 dB at slow_hot and 15.03 dB at ss_bcs, and there S11 at slow_hot rises to -9.57 dB, above its -10 dB limit. From a factor of 0.96 to 1.1 the sum of the two rejections stays between 29.9 and 30.4 dB, so moving the notch trades one corner against the other nearly dB for dB. 16 dB at slow_hot (the limit plus the 1 dB that the search keeps in reserve) together with 15 dB at ss_bcs needs 31 dB, which no C1 gives, so the notch position alone can't reach it.
+Only a C1 of 421.0 fF (factor 1.02) gives 15 dB at both corners, 15.06 dB at slow_hot and 15.03 dB at ss_bcs, and there S11 at slow_hot rises to -9.57 dB, above its -10 dB limit. From a factor of 0.96 to 1.1 the sum of the two rejections stays between 29.9 and 30.4 dB, so moving the notch trades one corner against the other nearly dB for dB. 16 dB at slow_hot (the limit plus the 1 dB that the search keeps in reserve) together with 15 dB at ss_bcs needs 31 dB, which no C1 gives, so the notch position alone can't reach it. This is why the output match was made a second notch (Output trap, above).
 
 Results of the first cut
 ------------------------
 
-benches/sp.sp runs one S-parameter sweep from 0.1 to 20 GHz in 10 MHz steps with 50 ohm ports and writes it to its run folder. benches/sp_post.py prints the figures under the names of the locked limits. The figures below come from `signoff sim signoff/lna.toml sp --schematic --samples 0`, and the Monte Carlo rows from `signoff run signoff/lna.toml`. Both ran on the first cut.
+benches/sp.sp runs one S-parameter sweep from 0.1 to 20 GHz in 10 MHz steps with 50 ohm ports and writes it to its run folder. benches/sp_post.py prints the figures under the names of the locked limits. The figures below come from `signoff sim signoff/lna.toml sp --schematic --samples 0`, and the Monte Carlo rows from `signoff run signoff/lna.toml`. Both ran on the first cut of commit 6bbf1d5, which had no output trap and an Rb1 of 10 kohm, at the three corners of the specification.
 
 .. list-table::
    :header-rows: 1
@@ -574,7 +790,7 @@ The first cut is not stable. In the sweeps of that `signoff sim` run, K is below
 Trap driven from node y
 -----------------------
 
-Design-review finding 9 asks for the rejection of the trap alone, driven from the real impedance at node y, beside the whole LNA's rejection at both cap corners. `beisize trap --from-y design/lna_first_cut.toml` works it out from the closed form at each corner of the specification. M1 drives y as a current, so the figure is |Vx / I| into y, with ro of M1 and Cdd1 from a stage run, the L2 branch (the spiral model in series with Cbs), C2, and L1 and C1 at the corner's temperature and cap corner. Cin2 and the conductance at x come from a stage run of the loaded M2 at the same corner. The ideal-source figure drives t from a voltage source. The rejection_db column comes from the `signoff sim` run of the Results section. The cap corners come with their MOS corners here (cap wcs at slow_hot, cap bcs at fast_cold), because the crossings with opposite passives are not run yet.
+Design-review finding 9 asks for the rejection of the trap alone, driven from the real impedance at node y, beside the whole LNA's rejection at both cap corners. `beisize trap --from-y design/lna_sizes.toml` works it out from the closed form at each corner of the specification. M1 drives y as a current, so the figure is \|Vx / I\| into y, with ro of M1 and Cdd1 from a stage run, the L2 branch (the spiral model in series with Cbs), C2, and L1 and C1 at the corner's temperature and cap corner. Cin2 and the conductance at x come from a stage run of the loaded M2 at the same corner, with Ld, the output trap, Cout and the port on its drain. The ideal-source figure drives t from a voltage source. The figures below come from that command on the committed sizes, and the rejection_db column from the `signoff run` of the Results section. The command covers the corners of the specification only, where the cap corners come with their MOS corners (cap wcs at slow_hot, cap bcs at fast_cold).
 
 .. list-table::
    :header-rows: 1
@@ -586,21 +802,21 @@ Design-review finding 9 asks for the rejection of the trap alone, driven from th
      - rejection_db of the LNA (dB)
    * - typical
      - typ
-     - 19.50
-     - 28.23
-     - 25.13
+     - 15.25
+     - 23.51
+     - 23.24
    * - slow_hot
      - wcs
-     - 11.24
-     - 19.35
-     - 17.76
+     - 11.06
+     - 18.88
+     - 16.85
    * - fast_cold
      - bcs
-     - 17.30
-     - 26.62
-     - 21.35
+     - 11.66
+     - 20.56
+     - 17.60
 
-At cap wcs the trap alone falls short of the 15 dB limit, and the rest of the LNA, chiefly the selectivity of the input and output networks, adds the 6.5 dB that the LNA meets it with. The closed form holds the current at the sized 4.4 mA at every corner, and takes Cin2 at 5.9 GHz for 7.3 GHz too. tests/test_interstage.py compares the closed form with an ngspice run of the same network at the typical corner.
+At both cap corners the inter-stage trap alone falls short of the 15 dB limit, and the output trap with the input and output networks adds the 5.8 to 5.9 dB that the LNA meets it with. The closed form holds the current at its sized value at every corner, and takes Cin2 at 5.9 GHz for 7.3 GHz too. tests/test_interstage.py compares the closed form with an ngspice run of the same network at the typical corner.
 
 Tests
 -----
@@ -625,8 +841,12 @@ Tests
    * - tests/test_nodex.py
      - the node-x conductance of an ideal trap and M2 against the closed forms within 0.1 %, a planted small Cbs that must fail the margin, cases just above and below it, the least-of pick in both orders, and bad data files
    * - tests/test_optimise.py
-     - the margins just past each limit, the worst corner and row in every order, the score and best-trial picks, a failed ngspice run and bad bench files failing their trial, the same best trial from the same seed, and one real trial from the committed sizes
+     - each row just inside and just outside its reserve at a locked corner and at a crossing, the summed shortfall against a hand value, mu never ranked, the least-area pick in both orders, the best-trial picks, the finalists' start-up check, bad rows and corners, a failed ngspice run and bad bench files failing their trial, the same best trial from the same seed, and one real trial from the committed sizes
    * - tests/test_lna_design.py
-     - the committed sizes' header, and their node-x conductance against the 0.1 mS margin at the three corners
+     - the committed sizes' header, their reserve at the three corners of the specification, and their node-x conductance against the 0.1 mS margin at all nine corners
+   * - tests/test_corners.py
+     - the corners of both configurations and their union, and bad configurations that must fail
+   * - tests/test_startup_bench.py
+     - the start-up bench on a van der Pol tank, the same tank damped, a damped sinusoid against its formula, bias that settles just inside and just outside 1 %, and short, coarse, garbled and incomplete runs
    * - tests/test_sweep.py
      - the scaled MIM, nmos and rppd against hand calculations, the skipped points, each refusal with nothing run, failed points, and one real point against optimise.evaluate of the same sizes

@@ -91,7 +91,7 @@ You rerun the search with
 
     make optimise JOBS=7
 
-It builds the tables and the spiral model if they are out of date, and runs two studies. The first searches the whole space from the first cut (seed 1, 1000 trials) and writes design/search/stage1.toml. The second searches within a factor of 1.25 of that file's point (seed 2, 700 trials), writes design/lna_sizes.toml and renders xschem/lna.sch from it. Each file's header names its command, seed and trial count, the best trial, its figures at each corner and its point. You then run `make lna` and `signoff run signoff/lna.toml`.
+It builds the tables and the spiral model if they are out of date, and runs two studies. The first searches the whole space from the first cut (seed 1, 3000 trials) and writes design/search/stage1.toml. The second searches within a factor of 1.25 of that file's point (seed 2, 1500 trials), writes design/lna_sizes.toml and renders xschem/lna.sch from it. Each file's header names its command, seed and trial count, the reserve, the best trial, its figures at each corner, the finalists' start-up runs and its point. You then run `make lna`, `signoff run signoff/lna.toml` and `signoff run signoff/lna_crossings.toml`.
 
 The options of `beisize optimise lna` are:
 
@@ -111,38 +111,50 @@ The options of `beisize optimise lna` are:
    * - --work, --out, --schematic
      - run folder (emptied first), sizes file, and schematic ('' for none)
 
-With -j 1 a study is repeatable: the same seed and trial count give the same best trial (tests/test_optimise.py). With several workers each worker seeds its sampler with the seed plus its index, and the order in which trials finish depends on the machine, so the best trial can differ between runs. The committed sizes came from `make optimise JOBS=7`.
+With -j 1 a study is repeatable: the same seed and trial count give the same best trial (tests/test_optimise.py). With several workers each worker seeds its sampler with the seed plus its index, and the order in which trials finish depends on the machine, so the best trial can differ between runs. The committed sizes came from the two commands of `make optimise`, the first run with -j 6 and the second with -j 7, as the headers of design/search/stage1.toml and design/lna_sizes.toml name them.
 
 Results of the committed search
 -------------------------------
+
+Both studies ran on this machine with one ngspice thread a worker, and each trial ran the three benches at the nine corners. The time per trial is the study's wall time over its trials, so it counts the workers' overlap and the trials that failed at once on their sizes.
 
 .. list-table::
    :header-rows: 1
 
    * - Study
-     - Trials
-     - Failed trials
-     - First trial that meets every binding row
+     - Trials (failed)
+     - Workers
+     - Wall time
+     - Time per trial
+     - First trial with no shortfall
      - Best trial
-   * - stage 1, whole space, seed 1
-     - 1000
+   * - stage 1, whole space from the first cut, seed 1
+     - 3000 (239)
+     - 6
+     - 3197 s
+     - 1.07 s
+     - none
+     - 2831, summed shortfall 0.0421
+   * - stage 2, within 1.25 times of stage 1, seed 2
+     - 1500 (12)
      - 7
-     - 516th
-     - 639
-   * - stage 2, within 1.25 times, seed 2
-     - 700
-     - 0
-     - 1st (its start)
-     - 526
+     - 1469 s
+     - 0.98 s
+     - 370th
+     - 1483, no shortfall, 0.3169 mm2 of spirals
 
-The figures of the committed sizes are in doc/lna.rst (Results).
+Stage 1 fell short of the reserve but met every limit at all nine corners. Its best trial missed the reserve at slow_hot by 0.17 dB of S21 (12.33 dB) and 0.11 dB of NF (3.913 dB). Stage 2 started from it, met every row with its reserve at the three corners of the specification and every limit at the crossings from its 370th trial, and then spent the rest of its trials on the spiral area. Its best trial passed the start-up bench at every corner as the first finalist (ring_mv at most 0.0174 mV). The figures of the committed sizes are in doc/lna.rst (Results).
+
+Stage 1 started from the first cut of commit f403fbe. The first cut was then sized again with the output trap's own elements in the stage run of the loaded M2, in place of one capacitance for Cout and the trap, which moved its Lg, Ls, C2, L1 and C1 but left Cin and Mb, the only elements that the search takes from it, as they were. A rerun of `make optimise` starts its first study from the new file.
+
+One attempt fell short before these and is not kept. It searched each spiral's turns directly, from 1 to 4. In its first 60 s (2432 trials on 6 workers) only 9 trials finished with figures, because most turn counts can't reach the inductance that the match asks for, and TPE learns nothing from a failed trial, so it went on sampling at random. It was stopped, and the turns are now searched as the turns above the fewest that reach the inductance.
 
 Sampler benchmark
 -----------------
 
-`make bench-optimiser` runs the first study twice from the first cut, once with TPE and once with optuna's random sampler, with the same seed and trial budget (SEED = 1, BENCH_TRIALS = 600, -j JOBS), and prints for each the trials run up to the first candidate that meets every binding row at all three corners with the node-x margin held, and the best worst-corner margin. Its logs go to build/bench-optimiser, and it exits non-zero when either study fails. This is a benchmark, not a test, and CI does not run it.
+`make bench-optimiser` runs the first study twice from the first cut, once with TPE and once with optuna's random sampler, with the same seed and trial budget (SEED = 1, BENCH_TRIALS = 600, -j JOBS), and prints for each the trials run up to the first candidate with no shortfall that holds the node-x margin and mu, and the least summed shortfall. Its logs go to build/bench-optimiser, and it exits non-zero when either study fails. This is a benchmark, not a test, and CI does not run it.
 
-The recorded run is `make bench-optimiser JOBS=6` (SEED = 1, 600 trials for each sampler, 6 workers), made on the code of commit 7a462f4. Its report lines, recomputed from the two study journals with the report function as committed, are:
+The recorded run is `make bench-optimiser JOBS=6` (SEED = 1, 600 trials for each sampler, 6 workers), made on the code of commit 7a462f4, which searched the three corners of the specification alone with a worst-margin score and had no output trap. It has not been run again on today's search, whose report lines name the trials to the first candidate with no shortfall and the least summed shortfall. The lines of that run, recomputed from the two study journals with the report function of commit f78c977, are:
 
 .. list-table::
    :header-rows: 1

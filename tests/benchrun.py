@@ -28,6 +28,14 @@ def run_post(script, folder):
     return result.returncode, kit.parse_figures(result.stdout), result.stdout, result.stderr
 
 
+def run_case(bench, case, build, vdd):
+    """Run benches/BENCH.sp on one cell of tests/cases in its own folder, then the bench's post script on it."""
+    folder = Path(build) / case.removeprefix(f"{bench}_").removesuffix(".cir")
+    print(f"{bench} bench: {case} in {folder.relative_to(ROOT)}")
+    kit.run_ngspice_output(bench_deck(f"{bench}.sp", (ROOT / "tests" / "cases" / case).read_text(), vdd=vdd), folder)
+    return run_post(f"benches/{bench}_post.py", folder)
+
+
 def run_bench(bench, netlist, folder, **corner):
     return kit.run_ngspice(bench_deck(bench, netlist, **corner), folder)
 

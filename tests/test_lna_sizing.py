@@ -83,11 +83,13 @@ def stage_values(table, sized):
 @pytest.fixture(scope="module")
 def loaded_stages(table, sized):
     values = stage_values(table, sized)
-    ld = Spiral(*(sized["Ld"][key] for key in SPIRAL_KEYS))
-    cout = sized["Cout"]["capacitance_ff"] * 1e-15
-    print("lna sizing: stage run with M2 on Ld, Cout and the port")
-    figures = sizing.stage_admittances(values, BUILD / "loaded_stages", load=(ld, cout))
-    return values, cout, figures
+    ld, l3 = (Spiral(*(sized[name][key] for key in SPIRAL_KEYS)) for name in ("Ld", "L3"))
+    c3, cout = (sized[name]["capacitance_ff"] * 1e-15 for name in ("C3", "Cout"))
+    print("lna sizing: stage run with M2 on Ld, the output trap, Cout and the port")
+    figures = sizing.stage_admittances(values, BUILD / "loaded_stages", load=(ld, l3, c3, cout))
+    tank = complex(spiral.impedance(l3, sizing.LNA_RF, plates=False))
+    tank = 1 / (1 / tank + 1j * OMEGA * c3)
+    return values, tank + 1 / (1j * OMEGA * cout), figures
 
 
 # sizes file of the first cut
@@ -360,13 +362,13 @@ def test_pad_capacitance_plate_formula():
 
 
 def test_cin2_closed_form(table, loaded_stages):
-    values, cout, figures = loaded_stages
+    values, branch, figures = loaded_stages
     width2, vgs2, vdd = values["width2"], values["vgs2"], values["vdd"]
     bias2 = (vgs2, vgs2, vdd - vgs2, LENGTH, 27.0)
     gm2, cgg2, cgd2, gds2 = (float(table.lookup(name, *bias2)) * width2 for name in ("gm", "cgg", "cgd", "gds"))
 
-    # port through Cout, in parallel with ro2
-    port = 1 / (sizing.PORT + 1 / (1j * OMEGA * cout))
+    # port through the output trap and Cout, in parallel with ro2
+    port = 1 / (sizing.PORT + branch)
     load = 1 / (gds2 + port.real)
     cgs2 = cgg2 - cgd2
     closed = cgs2 * values["cbs"] / (cgs2 + values["cbs"]) + cgd2 * (1 + gm2 * load)

@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from beisize import kit, sp
-from benchrun import ROOT, bench_deck, fresh, run_post
+import benchrun
+from benchrun import ROOT, fresh, run_post
 
 BUILD = ROOT / "build" / "tests" / "sp"
 CASES = ROOT / "tests" / "cases"
@@ -20,12 +21,7 @@ MATCH = SWEEP[(SWEEP > 5.7 * GHZ - 1) & (SWEEP < 6.1 * GHZ + 1)]
 
 
 def run_case(case):
-    """Run sp.sp on one two-port of tests/cases in its own folder, then the post script on it."""
-    name = case.removeprefix("sp_").removesuffix(".cir")
-    folder = BUILD / name
-    print(f"sp bench: {case} in {folder.relative_to(ROOT)}")
-    kit.run_ngspice_output(bench_deck("sp.sp", (CASES / case).read_text(), vdd=VDD), folder)
-    return post(folder)
+    return benchrun.run_case("sp", case, BUILD, VDD)
 
 
 def post(folder):

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from beisize import kit, startup
+import benchrun
 from benchrun import ROOT, bench_deck, fresh, run_post
 
 BUILD = ROOT / "build" / "tests" / "startup"
@@ -34,12 +35,7 @@ CHARGE_FARAD = 2.2e-12
 
 
 def run_case(case):
-    """Run startup.sp on one cell of tests/cases in its own folder, then the post script on it."""
-    name = case.removeprefix("startup_").removesuffix(".cir")
-    folder = BUILD / name
-    print(f"startup bench: {case} in {folder.relative_to(ROOT)}")
-    kit.run_ngspice_output(bench_deck("startup.sp", (CASES / case).read_text(), vdd=VDD), folder)
-    return post(folder)
+    return benchrun.run_case("startup", case, BUILD, VDD)
 
 
 def post(folder):
