@@ -5,7 +5,7 @@ import math
 import optuna
 import pytest
 
-from beisize import corners, kit, optimise, sizes, tables
+from beisize import corners, kit, optimise, sizes, sizing, spiral, tables
 from benchrun import ROOT, fresh
 
 BUILD = ROOT / "build" / "tests" / "optimise"
@@ -517,3 +517,37 @@ def test_one_real_trial_writes_sizes_and_schematic(table_folder):
             assert data[name][key] == (value if isinstance(value, str) else pytest.approx(value, rel=1e-3))
     for corner in CORNERS:
         assert (work / "worker0" / corner / "noise" / "noise_spectrum.data").is_file()
+
+
+# spirals of the search
+
+# Four turns of 10 um can't reach 2 nH above the least drawable diameter, so two extra fall back to three.
+@pytest.mark.parametrize("extra, turns", [(0, 2), (1, 3), (2, 3)])
+def test_extra_turns_above_the_fewest(extra, turns):
+    params = {"lg_width_um": 10, "lg_extra_turns": extra}
+    found = optimise.coil_of(2.0e-9, "Lg", params)
+    print(f"optimise: 2 nH with {extra} extra turns is {found}")
+    assert found.turns == turns
+    assert spiral.inductance(found) == pytest.approx(2.0e-9, rel=1e-3)
+
+
+def test_turns_out_of_reach_fall_back_to_the_most_that_reach():
+    most = max(turns for turns in range(1, 6) if reaches(0.5e-9, 16.0, turns))
+    found = optimise.coil_of(0.5e-9, "Ls", {"ls_width_um": 16, "ls_extra_turns": 4})
+    print(f"optimise: 0.5 nH of 16 um with 4 extra turns is {found}, the most that reach it {most}")
+    assert found.turns == most
+    assert spiral.inductance(found) == pytest.approx(0.5e-9, rel=1e-3)
+
+
+def reaches(inductance, width, turns):
+    try:
+        sizing.coil(inductance, "L", turns=turns, width=width)
+    except ValueError:
+        return False
+    return True
+
+
+@pytest.mark.parametrize("reserve, message", [({"mu_min": 0.01}, "mu_min"), ({"gain_db": 1.0}, "gain_db")])
+def test_reserve_on_a_row_it_cannot_hold_fails(table_folder, reserve, message):
+    with pytest.raises(ValueError, match=f"no reserve can be held on {message}"):
+        settings("reserve", table_folder, reserve=reserve)
