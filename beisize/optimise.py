@@ -274,11 +274,6 @@ def output_match(params):
     return cout, params["output_detune"] / (omega * (omega * drain + port.imag))
 
 
-def tank_reactance(geometry, side):
-    """Reactance of a spiral in parallel with a square MIM at f_RF and 27 C, ohm."""
-    return complex(sizing.trap_impedance(geometry, side, sizing.LNA_RF, plates=False)).imag
-
-
 def coil_of(inductance, name, params):
     """The spiral of the searched width with the searched turns above the fewest that reach the inductance.
 
@@ -315,7 +310,7 @@ def candidate(params, first, table):
 
         # output trap, and Cout that keeps the match's series reactance with it at f_RF
         result["C3"] = sizing.trap_capacitor(coils["L3"], params["output_zero_ghz"] * 1e9)
-        reactance = tank_reactance(coils["L3"], result["C3"]["width_um"])
+        reactance = sizing.tank_reactance(coils["L3"], result["C3"]["width_um"], sizing.LNA_RF)
         result["Cout"] = sizing.mim(1 / (omega * (1 / (omega * series) + reactance)))
 
         # trap and inter-stage
@@ -363,7 +358,7 @@ def point_of(data, table):
 
     # invert the matches, the output through the series reactance that Cout and the trap keep
     cout = data["Cout"]["capacitance_ff"] * 1e-15
-    series = 1 / (omega * cout) - tank_reactance(coils["L3"], data["C3"]["width_um"])
+    series = 1 / (omega * cout) - sizing.tank_reactance(coils["L3"], data["C3"]["width_um"], sizing.LNA_RF)
     point["load_ohm"] = sizing.PORT * (1 + (max(series, 0.0) / sizing.PORT) ** 2)
     point["output_detune"] = data["Ld"]["inductance_nh"] * 1e-9 / output_match(dict(point, output_detune=1.0))[1]
     gm, cgs, cin1 = input_stage(table, point["current_ma"] * 1e-3, data["M1"]["width_um"], data["M2"]["width_um"],

@@ -28,11 +28,16 @@ def mim_capacitance(width, length, area=MIM_AREA):
     return area * width * length + MIM_EDGE * 2 * (width + length)
 
 
-def trap_impedance(geometry, side, freq, temp=spiral.TNOM, plates=True, area=MIM_AREA):
+def trap_impedance(geometry, side, freq, temp=spiral.TNOM, plates=True):
     """Impedance between t and x of L1 in parallel with a square C1 of the given side."""
     omega = 2 * np.pi * np.asarray(freq, dtype=float)
-    capacitor = MIM_SERIES + 1 / (1j * omega * mim_capacitance(side, side, area))
+    capacitor = MIM_SERIES + 1 / (1j * omega * mim_capacitance(side, side))
     return 1 / (1 / spiral.impedance(geometry, freq, temp, plates=plates) + 1 / capacitor)
+
+
+def tank_reactance(geometry, side, freq, temp=spiral.TNOM):
+    """Reactance of a spiral in parallel with a square MIM, with its end plates left out, ohm."""
+    return complex(trap_impedance(geometry, side, freq, temp, plates=False)).imag
 
 
 def trap_notch(geometry, side, temp=spiral.TNOM, plates=True):
@@ -455,13 +460,13 @@ def size_lna(table, folder, rf=LNA_RF, image=LNA_IMAGE, vdd=FIRST_CUT_VDD, curre
     sizes["Ld"] = spiral_entry(ld)
     notes.append(f"Cout and the port give {1 / port.real:.1f} ohm at d2")
 
-    # output trap, with Cout grown so that the two keep the match's reactance at f_RF
+    # output trap, with Cout made smaller so that the two keep the match's reactance at f_RF
     l3 = coil(OUTPUT_TRAP_INDUCTANCE, "L3")
     sizes["L3"] = spiral_entry(l3)
     sizes["C3"] = trap_capacitor(l3, image)
-    tank = complex(trap_impedance(l3, sizes["C3"]["width_um"], rf, temp, plates=False))
-    sizes["Cout"] = mim(1 / (omega * (1 / (omega * cout) + tank.imag)))
-    notes.append(f"L3 and C3 trap the image at the output and add {tank.imag:.1f} ohm at f_RF, "
+    tank = tank_reactance(l3, sizes["C3"]["width_um"], rf, temp)
+    sizes["Cout"] = mim(1 / (omega * (1 / (omega * cout) + tank)))
+    notes.append(f"L3 and C3 trap the image at the output and add {tank:.1f} ohm at f_RF, "
                  "which Cout takes back")
 
     # Cin2 of the loaded M2

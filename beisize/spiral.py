@@ -477,6 +477,8 @@ def design(wanted, width, spacing, margin=DEFAULT_MARGIN, kit=None, turns=None):
         try:
             low = inner_diameter_min(turns, width, spacing, margin)
         except ValueError:
+            if len(counts) == 1:
+                raise
             break
         high = largest_diameter(turns, width, spacing, margin)
 

@@ -551,3 +551,23 @@ def reaches(inductance, width, turns):
 def test_reserve_on_a_row_it_cannot_hold_fails(table_folder, reserve, message):
     with pytest.raises(ValueError, match=f"no reserve can be held on {message}"):
         settings("reserve", table_folder, reserve=reserve)
+
+
+def test_turns_that_no_diameter_fits_are_refused_by_name():
+    with pytest.raises(ValueError, match="no inner diameter fits 5 turns of 30 um at 3 um"):
+        sizing.coil(2e-9, "Lg", turns=5, width=30.0)
+
+
+def test_tank_reactance_against_a_hand_calculation():
+    # The spiral's series impedance in parallel with the MIM and its series resistance.
+    l3 = sizing.coil(1e-9, "L3")
+    side = 17.75
+    omega = 2 * math.pi * sizing.LNA_RF
+    coil = complex(spiral.impedance(l3, sizing.LNA_RF, plates=False))
+    capacitor = sizing.MIM_SERIES + 1 / (1j * omega * sizing.mim_capacitance(side, side))
+    hand = (1 / (1 / coil + 1 / capacitor)).imag
+    found = sizing.tank_reactance(l3, side, sizing.LNA_RF)
+    print(f"optimise: output trap {found:.3f} ohm at 5.9 GHz, hand value {hand:.3f} ohm, "
+          f"L3 alone {coil.imag:.3f} ohm")
+    assert found == pytest.approx(hand, rel=1e-9)
+    assert found > 2 * coil.imag
