@@ -14,7 +14,7 @@ TABLE_FILES := $(foreach device,$(DEVICES),$(foreach corner,$(CORNERS),$(TABLES)
 XSCHEM := HOME=$(CURDIR)/build/home xschem --rcfile xschem/xschemrc -n -s -q -x \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all check setup tables published trap lna optimise bench-optimiser signoff signoff-trap signoff-lna signoff-crossings test pending clean
+.PHONY: all check setup tables published trap lna lna-rendered optimise bench-optimiser sweep-w2 signoff signoff-trap signoff-lna signoff-crossings test pending clean
 
 # main job
 all: setup tables published signoff-trap signoff-lna signoff-crossings
@@ -58,6 +58,11 @@ $(TRAP)/trap_extracted.spice: $(TRAP)/trap.gds $(TRAP)/trap.spice beisize/extrac
 # LNA cell views
 lna: models/spiral.lib $(LNA)/lna.spice
 
+# schematic rendered anew from the sizes, then netlisted, as the planted faults need
+lna-rendered: models/spiral.lib
+	$(PYTHON) -m beisize netlist lna
+	$(MAKE) -B $(LNA)/lna.spice
+
 $(LNA)/lna.spice: xschem/lna.sch xschem/spiral.sym
 	mkdir -p $(LNA) build/home/.xschem
 	$(XSCHEM) -o $(LNA) -N lna.spice xschem/lna.sch
@@ -75,6 +80,12 @@ optimise: models/spiral.lib $(TABLE_FILES)
 		--out design/search/stage1.toml --schematic ''
 	$(PYTHON) -m beisize optimise lna --seed 2 --trials 1500 -j $(JOBS) --work build/optimise2 \
 		--start design/search/stage1.toml --around 1.25
+	$(MAKE) sweep-w2
+
+# M2 from half to four times its fingers at the three locked corners, rerun after every search
+sweep-w2: models/spiral.lib
+	$(PYTHON) -m beisize sweep lna M2 --from 0.5 --to 4 --steps 57 --work build/sweep_w2 \
+		--record doc/sweep_w2.rst
 
 bench-optimiser: models/spiral.lib $(TABLE_FILES)
 	mkdir -p $(BENCH)
