@@ -7,9 +7,11 @@ import numpy as np
 
 SWEEP_FILE = "sp_s.data"
 SUPPLY_FILE = "sp_op.data"
+TOUCHSTONE_FILE = "sp.s2p"
 SCALE = "frequency"
 PARAMETERS = ("S_1_1", "S_2_1", "S_1_2", "S_2_2")
 SUPPLY = "idd"
+PORT_IMPEDANCE = 50.0
 
 CARRIER = 5.9e9
 IMAGE = 7.3e9
@@ -152,11 +154,14 @@ def db20(values):
         return 20 * np.log10(np.abs(values))
 
 
-def rollett_k(s11, s21, s12, s22):
-    delta = s11 * s22 - s12 * s21
-    with np.errstate(divide="ignore"):
-        return ((1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2)
-                / (2 * np.abs(s12 * s21)))
+def two_port(freq, s11, s21, s12, s22):
+    """scikit-rf Network of a sweep between 50 ohm ports, frequencies in Hz."""
+    # Import scikit-rf here, because the noise, node-x and start-up post scripts import this
+    # module as well and never need it.
+    import skrf
+
+    matrix = np.moveaxis(np.array([[s11, s12], [s21, s22]]), -1, 0)
+    return skrf.Network(f=freq, f_unit="Hz", s=matrix, z0=PORT_IMPEDANCE, name="sp")
 
 
 def load_mu(s11, s21, s12, s22):
@@ -187,8 +192,11 @@ def notch_frequency(freq, magnitude, low, high):
     return float(freq[least] - slope / (2 * curve) * 1e9)
 
 
-def figures(freq, s11, s21, s12, s22, idd):
-    """The bench's figures in the order printed, and why any of them could not be had."""
+def figures(network, idd):
+    """The bench's figures of a two-port in the order printed, and why any of them could not be had."""
+    freq = network.f
+    s11, s12 = network.s[:, 0, 0], network.s[:, 0, 1]
+    s21, s22 = network.s[:, 1, 0], network.s[:, 1, 1]
     check_sweep(freq)
     gain = db20(s21)
     s21_db = value_at(freq, gain, CARRIER)
@@ -198,7 +206,7 @@ def figures(freq, s11, s21, s12, s22, idd):
         "s22_db": worst_in_band(freq, db20(s22), *MATCH_BAND),
         "rejection_db": s21_db - value_at(freq, gain, IMAGE),
         "idd_ma": idd * 1e3,
-        "k_min": least_in_span(freq, rollett_k(s11, s21, s12, s22), *STABILITY_SPAN),
+        "k_min": least_in_span(freq, network.stability, *STABILITY_SPAN),
         "mu_min": least_in_span(freq, load_mu(s11, s21, s12, s22), *STABILITY_SPAN),
     }
     failures = {}
@@ -219,11 +227,35 @@ def drop_not_finite(results, failures):
     return results, failures
 
 
-def bench_figures(folder):
-    """Figures of one run folder, and why any of them could not be had."""
+def read_run(folder):
+    """Network of the sweep and the supply current of one run folder."""
     folder = Path(folder)
-    sweep = read_sweep(folder / SWEEP_FILE)
-    return figures(*sweep, read_supply(folder / SUPPLY_FILE))
+    network = two_port(*read_sweep(folder / SWEEP_FILE))
+    return network, read_supply(folder / SUPPLY_FILE)
+
+
+def bench_figures(folder):
+    """Figures of one run folder, and why any of them could not be had.
+
+    It writes nothing into the folder, because every optimiser trial reads its runs through it."""
+    return figures(*read_run(folder))
+
+
+def post_figures(folder):
+    """Figures of one run folder, with its sweep written beside them as a Touchstone file.
+
+    Bad data raises before anything is written. A file that can't be written is a failure
+    next to the figures."""
+    network, idd = read_run(folder)
+    results, failures = figures(network, idd)
+
+    # write the two-port for RF tools
+    path = Path(folder) / TOUCHSTONE_FILE
+    try:
+        network.write_touchstone(path)
+    except OSError as error:
+        failures[TOUCHSTONE_FILE] = f"{path} can't be written ({error})"
+    return results, failures
 
 
 def post_main(name, bench_figures, argv=None, note=None):
@@ -259,7 +291,7 @@ def post_main(name, bench_figures, argv=None, note=None):
 
 
 def main(argv=None):
-    return post_main("sp", bench_figures, argv)
+    return post_main("sp", post_figures, argv)
 
 
 if __name__ == "__main__":

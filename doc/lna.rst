@@ -301,6 +301,8 @@ Benches
    * - benches/startup.sp with benches/startup_post.py
      - ring_mv, idd_op_ma, idd_step_ma
 
+The sp bench's post script writes the sweep of every run beside its data as sp.s2p, a Touchstone 1.0 two-port in Hz with real and imaginary parts at 50 ohm, which you can open in any RF tool. A run whose Touchstone file can't be written fails. K is taken from scikit-rf, and mu of the load side is computed by the post script, because scikit-rf offers no mu.
+
 The noise figure is found at 5.9 GHz with a one-point ngspice noise analysis. rfin is driven from a 50 ohm source and rfout loaded with 50 ohm, both noiseless. The post script adds the source's own noise at 290 K to the input-referred noise density, F = 1 + S_in / (4 k 290 K 50 ohm), so the reference stays at 290 K when the circuit runs at 85 C or -40 C, and the load's noise stays out of the figure. It also prints nf_gain_db, the transducer gain of the same circuit, which equals S21.
 
 The nodex bench drives a 1 A test current into the gate of M2 (node x) with rfin and rfout terminated in 50 ohm, so v(xdut.x) is the driving-point impedance of that node. Its post script takes the real part of 1/v(xdut.x) from 0.1 to 20 GHz and prints the least value and its frequency. A negative conductance at x can make the loop through M2, Cbs and the trap oscillate while K and mu at the ports still look stable. The least net conductance must be at least 0.1 mS at every corner of both configurations. signoff judges own rows on the extracted netlist too, which the LNA does not have yet, so this limit is held by tests/test_lna_design.py in CI on the committed sizes and by the optimiser as its constraint, and the bench is not listed in signoff/lna.cell.toml. On a first cut without the output trap the check failed with -2.18 mS at 1.42 GHz at typical and -3.02 mS at fast_cold, because below about 2 GHz L2 ties s2 to y, and C2 with the trap then adds to the gate-source capacitance of M2 against Cbs.
@@ -827,7 +829,7 @@ Tests
    * - Test
      - Checks
    * - tests/test_sp_bench.py
-     - the sp bench on passive two-ports in tests/cases (a 6 dB pad, a mismatched load, a gain block and an LC notch at 7.3 GHz) against closed forms, and the worst-of-band picks in both orders
+     - the sp bench on passive two-ports in tests/cases (a 6 dB pad, a mismatched load, a gain block and an LC notch at 7.3 GHz) against closed forms, the worst-of-band picks in both orders, the committed LNA at typical against the figures printed before K came from scikit-rf (within 1e-6 absolute), its sp.s2p read back against the sweep, and a Touchstone file that can't be written
    * - tests/test_op_bench.py
      - the op bench's margins, VDS1, VGS2 and currents against a second reading of the same operating point
    * - tests/test_lna_schematic.py

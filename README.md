@@ -61,6 +61,7 @@ The Python packages (numpy, scipy, optuna, scikit-rf, spicelib, jinja2, pytest, 
 | LNA netlist | `make lna` (xschem) | build/lna/lna.spice |
 | trap from node y | `beisize trap --from-y design/lna_sizes.toml` | printed rejection of the trap alone at each corner |
 | LNA sign-off | `signoff run signoff/lna.toml` | build/signoff/lna/report.json |
+| S-parameters of each sp run | the sp bench's post script, at every `signoff run` and `signoff sim` | sp.s2p (Touchstone) in each run folder, such as build/signoff/lna/spec/sp/typical |
 | LNA at the crossings | `signoff run signoff/lna_crossings.toml` | build/signoff/lna_crossings/report.json |
 
 The specification is the locked file signoff/trap.limits.toml (and signoff/lna.limits.toml for the LNA). You never edit these copies. What is not met yet, or not built yet, stands in signoff/pending with its reason.
