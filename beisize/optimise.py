@@ -406,7 +406,7 @@ def bench_figures(bench, folder):
     module = importlib.import_module(BENCH_MODULES[bench])
     results, failures = module.bench_figures(folder)
 
-    # A post script that fails voids every figure of its run in signoff, so the trial fails too.
+    # A figure that a run can't give fails its row in signoff, so the trial fails too.
     if failures:
         raise EvaluationError(f"{bench}: " + "; ".join(failures.values()))
     return results

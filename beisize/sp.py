@@ -244,8 +244,8 @@ def bench_figures(folder):
 def post_figures(folder):
     """Figures of one run folder, with its sweep written beside them as a Touchstone file.
 
-    Bad data raises before anything is written. A file that can't be written is a failure
-    next to the figures."""
+    Bad data raises before anything is written, and so does a file that can't be written, which
+    voids the run."""
     network, idd = read_run(folder)
     results, failures = figures(network, idd)
 
@@ -254,15 +254,16 @@ def post_figures(folder):
     try:
         network.write_touchstone(path)
     except OSError as error:
-        failures[TOUCHSTONE_FILE] = f"{path} can't be written ({error})"
+        raise BenchDataError(f"{path} can't be written ({error})") from None
     return results, failures
 
 
 def post_main(name, bench_figures, argv=None, note=None):
     """A bench's post script: figures of the run folder given or of SIGNOFF_DIR, printed as 'name = value'.
 
-    It prints no figure from bad data, prints the good figures before failing on the rest, and
-    passes the printed figures to note, whose message goes to stderr."""
+    It prints no figure from bad data and exits 1. A figure that good data can't give is left out
+    and named on stderr, and the others are printed. The printed figures go to note, whose
+    message goes to stderr."""
     arguments = sys.argv[1:] if argv is None else list(argv)
     if len(arguments) > 1:
         print(f"usage: {name}.py [RUN_FOLDER]", file=sys.stderr)
@@ -282,12 +283,15 @@ def post_main(name, bench_figures, argv=None, note=None):
     # Print ten digits, because mu of a DC-blocked port sits a few 1e-6 above 1 at 0.1 GHz.
     for figure, value in results.items():
         print(f"{figure} = {value:.10g}")
+
+    # Exit 0 with a figure left out, because a post script that fails voids every figure of its run
+    # in signoff, while a figure that is not printed fails only its own row there.
     for figure, reason in failures.items():
-        print(f"{name}: error: no {figure}: {reason}", file=sys.stderr)
+        print(f"{name}: no {figure}: {reason}", file=sys.stderr)
     message = note(results) if note else None
     if message:
         print(f"{name}: {message}", file=sys.stderr)
-    return 1 if failures else 0
+    return 0
 
 
 def main(argv=None):

@@ -257,6 +257,9 @@ def run(data, element, points, chosen, work, show=print, collected=None):
 ROW_TITLES = {"s21_db": "S21 dB", "nf_db": "NF dB", "s11_db": "S11 dB", "rejection_db": "rejection dB",
               "idd_ma": "current mA", "k_min": "K", "mu_min": "mu"}
 
+# mu at 0.1 GHz sits a few 1e-6 above 1 through the output DC block
+ROW_DIGITS = {"mu_min": 6}
+
 
 def point_summary(found, rows):
     """Worst figure of each row over the corners, with its corner and whether the row is missed there,
@@ -299,7 +302,8 @@ def record_text(element, kind, collected, rows, names, command, commit):
         lines += [f"   * - {format_value(point.value, kind)}", f"     - {point.factor:.4g}"]
         for row in rows:
             value, corner, missed = worst[row["name"]]
-            lines.append(f"     - {value:.3f} {corner}{' *missed*' if missed else ''}")
+            digits = ROW_DIGITS.get(row["name"], 3)
+            lines.append(f"     - {value:.{digits}f} {corner}{' *missed*' if missed else ''}")
         lines.append(f"     - {least:.3f} {least_corner}{' *under margin*' if least < nodex.MARGIN_MS else ''}")
         missed = [row["name"] for row in rows if worst[row["name"]][2]]
         lines.append(f"     - {', '.join(missed) if missed else 'none'}")

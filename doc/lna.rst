@@ -343,7 +343,7 @@ The nodex bench drives a 1 A test current into the gate of M2 (node x) with rfin
 
 These figures come from `python3 -m pytest -q -s tests/test_lna_design.py` on the committed sizes. On these sizes the least conductance lies near the two notches, 7.0 to 7.8 GHz, and no longer below 2 GHz.
 
-The start-up bench ramps vdd from 0 to its corner's value in 5 ns, drives rfin from a 50 ohm source that steps by 10 mV at 60 ns with a 10 ps edge, and loads rfout with 50 ohm. Its post script prints ring_mv, the peak-to-peak of rfout from 90 to 100 ns, with the supply current at the operating point and just before the step. The run's figures are void when the supply current at the step is more than 1 % off its operating point, because the input must step once the bias has settled, and when the run stops short of 100 ns or takes a time step above 5 ps in the window. Rb1 and Cin set how fast the gate of M1 settles, which is why the search keeps Rb1 at 3 kohm or less. The earlier 10 kohm Rb1 left the supply current at 2.62 mA at 60 ns against 3.84 mA at DC at typical, so that bench refused it.
+The start-up bench ramps vdd from 0 to its corner's value in 5 ns, drives rfin from a 50 ohm source that steps by 10 mV at 60 ns with a 10 ps edge, and loads rfout with 50 ohm. Its post script prints ring_mv, the peak-to-peak of rfout from 90 to 100 ns, with the supply current at the operating point and just before the step. ring_mv is left out when the supply current at the step is more than 1 % off its operating point, because the input must step once the bias has settled, and the whole run is void when it stops short of 100 ns or takes a time step above 5 ps in the window. A post script exits 0 with a figure left out, so that signoff fails only the rows of that figure, and exits 1 on bad data, which voids every figure of the run. Rb1 and Cin set how fast the gate of M1 settles, which is why the search keeps Rb1 at 3 kohm or less. The earlier 10 kohm Rb1 left the supply current at 2.62 mA at 60 ns against 3.84 mA at DC at typical, so that bench refused it.
 
 Results
 -------

@@ -1,6 +1,5 @@
 # S-parameter bench figures
 import math
-import os
 import shutil
 
 import numpy as np
@@ -78,7 +77,7 @@ def test_pad_gain_stability_and_supply():
 
     # T pad: 16.61 ohm arms and a 66.93 ohm shunt; it has no notch
     s11, s21, s12, s22 = abcd_to_s(series(16.61) @ shunt(1 / 66.93) @ series(16.61))
-    assert status != 0 and "notch_ghz" not in figures and "edge" in errors
+    assert status == 0 and "notch_ghz" not in figures and "no notch_ghz" in errors and "edge" in errors
     print(f"sp bench: pad s21 {figures['s21_db']:.4f} dB, closed form {db(s21):.4f} dB")
     assert figures["s21_db"] == pytest.approx(db(s21), abs=0.002)
     assert figures["s21_db"] == pytest.approx(-6.0, abs=0.01)
@@ -100,8 +99,8 @@ def test_pad_gain_stability_and_supply():
 # unequal ends
 
 def test_mismatch_takes_each_port_own_worst():
-    status, figures, _, _ = run_case("sp_mismatch.cir")
-    assert status != 0 and "notch_ghz" not in figures
+    status, figures, _, errors = run_case("sp_mismatch.cir")
+    assert status == 0 and "notch_ghz" not in figures and "no notch_ghz" in errors
 
     # 50 ohm and 1 nH in series from rfin, 200 ohm shunt at rfout; both grow worse with frequency
     omega = 2 * np.pi * MATCH
@@ -122,8 +121,8 @@ def test_mismatch_takes_each_port_own_worst():
 # one-way gain
 
 def test_gain_block_keeps_the_ports_apart():
-    status, figures, _, _ = run_case("sp_gain.cir")
-    assert status != 0 and "notch_ghz" not in figures
+    status, figures, _, errors = run_case("sp_gain.cir")
+    assert status == 0 and "notch_ghz" not in figures and "no notch_ghz" in errors
 
     # Y of 50 ohm ends, 1 kohm feedback and 80 mS forward, normalised to 50 ohm
     y11 = y22 = Z0 * (1 / 50 + 1 / 1e3)
@@ -170,11 +169,12 @@ def test_notch_and_rejection():
     assert figures["idd_ma"] == pytest.approx(VDD / 600 * 1e3, rel=1e-6)
 
 
-def test_notch_above_the_span_fails():
+def test_notch_above_the_span_is_left_out():
+    # signoff then finds no notch_ghz for the notch rows, while the rejection row is still judged
     status, figures, _, errors = run_case("sp_notch_high.cir")
-    assert status != 0
-    assert "notch_ghz" not in figures
-    assert "8.5 GHz" in errors
+    assert status == 0
+    assert "notch_ghz" not in figures and "rejection_db" in figures
+    assert "no notch_ghz" in errors and "8.5 GHz" in errors
 
 
 # picks on arrays
@@ -369,27 +369,10 @@ def test_touchstone_in_the_way_fails(notch_run):
     (folder / sp.TOUCHSTONE_FILE).mkdir()
     status, figures, _, errors = post(folder)
     assert status != 0
-    assert f"no {sp.TOUCHSTONE_FILE}" in errors and "can't be written" in errors
+    assert f"{sp.TOUCHSTONE_FILE} can't be written" in errors
 
-    # the figures of good data still print
-    assert set(figures) == set(FIGURES)
-
-
-def test_read_only_run_folder_fails(notch_run):
-    print("sp post: a read-only run folder")
-
-    # Skip as root, because root writes into a folder without write permission.
-    if os.geteuid() == 0:
-        pytest.skip("root writes into a read-only folder")
-    folder = copy_run(notch_run, "read_only")
-    folder.chmod(0o555)
-    try:
-        status, _, _, errors = post(folder)
-    finally:
-        folder.chmod(0o755)
-    assert status != 0
-    assert f"no {sp.TOUCHSTONE_FILE}" in errors
-    assert not (folder / sp.TOUCHSTONE_FILE).exists()
+    # a run whose file can't be written is void
+    assert not figures
 
 
 # committed LNA at typical

@@ -126,8 +126,10 @@ def test_settle_just_inside_the_limit():
 
 def test_settle_just_past_the_limit():
     status, figures, _, errors = run_case("startup_settle_outside.cir")
-    assert status != 0
-    assert "ring_mv" not in figures
+
+    # ring_mv is left out, so signoff finds no value for its row
+    assert status == 0
+    assert "ring_mv" not in figures and "no ring_mv" in errors
     hand = (VDD / SUPPLY_OHM + charge_current(12.6e3)) * 1e3
     print(f"startup bench: idd at the step {figures['idd_step_ma']:.6f} mA, hand value {hand:.6f} mA")
     assert figures["idd_step_ma"] == pytest.approx(hand, rel=1e-5)
