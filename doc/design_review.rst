@@ -41,12 +41,12 @@ The design review of the LNA plan worked cases through it before any design work
      - At a fixed current gm2/Cgs2 falls as W2 grows, so a half-width M2 gives more negative conductance and an oversized M2 may never reach K below 1
      - high
      - A sweep of W2 from 0.5 to 4 times at the three corners decides the row each fault fails, and a fault that fails none is a listed miss
-     - Not built yet: the faults part (beisize:fault:m2_half_width, beisize:fault:m2_oversized)
+     - The W2 sweep (`make sweep-w2`, recorded on the M2 sweep page) at the three corners, and the faults m2_half_width (rejection_db), m2_half_width_match (s11_db) and m2_oversized (k_min at 19 fingers) in `signoff run signoff/lna.toml` in CI, all caught. The sweep shows that the conductance at x rises as W2 falls, and that K falls below 1 from 19 fingers (the faults page)
    * - 7
      - A short of Ls drawn inside the marker is invisible to the deck, and one drawn outside is refused by LVS before any bench runs
      - high
      - The layout short is a fault that must fail lvs, and a second fault shorts Ls in both views and must fail s11_db
-     - Not built yet: the faults part (beisize:fault:ls_short)
+     - The fault ls_short_both, s1 joined to vss in the rendered schematic, is caught by s11_db in `signoff run signoff/lna.toml` (-0.27 dB at slow_hot). Its layout half and ls_short_layout, which must fail lvs, wait for the LNA layout (beisize:fault:ls_short)
    * - 8
      - K and mu at the ports can't see the loop at node x, and a start-up bench with a slow ramp misses a slowly growing oscillation
      - high
@@ -61,7 +61,7 @@ The design review of the LNA plan worked cases through it before any design work
      - cap_cmim mismatch moves a 100 um2 C1 by 0.1 % and the spiral has no statistical term, so the Monte Carlo rows pass by construction
      - medium
      - The Monte Carlo notch spread is compared with the hand figure, and the documents state that it covers mismatch only
-     - Not built yet: the Monte Carlo bench (beisize:bench:mc)
+     - tests/test_montecarlo.py: the notch sigma/mean of the 30 mismatch samples at typical within a factor of 2 of half of C1's mismatch sigma, read from the kit's cap_cmim model (3.01e-4 against 3.08e-4), and the reader on garbled and missing model files. doc/lna.rst (Monte Carlo and its hand figure) states that the run covers mismatch only
    * - 11
      - The spiral model left out the skin effect, the temperature coefficient, the winding capacitance and the feed leads, each of which moves Q or the notch by several per cent
      - high
@@ -126,7 +126,7 @@ The later review of the move from the one-strip spiral with an underpass to the 
 Later review: crossings, the search over them, and the layout
 -------------------------------------------------------------
 
-The later review of the crossings, the search over them with a reserve, and the planned layout found five faults. X1 and X2 are built. X3 to X5 belong to the layout and stay open in signoff/pending under beisize:layout:primitives, beisize:layout:lna and beisize:layout:shield_check until those parts land.
+The later review of the crossings, the search over them with a reserve, and the planned layout found five faults. X1, X2 and X4 are built. X3 and X5 belong to the layout and stay open in signoff/pending under beisize:layout:primitives, beisize:layout:lna and beisize:layout:shield_check until those parts land.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,8 @@ The later review of the crossings, the search over them with a reserve, and the 
      - high
      - The reserve holds at the three corners of the specification and the limits alone at the crossings, the score is the summed shortfall against limit plus reserve, mu is pass or fail only, and the least spiral area breaks ties. The C1 sweep is recorded before the search, and the output match is made a second notch (L3 and C3)
      - tests/test_optimise.py: each row just inside and just outside its reserve at a locked corner and at a crossing, the summed shortfall against a hand value, area ranking in both orders, two candidates that differ only in mu ranked equal, and the finalists' start-up check. tests/test_lna_design.py: the committed sizes hold the reserve at the three corners and the node-x margin at all nine. The C1 sweep in doc/lna.rst (C1 at the slow cap corners)
+   * - X4
+     - design/lna_sizes.toml is rewritten by every search and signoff applies a fault with patch --forward, so a patch to its M2 or Ls lines is refused after the next search, and half of an odd finger count can't be drawn
+     - medium
+     - Every LNA fault is a patch to beisize/netlist.py, the code that renders the sizes, applied before `make lna-rendered`. The M2 patches name their finger count, and `make optimise` ends with the W2 sweep, whose record shows when a count must change
+     - The five [[fault]] entries of signoff/lna.toml, each caught in `signoff run signoff/lna.toml` in CI, and the W2 sweep record (`make sweep-w2`, the M2 sweep page, at b14ee11)

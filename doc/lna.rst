@@ -547,12 +547,73 @@ The output trap costs S22. It reads -2.6 to -5.5 dB over the band at the nine co
 
 The thinnest margins against the limits are at slow_hot (S21 0.91 dB, NF 0.36 dB, S11 1.42 dB), at ss_bcs (rejection 0.96 dB) and at fast_cold and ff_wcs (K 0.13). The node-x margin is thinnest at ff_wcs (0.212 mS against 0.1 mS).
 
+Monte Carlo and its hand figure
+-------------------------------
+
+The Monte Carlo rows run the sp bench on 30 fixed-seed samples at typical with the kit's mismatch models. They cover mismatch only. The spiral model has no statistical term, so L1 and L3 never vary, and the process spread of C1 is covered by the cap corners instead. MOS mismatch is in the samples (the supply current spreads from 4.27 to 4.92 mA), but it hardly moves the notch.
+
+The kit's cap_cmim draws one area factor a device, with a sigma of 0.01, and divides its deviation by the root of the area in um2, so a square MIM of side a um varies by 0.01/a. The inter-stage notch follows 1/sqrt(L1 C1) and therefore half of C1's spread. C1 is 16.25 um square, which gives
+
+    sigma/mean of the notch = 0.5 x 0.01 / 16.25 = 3.08e-4
+
+The other MIMs were checked with ``beisize sweep lna NAME --from 0.98 --to 1.02 --steps 3 --corners typical`` at b57bec5 with the sweep code of 5248d60, which gives the sensitivity of notch_ghz to each. Only C1 counts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - MIM
+     - Drawn
+     - sigma of C
+     - notch sensitivity
+     - notch sigma
+   * - C1
+     - 16.25 um
+     - 6.15e-4
+     - -0.487
+     - 2.99e-4
+   * - C3
+     - 27.1 um
+     - 3.69e-4
+     - -0.013
+     - 4.8e-6
+   * - C2
+     - 18.8 um
+     - 5.32e-4
+     - -0.0013
+     - 7e-7
+   * - Cout
+     - 11.95 um
+     - 8.37e-4
+     - -0.0013
+     - 1.1e-6
+   * - Cbs
+     - 7 units of 53.9 um
+     - 7.0e-5
+     - 0.0005
+     - 4e-8
+
+The simulated spread agrees with the hand figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - notch sigma/mean
+   * - hand figure, C1 alone
+     - 3.08e-4
+   * - notch_mc_spread in `signoff run signoff/lna.toml` (30 samples)
+     - 3.06e-4
+   * - tests/test_montecarlo.py, the same 30 samples from `signoff sim`, population sigma
+     - 3.01e-4
+
+The test requires the two within a factor of 2, and it reads the kit's mismatch sigma from its cap_cmim model, so a change in the kit shows there. The signoff figure is from the run of b57bec5 with these sizes, and the test's figure from its run at 5248d60.
+
 C1 at the slow cap corners
 --------------------------
 
 The crossing corner ss_bcs (ss, 85 C, bcs passives) differs from slow_hot (ss, 85 C, wcs passives) in its passives only, and those pull the trap's notch apart. On the sizes of commit 7a462f4, before the output trap, the notch lies at 7.06 GHz at slow_hot and at 7.79 GHz at ss_bcs, on either side of the 7.3 GHz image, and ss_bcs gets 13.98 dB of rejection, below the 15 dB limit. C1 sets where the notch falls between the two corners, so a sweep of C1 alone shows how much rejection the notch position can give at both.
 
-You sweep one element of a sizes file with `beisize sweep`. It scales the element by each factor, keeps every other size, and runs the sp, noise and nodex benches on the xschem netlist of each point at the corners named, one point after another in its own run folder under --work. A MIM is scaled in capacitance with its unit count kept, an nmos in whole fingers (halves rounded up), and an rppd in resistance at its own width. A spiral is refused. The table gives the factor asked and the factor drawn, because the MIM grid, the finger count and the rppd grid round the element. A factor that gives an element already drawn at an earlier factor, or one that can't be drawn (under one finger, or an rppd under the kit's least length), is skipped and printed with its reason. A point whose run fails is printed with its error, and the command then exits non-zero. The corners are those of the main and the crossings configurations, by name, and the whole table is also written as sweep.csv in the work folder.
+You sweep one element of a sizes file with `beisize sweep`. It scales the element by each factor, keeps every other size, and runs the sp, noise and nodex benches on the xschem netlist of each point at the corners named, one point after another in its own run folder under --work. A MIM is scaled in capacitance with its unit count kept, an nmos in whole fingers (halves rounded up), and an rppd in resistance at its own width. A spiral is refused. The table gives the factor asked and the factor drawn, because the MIM grid, the finger count and the rppd grid round the element. A factor that gives an element already drawn at an earlier factor, or one that can't be drawn (under one finger, or an rppd under the kit's least length), is skipped and printed with its reason. A point whose run fails is printed with its error, and the command then exits non-zero. The corners are those of the main and the crossings configurations, by name, and the whole table is also written as sweep.csv in the work folder. With --record PAGE it also writes a reStructuredText page of the worst figure of every binding row at each point, which is how the W2 sweep of the faults page is kept.
 
 The figures below come from this run, made with the code of commit 1e2fa8f on the sizes that it holds (those of commit 7a462f4, which have no output trap and which today's sizes reader refuses):
 
