@@ -154,7 +154,9 @@ def figures(levels, lines):
 
     lines holds, for each level, the power of each tone and product by frequency."""
     levels = np.asarray(levels, dtype=float)
-    if len(levels) < LEAST_LEVELS or len(lines) != len(levels):
+    if len(lines) != len(levels):
+        raise BenchDataError(f"{len(lines)} runs for {len(levels)} levels")
+    if len(levels) < LEAST_LEVELS:
         raise BenchDataError(f"{len(levels)} levels, the fits need at least {LEAST_LEVELS}")
     if len(set(levels)) != len(levels):
         raise BenchDataError("two runs are at the same level")

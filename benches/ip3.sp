@@ -32,6 +32,8 @@ Rsrc src rfin 50
 Rload rfout 0 50
 
 * tolerances
+* Tighten reltol and vntol, because at the defaults the Newton iterations stop early enough to
+* read the third-order products 0.7 dB low at a 1 ps step.
 .option reltol=1e-5 vntol=1e-8
 
 .control

@@ -300,6 +300,8 @@ Benches
      - g_min_ms, g_min_ghz
    * - benches/startup.sp with benches/startup_post.py
      - ring_mv, idd_op_ma, idd_step_ma
+   * - benches/ip3.sp with benches/ip3_post.py
+     - iip3_dbm, gain_db, tone_slope, im3_slope, iip3_low_dbm, iip3_high_dbm
 
 The noise figure is found at 5.9 GHz with a one-point ngspice noise analysis. rfin is driven from a 50 ohm source and rfout loaded with 50 ohm, both noiseless. The post script adds the source's own noise at 290 K to the input-referred noise density, F = 1 + S_in / (4 k 290 K 50 ohm), so the reference stays at 290 K when the circuit runs at 85 C or -40 C, and the load's noise stays out of the figure. It also prints nf_gain_db, the transducer gain of the same circuit, which equals S21.
 
@@ -342,6 +344,89 @@ The nodex bench drives a 1 A test current into the gate of M2 (node x) with rfin
 These figures come from `python3 -m pytest -q -s tests/test_lna_design.py` on the committed sizes. On these sizes the least conductance lies near the two notches, 7.0 to 7.8 GHz, and no longer below 2 GHz.
 
 The start-up bench ramps vdd from 0 to its corner's value in 5 ns, drives rfin from a 50 ohm source that steps by 10 mV at 60 ns with a 10 ps edge, and loads rfout with 50 ohm. Its post script prints ring_mv, the peak-to-peak of rfout from 90 to 100 ns, with the supply current at the operating point and just before the step. The run's figures are void when the supply current at the step is more than 1 % off its operating point, because the input must step once the bias has settled, and when the run stops short of 100 ns or takes a time step above 5 ps in the window. Rb1 and Cin set how fast the gate of M1 settles, which is why the search keeps Rb1 at 3 kohm or less. The earlier 10 kohm Rb1 left the supply current at 2.62 mA at 60 ns against 3.84 mA at DC at typical, so that bench refused it.
+
+Two-tone IIP3 bench
+~~~~~~~~~~~~~~~~~~~
+
+benches/ip3.sp drives rfin from a 50 ohm source with two tones of equal available power at 5.895 and 5.905 GHz, and loads rfout with 50 ohm. The third-order products fall at 5.885 and 5.915 GHz. vdd is a DC source at its corner's value, and every transient starts from the operating point. The control block runs one transient at each input level, -50, -45, -40 and -35 dBm of available power a tone, with alterparam and reset between them. Each run settles for 30 ns and then writes rfout over a 200 ns window on a uniform 5 ps grid (ip3_level1.data to ip3_level4.data, each with its level). The deck writes its tones, settling time, window, grid step, largest time step and level count to ip3_deck.data, and the post script fails when any of them differs from its own. A run at one corner takes about 2 minutes.
+
+Every tone and product lies on a 5 MHz grid, so the window holds a whole number of periods of each, and the post script takes the amplitude of each line by projecting rfout onto its exact frequency. Powers are in dBm into the 50 ohm load. No product of the two tones, of any order, falls midway between the lines near 5.9 GHz (5.88, 5.89, 5.90, 5.91 and 5.92 GHz), so the largest amplitude at those points is the run's numerical floor. A tone or product less than 20 dB above the floor fails the run. A missing level file, a missing or garbled column and a window that is short or off the grid fail it too.
+
+Each tone is paired with its nearer product, 5.895 with 5.885 GHz (the low side) and 5.905 with 5.915 GHz (the high side), and two fits are made over all four levels. A least-squares line of free slope checks that the tone grows by 1 dB/dB and the product by 3 dB/dB, each within 0.2. Lines of fixed slope 1 and 3, fitted to the same points, give the gain and the offset of the products, and the input level where they cross is the intercept of that side. iip3_dbm is the lower of the two intercepts. When a slope is outside 0.2, the levels are taken to have driven the cell into compression, so no iip3_dbm is printed and the run fails. Points are never dropped to make a slope fit, and at least three levels are needed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - iip3_dbm
+     - input IP3, the lower intercept of the two sides, in dBm of available power a tone
+   * - gain_db
+     - the mean gain of the two tones from the slope-1 fits
+   * - tone_slope
+     - the free slope of the two tones that lies furthest from 1
+   * - im3_slope
+     - the free slope of the two products that lies furthest from 3
+   * - iip3_low_dbm, iip3_high_dbm
+     - the intercept of each side
+
+The deck tightens reltol to 1e-5 and vntol to 10 nV and limits the time step to 1 ps. At the default reltol of 1e-3 the Newton iterations stop early, and in scratch runs at typical, which are not kept, the products at -40 dBm read 0.7 dB low with a 1 ps step and still 0.3 dB low with a 0.5 ps step. With the bench's settings at typical, halving the largest step to 0.5 ps moved iip3_dbm by 0.018 dB, reltol 1e-6 with vntol 1 nV moved it by 0.007 dB, and 60 ns of settling in place of 30 ns moved it by less than 0.0001 dB.
+
+The figures below come from `signoff sim signoff/lna_crossings.toml ip3 --schematic -j 3` with the bench of commit 8af282e on the committed sizes. No slope lies more than 0.03 from 1 or 3 at any corner, against the 0.2 that the check allows, and the low side gives the lower intercept at each. gain_db lies 0.02 to 0.03 dB below s21_db of the Results section at the three corners of the specification. fast_cold misses the stretch row iip3_dbm (at least -10 dBm) by 0.40 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - iip3_dbm (dBm)
+     - gain_db (dB)
+     - tone_slope
+     - im3_slope
+   * - typical
+     - -9.08
+     - 16.17
+     - 0.996
+     - 3.024
+   * - slow_hot
+     - -8.32
+     - 12.89
+     - 0.997
+     - 3.024
+   * - fast_cold
+     - -10.40
+     - 19.03
+     - 0.995
+     - 3.028
+   * - ss_cold
+     - -9.99
+     - 17.12
+     - 0.995
+     - 3.010
+   * - ff_hot_low
+     - -8.73
+     - 14.87
+     - 0.996
+     - 3.030
+   * - tt_wcs
+     - -9.30
+     - 14.63
+     - 0.996
+     - 3.024
+   * - tt_bcs
+     - -9.36
+     - 17.37
+     - 0.996
+     - 3.011
+   * - ss_bcs
+     - -8.13
+     - 15.67
+     - 0.997
+     - 3.004
+   * - ff_wcs
+     - -9.95
+     - 16.37
+     - 0.995
+     - 3.022
 
 Results
 -------
