@@ -206,7 +206,9 @@ def bench_figures(folder):
 
 
 def main(argv=None):
-    return post_main("ip3", bench_figures, argv)
+    # Fail the run when the slopes are off, so that an input driven into compression is never read
+    # as an intercept.
+    return post_main("ip3", bench_figures, argv, required=("iip3_dbm",))
 
 
 if __name__ == "__main__":

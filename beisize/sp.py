@@ -258,12 +258,12 @@ def post_figures(folder):
     return results, failures
 
 
-def post_main(name, bench_figures, argv=None, note=None):
+def post_main(name, bench_figures, argv=None, note=None, required=()):
     """A bench's post script: figures of the run folder given or of SIGNOFF_DIR, printed as 'name = value'.
 
     It prints no figure from bad data and exits 1. A figure that good data can't give is left out
-    and named on stderr, and the others are printed. The printed figures go to note, whose
-    message goes to stderr."""
+    and named on stderr, and the others are printed, but one of the required figures left out
+    makes it exit 1 after printing. The printed figures go to note, whose message goes to stderr."""
     arguments = sys.argv[1:] if argv is None else list(argv)
     if len(arguments) > 1:
         print(f"usage: {name}.py [RUN_FOLDER]", file=sys.stderr)
@@ -291,7 +291,7 @@ def post_main(name, bench_figures, argv=None, note=None):
     message = note(results) if note else None
     if message:
         print(f"{name}: {message}", file=sys.stderr)
-    return 0
+    return 1 if set(failures) & set(required) else 0
 
 
 def main(argv=None):

@@ -622,9 +622,12 @@ At the crossings the limits alone apply.
    * - paper_power_ma (stretch)
      - at most 5.08 mA
      - missed, 5.298 mA at fast_cold
-   * - iip3_dbm, paper_area_um2 (stretch)
-     - at least -10 dBm, at most 690000 um2
-     - not measured, no two-tone bench and no layout yet
+   * - iip3_dbm (stretch)
+     - at least -10 dBm
+     - missed, -10.40 dBm at fast_cold (the IIP3 bench, run of 8af282e)
+   * - paper_area_um2 (stretch)
+     - at most 690000 um2
+     - not measured, no layout yet
 
 mu_min falls at 0.1 GHz at every corner. There the output DC block Cout makes \|S22\| nearly 1, and mu tends to 1/\|S22\|, so it stands a few parts in 1e6 above 1 on any design. sp_post.py prints ten digits for this reason. ring_mv stays below 0.02 mV at every corner, the tail of the bias settling, because a stable design rings down within a few ns of the step.
 
@@ -975,7 +978,13 @@ Tests
    * - Test
      - Checks
    * - tests/test_sp_bench.py
-     - the sp bench on passive two-ports in tests/cases (a 6 dB pad, a mismatched load, a gain block and an LC notch at 7.3 GHz) against closed forms, the worst-of-band picks in both orders, the committed LNA at typical against the figures printed before K came from scikit-rf (within 1e-6 absolute), its sp.s2p read back against the sweep, and a Touchstone file that can't be written
+     - the sp bench on passive two-ports in tests/cases (a 6 dB pad, a mismatched load, a gain block and an LC notch at 7.3 GHz) against closed forms, the worst-of-band picks in both orders, the committed LNA at typical against the figures printed before K came from scikit-rf (within 1e-6 absolute), its sp.s2p read back against the sweep, and a Touchstone file that can't be written, and a figure left out that fails the post script only when it is required
+   * - tests/test_ip3_bench.py
+     - the IIP3 bench on memoryless cubics in tests/cases against the hand intercept (within 0.3 dB) and driven into compression, both slope limits at 0.19 and 0.21 in both directions on synthetic runs, the worse side and the furthest slope picked in both orders, the 20 dB floor margin, missing lines, levels and files, changed settings, garbled columns, and the LNA at typical
+   * - tests/test_montecarlo.py
+     - the kit's cap_cmim mismatch sigma read from its model, garbled and missing model files, the hand sigma of a unit and of an array, and the notch sigma/mean of 30 mismatch samples at typical within a factor of 2 of the hand figure
+   * - tests/test_faults.py
+     - every fault patch of signoff/trap.toml and signoff/lna.toml starts by saying that it is a deliberate test bug and applies to the committed files without offset or fuzz
    * - tests/test_op_bench.py
      - the op bench's margins, VDS1, VGS2 and currents against a second reading of the same operating point
    * - tests/test_lna_schematic.py

@@ -426,3 +426,16 @@ def test_lna_touchstone_reads_back(lna_typical):
     assert np.array_equal(network.f, freq)
     for (row, column), values in {(0, 0): s11, (1, 0): s21, (0, 1): s12, (1, 1): s22}.items():
         assert np.array_equal(network.s[:, row, column], values), f"S{row + 1}{column + 1}"
+
+
+# figures left out
+
+@pytest.mark.parametrize("required, status_wanted", [((), 0), (("notch_ghz",), 1), (("s21_db",), 0)])
+def test_left_out_figure_fails_only_when_required(capsys, required, status_wanted):
+    print(f"sp post: notch_ghz left out, required {required}")
+    status = sp.post_main("sp", lambda folder: ({"s21_db": 12.5}, {"notch_ghz": "at the edge"}), ["unused"],
+                          required=required)
+    captured = capsys.readouterr()
+    assert status == status_wanted
+    assert kit.parse_figures(captured.out) == {"s21_db": 12.5}
+    assert "sp: no notch_ghz: at the edge" in captured.err
