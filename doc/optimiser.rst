@@ -91,7 +91,7 @@ You rerun the search with
 
     make optimise JOBS=7
 
-It builds the tables and the spiral model if they are out of date, and runs two studies. The first searches the whole space from the first cut (seed 1, 3000 trials) and writes design/search/stage1.toml. The second searches within a factor of 1.25 of that file's point (seed 2, 1500 trials), writes design/lna_sizes.toml and renders xschem/lna.sch from it. Each file's header names its command, seed and trial count, the reserve, the best trial, its figures at each corner, the finalists' start-up runs and its point. You then run `make lna`, `signoff run signoff/lna.toml` and `signoff run signoff/lna_crossings.toml`.
+It builds the tables and the spiral model if they are out of date, and runs two studies. The first searches the whole space from the first cut (seed 1, 3000 trials) and writes design/search/stage1.toml. The second searches within a factor of 1.25 of that file's point (seed 2, 1500 trials), writes design/lna_sizes.toml and renders xschem/lna.sch from it. It then reruns the W2 sweep (`make sweep-w2`), and when the sweep moves the committed M2 count or the first count with K below 1, you change the counts named in the M2 fault patches to match (the faults page). Each file's header names its command, seed and trial count, the reserve, the best trial, its figures at each corner, the finalists' start-up runs and its point. You then run `make lna`, `signoff run signoff/lna.toml` and `signoff run signoff/lna_crossings.toml`.
 
 The options of `beisize optimise lna` are:
 

@@ -61,6 +61,7 @@ The Python packages (numpy, scipy, optuna, scikit-rf, spicelib, jinja2, pytest, 
 | optimiser benchmark | `make bench-optimiser`, outside CI | printed trials to the first candidate and best margin of each sampler |
 | LNA schematic | `beisize netlist lna` | xschem/lna.sch |
 | LNA netlist | `make lna` (xschem) | build/lna/lna.spice |
+| two-tone IIP3 at one corner | `signoff sim signoff/lna.toml ip3 --corner typical --schematic` | printed iip3_dbm, gain_db and the slopes |
 | trap from node y | `beisize trap --from-y design/lna_sizes.toml` | printed rejection of the trap alone at each corner |
 | LNA sign-off | `signoff run signoff/lna.toml` | build/signoff/lna/report.json |
 | S-parameters of each sp run | the sp bench's post script, at every `signoff run` and `signoff sim` | sp.s2p (Touchstone) in each run folder, such as build/signoff/lna/spec/sp/typical |
