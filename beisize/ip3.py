@@ -4,7 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from beisize.sp import BenchDataError, drop_not_finite, post_main, read_columns
+from beisize.sp import SETTINGS_SLACK, BenchDataError, drop_not_finite, post_main, read_columns
+from beisize.sp import read_settings as sp_read_settings
 
 SETTINGS_FILE = "ip3_deck.data"
 LEVEL_FILE = "ip3_level{}.data"
@@ -43,8 +44,7 @@ LEAST_LEVELS = 3
 # Every line must stand 20 dB (ten times in amplitude) above the floor.
 FLOOR_RATIO = 10.0
 
-# The settings and time points pass through the data file's 12 digits.
-SETTINGS_SLACK = 1e-9
+# The time points pass through the data file's 12 digits.
 GRID_SLACK = 1e-6
 
 
@@ -52,19 +52,7 @@ GRID_SLACK = 1e-6
 
 def read_settings(path):
     """Tones, window, steps and level count that the deck wrote, checked against the bench's own."""
-    columns = read_columns(path)
-    settings = {}
-    for name, expected in SETTINGS.items():
-        if name not in columns:
-            raise BenchDataError(f"{path}: no column {name}")
-        values = columns[name]
-        if np.iscomplexobj(values) or len(values) != 1:
-            raise BenchDataError(f"{path}: column {name} is not one real value")
-        value = float(values[0])
-        if abs(value - expected) > SETTINGS_SLACK * abs(expected):
-            raise BenchDataError(f"{path}: the deck's {name} is {value:g}, the post script's {expected:g}")
-        settings[name] = value
-    return settings
+    return sp_read_settings(path, SETTINGS)
 
 
 def read_level(path, level):

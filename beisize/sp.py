@@ -96,6 +96,27 @@ def read_sweep(path):
     return (freq,) + tuple(columns[name] for name in PARAMETERS)
 
 
+# The settings that a deck writes pass through the data file's 12 digits.
+SETTINGS_SLACK = 1e-9
+
+
+def read_settings(path, expected):
+    """Run settings that a deck wrote, each one real value checked against the post script's own."""
+    columns = read_columns(path)
+    settings = {}
+    for name, value_wanted in expected.items():
+        if name not in columns:
+            raise BenchDataError(f"{path}: no column {name}")
+        values = columns[name]
+        if np.iscomplexobj(values) or len(values) != 1:
+            raise BenchDataError(f"{path}: column {name} is not one real value")
+        value = float(values[0])
+        if abs(value - value_wanted) > SETTINGS_SLACK * abs(value_wanted):
+            raise BenchDataError(f"{path}: the deck's {name} is {value:g}, the post script's {value_wanted:g}")
+        settings[name] = value
+    return settings
+
+
 def read_supply(path):
     """Supply current at the operating point, A."""
     columns = read_columns(path)

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from beisize.sp import BenchDataError, EDGE_SLACK, drop_not_finite, post_main, read_columns, read_supply
+from beisize.sp import read_settings as sp_read_settings
 
 SETTINGS_FILE = "startup_deck.data"
 SUPPLY_FILE = "startup_op.data"
@@ -26,27 +27,12 @@ SETTLE_LIMIT = 0.01
 # ngspice rounds its time points, so a step at the largest size may come out a little above it
 STEP_SLACK = 1e-6
 
-# The settings pass through the data file's 12 digits.
-SETTINGS_SLACK = 1e-9
-
 
 # data files
 
 def read_settings(path):
     """Step time, run length and largest time step that the deck wrote, checked against the bench's own."""
-    columns = read_columns(path)
-    settings = {}
-    for name, expected in SETTINGS.items():
-        if name not in columns:
-            raise BenchDataError(f"{path}: no column {name}")
-        values = columns[name]
-        if np.iscomplexobj(values) or len(values) != 1:
-            raise BenchDataError(f"{path}: column {name} is not one real value")
-        value = float(values[0])
-        if abs(value - expected) > SETTINGS_SLACK * expected:
-            raise BenchDataError(f"{path}: the deck's {name} is {value:g} s, the post script's {expected:g} s")
-        settings[name] = value
-    return settings
+    return sp_read_settings(path, SETTINGS)
 
 
 def read_transient(path):
