@@ -38,7 +38,7 @@ The LNA's faults are planted by signoff in a copy of the project. Each is a patc
      - s11_db
      - -0.27 dB at slow_hot
 
-The last column is the worst figure of each fault's row in `signoff run signoff/lna.toml --only faults` at commit b14ee11, which caught all five. The layout half of ls_short_both, and ls_short_layout, which must fail lvs, wait for the LNA layout and stay in signoff/pending.
+The last column is the worst figure of each fault's row in `signoff run signoff/lna.toml` of the clean-clone CI run at commit d835c8b, which caught all five. The earlier `signoff run signoff/lna.toml --only faults` on the tree of b14ee11 gave the same figures. The layout half of ls_short_both, and ls_short_layout, which must fail lvs, wait for the LNA layout and stay in signoff/pending.
 
 W2 sweep
 --------
