@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from beisize.sp import SETTINGS_SLACK, BenchDataError, drop_not_finite, post_main, read_columns
+from beisize.sp import SETTINGS_SLACK, BenchDataError, drop_not_finite, post_main, read_real_columns
 from beisize.sp import read_settings as sp_read_settings
 
 SETTINGS_FILE = "ip3_deck.data"
@@ -57,16 +57,10 @@ def read_settings(path):
 
 def read_level(path, level):
     """Time and output voltage of one level's run, checked to be the run at that level."""
-    columns = read_columns(path)
-    for name in (SCALE, OUTPUT, LEVEL):
-        if name not in columns:
-            raise BenchDataError(f"{path}: no column {name}")
-        if np.iscomplexobj(columns[name]):
-            raise BenchDataError(f"{path}: column {name} is not real")
-    levels = columns[LEVEL]
+    time, vout, levels = read_real_columns(path, (SCALE, OUTPUT, LEVEL))
     if np.any(np.abs(levels - level) > SETTINGS_SLACK * abs(level)):
         raise BenchDataError(f"{path}: the run is at {levels[0]:g} dBm, the post script's level is {level:g} dBm")
-    return columns[SCALE], columns[OUTPUT]
+    return time, vout
 
 
 # window and lines

@@ -96,6 +96,17 @@ def read_sweep(path):
     return (freq,) + tuple(columns[name] for name in PARAMETERS)
 
 
+def read_real_columns(path, names):
+    """The named columns of a data file, each present and real."""
+    columns = read_columns(path)
+    for name in names:
+        if name not in columns:
+            raise BenchDataError(f"{path}: no column {name}")
+        if np.iscomplexobj(columns[name]):
+            raise BenchDataError(f"{path}: column {name} is not real")
+    return [columns[name] for name in names]
+
+
 # The settings that a deck writes pass through the data file's 12 digits.
 SETTINGS_SLACK = 1e-9
 

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from beisize.sp import BenchDataError, EDGE_SLACK, drop_not_finite, post_main, read_columns, read_supply
+from beisize.sp import BenchDataError, EDGE_SLACK, drop_not_finite, post_main, read_supply
+from beisize.sp import read_real_columns
 from beisize.sp import read_settings as sp_read_settings
 
 SETTINGS_FILE = "startup_deck.data"
@@ -37,13 +38,7 @@ def read_settings(path):
 
 def read_transient(path):
     """Time, output voltage and supply current of the transient run."""
-    columns = read_columns(path)
-    for name in (SCALE, OUTPUT, SUPPLY):
-        if name not in columns:
-            raise BenchDataError(f"{path}: no column {name}")
-        if np.iscomplexobj(columns[name]):
-            raise BenchDataError(f"{path}: column {name} is not real")
-    return columns[SCALE], columns[OUTPUT], columns[SUPPLY]
+    return tuple(read_real_columns(path, (SCALE, OUTPUT, SUPPLY)))
 
 
 # time axis
