@@ -1,4 +1,5 @@
 # Own extraction
+import json
 import math
 import shutil
 from pathlib import Path
@@ -130,6 +131,34 @@ def test_missing_gds_refuses(good):
     for name in ("trap.spirals.json", "trap.spice"):
         shutil.copy(good / name, folder / name)
     expect_refusal(folder, ["input not found", "trap.gds"])
+
+
+def test_missing_record_refuses(good):
+    print("extract: no spiral record")
+    folder = fresh("no_record")
+    for name in ("trap.gds", "trap.spice"):
+        shutil.copy(good / name, folder / name)
+    expect_refusal(folder, ["input not found", "trap.spirals.json"])
+
+
+@pytest.mark.parametrize("case, words", [
+    ("no spirals", ["spiral trace check failed", "no list of spirals"]),
+    ("another spiral", ["spirals in the layout ['L9'] differ from the schematic ['L1']"]),
+])
+def test_inductor2_without_a_record_refuses(good, case, words):
+    print(f"extract: record with {case}")
+    folder = fresh(f"record_{case.replace(' ', '_')}")
+    for name in ("trap.gds", "trap.spice"):
+        shutil.copy(good / name, folder / name)
+    record = json.loads((good / "trap.spirals.json").read_text())
+    if case == "no spirals":
+        record["spirals"] = []
+    else:
+        record["spirals"][0]["instance"] = "L9"
+    (folder / "trap.spirals.json").write_text(json.dumps(record))
+    sizes = folder / "sizes.toml"
+    sizes.write_text(SIZES.read_text() + "\n" + SIZES.read_text().split("[C1]")[0].replace("[L1]", "[L9]"))
+    expect_refusal(folder, words, sizes)
 
 
 def test_garbled_record_refuses(good):

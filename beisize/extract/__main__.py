@@ -1,0 +1,6 @@
+# Extraction command
+import sys
+
+from beisize.extract.cli import main
+
+sys.exit(main())

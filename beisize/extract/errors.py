@@ -1,0 +1,3 @@
+# Extraction errors
+class ExtractError(Exception):
+    pass
