@@ -15,7 +15,7 @@ TABLE_FILES := $(foreach device,$(DEVICES),$(foreach corner,$(CORNERS),$(TABLES)
 XSCHEM := HOME=$(CURDIR)/build/home xschem --rcfile xschem/xschemrc -n -s -q -x \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all check setup tables published trap lna lna-rendered primitives pictures optimise bench-optimiser sweep-w2 signoff signoff-trap signoff-lna signoff-crossings signoff-primitives test pending clean
+.PHONY: all check setup tables published trap lna check-lna-layout lna-rendered primitives pictures optimise optimise-parasitics bench-optimiser sweep-w2 signoff signoff-trap signoff-lna signoff-crossings signoff-primitives test pending clean
 
 # main job
 all: setup tables published signoff-primitives signoff-trap signoff-lna signoff-crossings
@@ -53,7 +53,7 @@ $(TRAP)/trap.spice: xschem/trap.sch xschem/spiral.sym
 	test -s $@
 	! grep -q 'IS MISSING' $@
 
-$(TRAP)/trap_extracted.spice: $(TRAP)/trap.gds $(TRAP)/trap.spice beisize/extract.py beisize/checks/spirals.py models/spiral.lib
+$(TRAP)/trap_extracted.spice: $(TRAP)/trap.gds $(TRAP)/trap.spice $(wildcard beisize/extract/*.py) beisize/feedline.py beisize/passives.py beisize/checks/spirals.py models/spiral.lib
 	$(PYTHON) -m beisize extract trap --build $(TRAP)
 
 # primitive cells at the LNA's sizes, their schematics and the benches' copy of them
@@ -65,8 +65,18 @@ primitives:
 pictures: primitives
 	$(PYTHON) -m beisize.layout.pictures $(foreach cell,m1 m2 mb c1 cbs rb2 rref pad gsg,$(PRIMITIVES)/$(cell).gds) --out doc/layout
 
-# LNA cell views
-lna: models/spiral.lib $(LNA)/lna.spice
+# LNA cell views: schematic netlist, layout with its record, and the own extraction
+lna: models/spiral.lib $(LNA)/lna.spice $(LNA)/lna.gds $(LNA)/lna_extracted.spice
+
+$(LNA)/lna.gds: design/lna_sizes.toml $(wildcard beisize/layout/*.py) beisize/spiral.py beisize/geometry.py
+	$(PYTHON) -m beisize layout lna --out $(LNA)
+
+$(LNA)/lna_extracted.spice: $(LNA)/lna.gds $(LNA)/lna.spice $(wildcard beisize/extract/*.py) beisize/feedline.py beisize/passives.py beisize/checks/spirals.py models/spiral.lib
+	$(PYTHON) -m beisize extract lna --build $(LNA)
+
+# shield, ring and keep-out check of the LNA's layout
+check-lna-layout: $(LNA)/lna.gds
+	$(PYTHON) -m beisize check-shield $(LNA)/lna.gds --cell lna
 
 # schematic rendered anew from the sizes, then netlisted, as the planted faults need
 lna-rendered: models/spiral.lib
@@ -83,19 +93,40 @@ $(LNA)/lna.spice: xschem/lna.sch xschem/spiral.sym
 SEED ?= 1
 BENCH_TRIALS ?= 600
 BENCH := build/bench-optimiser
+OPTIMISE_LAYOUT := build/optimise_layout
+STAGE2 := design/search/stage2.toml
 
-# a global search from the first cut, then a search within 1.25 times of its best
+# a global search from the first cut, a search within 1.25 times of its best, both on the
+# schematic, then a search within 1.25 times of that over the parasitics of its layout
 optimise: models/spiral.lib $(TABLE_FILES)
 	$(PYTHON) -m beisize optimise lna --seed 1 --trials 3000 -j $(JOBS) --work build/optimise \
 		--out design/search/stage1.toml --schematic ''
 	$(PYTHON) -m beisize optimise lna --seed 2 --trials 1500 -j $(JOBS) --work build/optimise2 \
-		--start design/search/stage1.toml --around 1.25
+		--start design/search/stage1.toml --around 1.25 --out $(STAGE2) --schematic ''
+	$(MAKE) optimise-parasitics
+
+# the last search alone, over the layout of the second search's sizes
+optimise-parasitics: models/spiral.lib $(TABLE_FILES) $(OPTIMISE_LAYOUT)/lna_extracted_inductive.spice
+	$(PYTHON) -m beisize optimise lna --seed 3 --trials 1200 -j $(JOBS) --work build/optimise3 \
+		--start $(STAGE2) --around 1.25 --parasitics $(OPTIMISE_LAYOUT)/lna_extracted_inductive.spice
 	$(MAKE) sweep-w2
 
-# M2 from half to four times its fingers at the three locked corners, rerun after every search
-sweep-w2: models/spiral.lib
+# layout and extraction of the second search's sizes, which the last search carries
+$(OPTIMISE_LAYOUT)/lna_extracted_inductive.spice: $(STAGE2) models/spiral.lib
+	mkdir -p $(OPTIMISE_LAYOUT) build/home/.xschem
+	$(PYTHON) -m beisize netlist lna --sizes $(STAGE2) --out $(OPTIMISE_LAYOUT)/lna.sch
+	HOME=$(CURDIR)/build/home xschem --rcfile xschem/xschemrc -n -s -q -x \
+		--tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+		-o $(OPTIMISE_LAYOUT) -N lna.spice $(OPTIMISE_LAYOUT)/lna.sch
+	! grep -q 'IS MISSING' $(OPTIMISE_LAYOUT)/lna.spice
+	$(PYTHON) -m beisize layout lna --sizes $(STAGE2) --out $(OPTIMISE_LAYOUT)
+	$(PYTHON) -m beisize.extract lna --build $(OPTIMISE_LAYOUT) --sizes $(STAGE2)
+
+# M2 from half to four times its fingers at the three locked corners, over the parasitics that
+# signoff judges, rerun after every search
+sweep-w2: models/spiral.lib $(LNA)/lna_extracted.spice
 	$(PYTHON) -m beisize sweep lna M2 --from 0.5 --to 4 --steps 57 --work build/sweep_w2 \
-		--record doc/sweep_w2.rst
+		--parasitics $(LNA)/lna_extracted.spice --record doc/sweep_w2.rst
 
 bench-optimiser: models/spiral.lib $(TABLE_FILES)
 	mkdir -p $(BENCH)

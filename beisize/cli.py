@@ -33,6 +33,9 @@ def _layout(args):
         from beisize.layout import primitives
         argv = ["--sizes", args.sizes or LNA_SIZES, "--out", args.out or "build/primitives"]
         raise SystemExit(primitives.main(argv + (["--cells", *args.cells] if args.cells else [])))
+    if args.cell == "lna":
+        from beisize.layout import lna
+        raise SystemExit(lna.main(["--sizes", args.sizes or LNA_SIZES, "--out", args.out or "build/lna"]))
     if args.cell != "trap":
         raise SystemExit(f"beisize layout: no generator for cell {args.cell}")
     trap.main(["--sizes", args.sizes or TRAP_SIZES, "--out", args.out or "build/trap"])

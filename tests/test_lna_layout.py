@@ -1,0 +1,128 @@
+# LNA floorplan and layout
+import json
+import math
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from beisize import sizes
+from beisize.checks import shield
+from beisize.layout import coupling, layers, lna
+from beisize.netlist import LNA_PINS
+
+ROOT = Path(__file__).resolve().parents[1]
+LNA_SIZES = ROOT / "design" / "lna_sizes.toml"
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("lna_layout")
+    print(f"lna layout: drawing {LNA_SIZES.name} into {folder}")
+    assert lna.main(["--sizes", str(LNA_SIZES), "--out", str(folder)]) == 0
+    return folder / "lna.gds", json.loads((folder / "lna.spirals.json").read_text())
+
+
+def test_every_schematic_device_is_recorded(drawn):
+    _, record = drawn
+    data = sizes.read_lna(LNA_SIZES)
+    names = {entry["instance"] for key in ("spirals", "capacitors", "transistors", "resistors")
+             for entry in record[key]}
+    expected = set()
+    for name in LNA_PINS:
+        count = int(data[name].get("count", 1))
+        expected |= {name} if count == 1 else {f"{name}{index}" for index in range(1, count + 1)}
+    print(f"lna layout: {len(names)} devices recorded")
+    assert names == expected
+
+
+def test_recorded_nets_follow_the_schematic(drawn):
+    _, record = drawn
+    for entry in record["spirals"]:
+        la, lb, _ = LNA_PINS[entry["instance"]]
+        assert (entry["nets"]["la"], entry["nets"]["lb"]) == (la, lb)
+    for entry in record["transistors"]:
+        assert tuple(entry["nets"][key] for key in ("d", "g", "s", "b")) == LNA_PINS[entry["instance"]]
+        assert entry["gate_resistance_ohm"]["total"] > 0
+
+
+def test_every_pair_meets_the_floorplan_rules(drawn):
+    _, record = drawn
+    assert len(record["coupling"]) == 15
+    for entry in record["coupling"]:
+        print(f"lna layout: {entry['pair']} gap {entry['gap_um']} um, k {entry['k']}")
+        assert entry["gap_um"] >= 50.0
+        assert entry["k"] <= 0.02
+
+
+def test_feeds_name_their_ends(drawn):
+    _, record = drawn
+    terminals = {f"{name}.{pin}" for name in LNA_PINS for pin in lna.PIN_NAMES[lna.sizes.LNA_ELEMENTS[name]]}
+    terminals |= {f"Cbs.{pin}" for pin in ("top", "bottom")} | {f"pad.{net}" for net in lna.PORTS}
+    for feed in record["feeds"]:
+        for end in (feed["from"], feed["to"]):
+            assert end in terminals or end.startswith(f"{feed['net']}.j"), end
+        assert feed["width"] > 0 and len(feed["points"]) >= 2
+
+
+def test_shield_check_passes(drawn):
+    gds, _ = drawn
+    report = shield.check(gds, "lna")
+    print("\n".join(report.faults))
+    assert report.faults == []
+
+
+def test_shield_check_fails_without_one_pad_shield(drawn, tmp_path):
+    gds, record = drawn
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell("lna")
+
+    # take the Metal1 out from under the rfin pad
+    pad = next(entry for entry in record["pads"] if entry["net"] == "rfin")
+    box = db.Box(*(layers.to_dbu(value) for value in pad["box"]))
+    metal1 = layout.layer(*layers.LAYERS["Metal1.drawing"])
+    region = db.Region(top.begin_shapes_rec(metal1)) - db.Region(box.enlarged(layers.to_dbu(9.0), 0))
+    top.shapes(metal1).clear()
+    top.shapes(metal1).insert(region)
+    bare = tmp_path / "bare.gds"
+    layout.write(str(bare))
+    report = shield.check(bare, "lna")
+    print("\n".join(report.faults))
+    assert any("shield" in fault for fault in report.faults)
+
+
+def test_floorplan_refuses_a_gap_under_50_um(monkeypatch):
+    data, coils = lna.read_sizes(LNA_SIZES)
+    monkeypatch.setattr(lna, "SPIRAL_GAP", 49.9)
+    with pytest.raises(coupling.FloorplanError) as error:
+        lna.check_row(coils, lna.spiral_centres(coils, 0.0))
+    print(f"lna layout: refused: {error.value}")
+    assert "gap" in str(error.value)
+
+
+def test_floorplan_refuses_a_coupling_over_limit(monkeypatch):
+    data, coils = lna.read_sizes(LNA_SIZES)
+
+    # find a row spacing where the worst pair passes 0.02 while every gap holds
+    monkeypatch.setattr(lna, "SPIRAL_GAP", 50.5)
+    rows = [(a, b, coupling.gap(coils[a], centre_a, coils[b], centre_b),
+             coupling.coupling(coils[a], centre_a, coils[b], centre_b))
+            for (a, centre_a), (b, centre_b) in _pairs(lna.spiral_centres(coils, 0.0))]
+    worst = max(rows, key=lambda row: row[3])
+    print(f"lna layout: at a 50.5 um gap the worst pair is {worst[0]}, {worst[1]} with k {worst[3]:.5f}")
+    assert worst[3] > 0.02
+    with pytest.raises(coupling.FloorplanError) as error:
+        lna.check_row(coils, lna.spiral_centres(coils, 0.0))
+    assert "coupling" in str(error.value) or "k " in str(error.value)
+
+
+def _pairs(centres):
+    items = list(centres.items())
+    return [(items[i], items[j]) for i in range(len(items)) for j in range(i + 1, len(items))]
+
+
+def test_block_area_is_recorded(drawn):
+    _, record = drawn
+    width, height = record["size_um"]
+    assert math.isclose(record["area_um2"], width * height, rel_tol=1e-6)

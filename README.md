@@ -10,9 +10,9 @@ The first cell through the whole flow is the image trap: L1, an own symmetric oc
 | x | trap output, the gate of the second stage |
 | vss | substrate tie under the spiral |
 
-The LNA itself is sized by the optimiser and judged on the schematic (doc/lna.rst). Its ports are rfin, rfout, vdd and vss, and it makes its own bias.
+The LNA itself is sized by the optimiser, laid out whole with its pads by beisize/layout/lna.py, extracted by the project's own extraction and judged on that netlist (doc/lna.rst, doc/layout.rst). Its ports are rfin, rfout, vdd and vss, and it makes its own bias.
 
-The LNA will be laid out from primitives of the project's own, each signed off as a cell at the LNA's sizes (doc/layout.rst): M1, M2 and Mb in their guard rings, C1, the Cbs array, Rb2, Rref and the shielded signal pad.
+The LNA is laid out from primitives of the project's own, each signed off as a cell at the LNA's sizes (doc/layout.rst): M1, M2 and Mb in their guard rings, C1, the Cbs array, Rb2, Rref and the shielded signal pad.
 
 ## Set-up
 
@@ -20,11 +20,11 @@ On a fresh machine with the tools listed below, you run the main job with
 
     make all
 
-which installs the package, builds the device tables, prints the published case and the first cut of the trap, draws the primitive cells and runs `signoff run signoff/primitives.toml`, builds the trap cell's spiral model, schematic netlist, layout and own extraction, runs `signoff run signoff/trap.toml`, netlists the LNA schematic and runs `signoff run signoff/lna.toml` and `signoff run signoff/lna_crossings.toml`. You run the tests with
+which installs the package, builds the device tables, prints the published case and the first cut of the trap, draws the primitive cells and runs `signoff run signoff/primitives.toml`, builds the trap cell's spiral model, schematic netlist, layout and own extraction, runs `signoff run signoff/trap.toml`, netlists, lays out and extracts the LNA and runs `signoff run signoff/lna.toml` and `signoff run signoff/lna_crossings.toml`. You run the tests with
 
     make check
 
-CI (`.ci/run`) calls `make check`, prints signoff/pending, rebuilds the device tables and the published case, builds the primitive cells, the trap cell and the LNA netlist, and runs `signoff run` on signoff/primitives.toml, signoff/trap.toml, signoff/lna.toml and signoff/lna_crossings.toml.
+CI (`.ci/run`) calls `make check`, prints signoff/pending, rebuilds the device tables and the published case, builds the primitive cells, the trap cell and the LNA's netlist, layout and extraction, runs the shield check on the LNA's layout (`make check-lna-layout`), and runs `signoff run` on signoff/primitives.toml, signoff/trap.toml, signoff/lna.toml and signoff/lna_crossings.toml.
 
 signoff/lna.toml judges the LNA at the three corners of its specification. signoff/lna_crossings.toml judges it against the same limits at those corners and at six crossings of the specification's ranges (ss at -40 C, ff at 85 C and 1.14 V, tt with worst-case and with best-case passives, ss at 85 C with best-case passives and ff at -40 C with worst-case passives). Both include signoff/lna.cell.toml, which names the cell, its benches and its own rows.
 
@@ -67,7 +67,10 @@ The Python packages (numpy, scipy, optuna, scikit-rf, spicelib, jinja2, pytest, 
 | LNA schematic rendered anew | `make lna-rendered`, the build of every LNA fault | xschem/lna.sch and build/lna/lna.spice |
 | optimiser benchmark | `make bench-optimiser`, outside CI | printed trials to the first candidate and best margin of each sampler |
 | LNA schematic | `beisize netlist lna` | xschem/lna.sch |
-| LNA netlist | `make lna` (xschem) | build/lna/lna.spice |
+| LNA netlist, layout and extraction | `make lna` (xschem, `beisize layout lna`, `beisize extract lna`) | build/lna/lna.spice, build/lna/lna.gds, build/lna/lna.spirals.json, build/lna/lna_extracted.spice and build/lna/lna_extracted_inductive.spice |
+| LNA layout alone | `beisize layout lna` | build/lna/lna.gds and its record, with the block's size and each spiral pair's gap and coupling printed |
+| LNA layout check | `make check-lna-layout` | `beisize check-shield` on build/lna/lna.gds |
+| LNA sizes over the last extraction | `beisize optimise lna --parasitics build/lna/lna_extracted_inductive.spice ...`, outside CI | a sizes file whose every trial carried the extracted parasitics |
 | two-tone IIP3 at one corner | `signoff sim signoff/lna.toml ip3 --corner typical --schematic` | printed iip3_dbm, gain_db and the slopes |
 | trap from node y | `beisize trap --from-y design/lna_sizes.toml` | printed rejection of the trap alone at each corner |
 | LNA sign-off | `signoff run signoff/lna.toml` | build/signoff/lna/report.json |
@@ -87,7 +90,8 @@ The specification is the locked file signoff/trap.limits.toml (and signoff/lna.l
 | doc/spiral_geometry.rst | the spiral geometry that the generator draws, the model reads and the trace check measures |
 | doc/spiral_model.rst | the lumped spiral model and its skin-effect ladder |
 | doc/spirals.rst | the own extraction, what the kit's tools make of a spiral, and the trace check |
-| doc/layout.rst | the layout primitives, their sign-off, the shield and guard-ring check and the feed-line inductances |
+| doc/layout.rst | the layout primitives, their sign-off, the shield and guard-ring check, the feed-line inductances and the LNA's floorplan |
+| doc/extraction.rst | the own extraction of the LNA's devices and parasitics, and the two netlists that it writes |
 | doc/faults.rst | the LNA's planted faults, the rows they fail and the W2 sweep that aims them |
 | doc/sweep_w2.rst | the W2 sweep record, generated by `make sweep-w2` |
 | doc/design_review.rst | the design review findings, their fixes and the tests that cover them |
