@@ -13,6 +13,7 @@ from pathlib import Path
 import optuna
 
 from beisize import corners, kit, netlist, sizes, sizing, spiral
+from beisize.parasitics import ParasiticsError, overlay
 
 ROOT = Path(__file__).resolve().parent.parent
 FIRST_CUT = "design/lna_first_cut.toml"
@@ -412,8 +413,11 @@ def bench_figures(bench, folder):
     return results
 
 
-def evaluate(sizes_data, folder, corners, benches=BENCHES):
-    """Figures of the benches at every corner, named as the limits name them (sp.s21_db)."""
+def evaluate(sizes_data, folder, corners, benches=BENCHES, parasitics=""):
+    """Figures of the benches at every corner, named as the limits name them (sp.s21_db).
+
+    With parasitics, the trial is the last extraction with the trial's sizes put in.
+    """
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -421,6 +425,13 @@ def evaluate(sizes_data, folder, corners, benches=BENCHES):
     sizes_path = folder / "lna_sizes.toml"
     sizes_path.write_text(sizing.lna_text(sizes_data, [], "beisize optimise lna", "a trial"))
     cell = write_netlist(sizes_path, folder, folder / "home")
+    if parasitics:
+        schematic = folder / "lna.spice"
+        schematic.write_text(cell)
+        try:
+            cell = overlay(parasitics, schematic, folder / "lna_parasitics.spice").read_text()
+        except ParasiticsError as error:
+            raise EvaluationError(f"parasitics: {error}") from error
     results = {}
     for corner in corners:
         header = kit.corner_header(corner, [ROOT / SPIRAL_LIB])
@@ -454,6 +465,7 @@ class Settings:
     tables: str = "build/tables"
     work: str = WORK
     reserve: dict = None
+    parasitics: str = ""
 
     def __post_init__(self):
         if self.reserve is None:
@@ -494,7 +506,7 @@ class Objective:
         trial.set_user_attr("passes", False)
         try:
             data = candidate(params, self.first, self.table)
-            results = evaluate(data, self.folder, self.corners)
+            results = evaluate(data, self.folder, self.corners, parasitics=self.settings.parasitics)
             found = shortfalls(results, self.rows, self.reserved, self.settings.reserve)
             held = passes(results, self.rows)
             margin, row, corner = worst(row_margins(results, self.rows))
@@ -607,10 +619,10 @@ def first_meeting(trials):
     return None
 
 
-def startup_check(data, folder, corner_list, row):
+def startup_check(data, folder, corner_list, row, parasitics=""):
     """Run the start-up bench at every corner, returning ring_mv of each and the first failure or None."""
     try:
-        results = evaluate(data, folder, corner_list, benches=("startup",))
+        results = evaluate(data, folder, corner_list, benches=("startup",), parasitics=parasitics)
     except EvaluationError as error:
         return {}, str(error)
     rings = {name: figure_of(results, name, row) for name in results}
@@ -630,7 +642,7 @@ def pick_finalist(trials, settings, first, table, count=FINALISTS):
     for place, trial in enumerate(ranked(trials)[:count], start=1):
         data = candidate(trial.params, first, table)
         rings, failure = startup_check(data, Path(settings.work) / "startup" / f"trial{trial.number}",
-                                       corner_list, row)
+                                       corner_list, row, settings.parasitics)
         verdict = f"fails, {failure}" if failure else f"passes, most {max(rings.values()):.3g} mV"
         lines.append(f"finalist {place}, trial {trial.number}: start-up {verdict}")
         print(f"optimise: {lines[-1]}", flush=True)
@@ -668,6 +680,7 @@ def write_best(study, settings, command, out_path, schematic_path):
     reserve = ", ".join(f"{name} {value:g}" for name, value in settings.reserve.items())
     _, reserved = search_corners(settings.main, settings.crossings)
     notes = [f"sampler {settings.sampler}, seed {settings.seed}, {settings.trials} trials, best trial {trial.number}",
+             *([f"every trial carried the parasitics of {settings.parasitics}"] if settings.parasitics else []),
              f"corners of {settings.main} and {settings.crossings}; reserve at {', '.join(reserved)}: {reserve}"]
     notes += summary_lines(trial)
     notes += tried
@@ -714,6 +727,8 @@ def main(argv=None):
     parser.add_argument("--work", default=WORK)
     parser.add_argument("--out", default=SIZES)
     parser.add_argument("--schematic", default=SCHEMATIC, help="schematic to render, or '' for none")
+    parser.add_argument("--parasitics", default="", metavar="NETLIST",
+                        help="extracted netlist whose parasitics every trial carries")
     args = parser.parse_args(argv)
     if args.cell != "lna":
         raise SystemExit(f"beisize optimise: no search for cell {args.cell}")
@@ -722,9 +737,11 @@ def main(argv=None):
         command += f" --start {args.start}"
     if args.around:
         command += f" --around {args.around:g}"
+    if args.parasitics:
+        command += f" --parasitics {args.parasitics}"
     try:
         settings = Settings(args.trials, args.seed, args.jobs, args.sampler, args.first_cut, args.start,
-                            args.around, tables=args.tables, work=args.work)
+                            args.around, tables=args.tables, work=args.work, parasitics=args.parasitics)
         study = run_study(settings)
         for line in report(study):
             print(f"optimise: {line}")

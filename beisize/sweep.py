@@ -221,10 +221,11 @@ class Table:
         self.file.close()
 
 
-def run(data, element, points, chosen, work, show=print, collected=None):
+def run(data, element, points, chosen, work, show=print, collected=None, parasitics=""):
     """Evaluate each point that is not skipped, one after another, and return the count that failed.
 
-    Each point that ran is appended to collected, with its figures, when a list is given."""
+    Each point that ran is appended to collected, with its figures, when a list is given.
+    With parasitics, each point carries those of that extracted netlist."""
     work = Path(work)
     kind = kind_of(data, element)
     names = [corner["name"] for corner in chosen]
@@ -238,7 +239,7 @@ def run(data, element, points, chosen, work, show=print, collected=None):
             trial = copy.deepcopy(data)
             trial[element] = point.entry
             try:
-                results = optimise.evaluate(trial, work / f"point{index:02d}", chosen)
+                results = optimise.evaluate(trial, work / f"point{index:02d}", chosen, parasitics=parasitics)
                 found = point_figures(results, names)
             except (optimise.EvaluationError, kit.KitError, kit.SimulationError, ValueError, OSError) as error:
                 failed += 1
@@ -326,6 +327,8 @@ def main(argv=None):
     parser.add_argument("--work", default=WORK, help="run folder, with a folder a point and the CSV table")
     parser.add_argument("--record", default="",
                         help="reStructuredText page of the worst figure of each binding row at each point")
+    parser.add_argument("--parasitics", default="", metavar="NETLIST",
+                        help="extracted netlist whose parasitics every point carries")
     args = parser.parse_args(argv)
 
     # check everything before the first run
@@ -346,7 +349,7 @@ def main(argv=None):
     print(f"sweep: {args.element} of {args.sizes} from {args.low:g} to {args.high:g} in {args.steps} steps "
           f"at {names}, runs in {work}")
     collected = []
-    failed = run(data, args.element, points, chosen, work, collected=collected)
+    failed = run(data, args.element, points, chosen, work, collected=collected, parasitics=args.parasitics)
     print(f"sweep: wrote {work / TABLE}")
 
     # write the record only of a sweep whose every point ran

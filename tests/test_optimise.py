@@ -377,7 +377,7 @@ def settings(name, table_folder, **changes):
     return optimise.Settings(**values)
 
 
-def made_up(sizes_data, folder, corners, benches=optimise.BENCHES):
+def made_up(sizes_data, folder, corners, benches=optimise.BENCHES, parasitics=""):
     """Figures that follow the sizes without a simulation, for the study's own tests."""
     width = sizes_data["M2"]["width_um"]
     inductance = sizes_data["L1"]["inductance_nh"]
@@ -435,7 +435,7 @@ def test_missing_or_garbled_bench_output_fails(table_folder, monkeypatch, writte
 
 
 def test_no_feasible_trial_writes_nothing(table_folder, monkeypatch, tmp_path):
-    def below_margin(sizes_data, folder, corners, benches=optimise.BENCHES):
+    def below_margin(sizes_data, folder, corners, benches=optimise.BENCHES, parasitics=""):
         results = made_up(sizes_data, folder, corners)
         for figures in results.values():
             figures[optimise.NODEX_FIGURE] = -1.0
@@ -454,7 +454,7 @@ def test_finalist_that_rings_is_not_written(table_folder, monkeypatch, tmp_path,
     monkeypatch.setattr(optimise, "evaluate", made_up)
     tried = []
 
-    def ringing_first(data, folder, corner_list, row):
+    def ringing_first(data, folder, corner_list, row, parasitics=""):
         tried.append(folder.name)
         if len(tried) <= failing:
             return {"typical": 3.0}, "ring_mv 3 at typical"
