@@ -15,7 +15,7 @@ TABLE_FILES := $(foreach device,$(DEVICES),$(foreach corner,$(CORNERS),$(TABLES)
 XSCHEM := HOME=$(CURDIR)/build/home xschem --rcfile xschem/xschemrc -n -s -q -x \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all check setup tables published trap lna check-lna-layout lna-rendered primitives pictures optimise optimise-parasitics bench-optimiser sweep-w2 signoff signoff-trap signoff-lna signoff-crossings signoff-primitives test pending clean
+.PHONY: all check setup tables published trap lna check-lna-layout check-feeds lna-rendered primitives pictures optimise optimise-parasitics bench-optimiser sweep-w2 signoff signoff-trap signoff-lna signoff-crossings signoff-primitives test pending clean
 
 # main job
 all: setup tables published signoff-primitives signoff-trap signoff-lna signoff-crossings
@@ -77,6 +77,10 @@ $(LNA)/lna_extracted.spice: $(LNA)/lna.gds $(LNA)/lna.spice $(wildcard beisize/e
 # shield, ring and keep-out check of the LNA's layout
 check-lna-layout: $(LNA)/lna.gds
 	$(PYTHON) -m beisize check-shield $(LNA)/lna.gds --cell lna
+
+# binding rows over the extraction with the feeds' L and K, which signoff can't take
+check-feeds: $(LNA)/lna_extracted.spice
+	$(PYTHON) -m beisize judge lna --parasitics $(LNA)/lna_extracted_inductive.spice
 
 # schematic rendered anew from the sizes, then netlisted, as the planted faults need
 lna-rendered: models/spiral.lib

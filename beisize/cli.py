@@ -69,6 +69,11 @@ def _optimise(args):
     return optimise.main(args.argv)
 
 
+def _judge(args):
+    from beisize import judge
+    return judge.main(args.argv)
+
+
 def _sweep(args):
     from beisize import sweep
     return sweep.main(args.argv)
@@ -180,6 +185,12 @@ def main(argv=None):
     command = commands.add_parser("sweep", help="one LNA element swept by a factor", add_help=False)
     command.add_argument("rest", nargs=argparse.REMAINDER)
     command.set_defaults(run=_sweep)
+
+    # judge
+    command = commands.add_parser("judge", help="binding rows over an extraction that signoff can't take",
+                                  add_help=False)
+    command.add_argument("rest", nargs=argparse.REMAINDER)
+    command.set_defaults(run=_judge)
 
     # tables
     from beisize import sizing, tables
