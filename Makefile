@@ -82,10 +82,10 @@ check-lna-layout: $(LNA)/lna.gds
 check-feeds: $(LNA)/lna_extracted.spice
 	$(PYTHON) -m beisize judge lna --parasitics $(LNA)/lna_extracted_inductive.spice
 
-# schematic rendered anew from the sizes, then netlisted, as the planted faults need
+# schematic rendered anew from the sizes, netlisted, drawn and extracted, as the planted faults need
 lna-rendered: models/spiral.lib
 	$(PYTHON) -m beisize netlist lna
-	$(MAKE) -B $(LNA)/lna.spice
+	$(MAKE) -B $(LNA)/lna.spice $(LNA)/lna.gds $(LNA)/lna_extracted.spice
 
 $(LNA)/lna.spice: xschem/lna.sch xschem/spiral.sym
 	mkdir -p $(LNA) build/home/.xschem
@@ -97,11 +97,11 @@ $(LNA)/lna.spice: xschem/lna.sch xschem/spiral.sym
 SEED ?= 1
 BENCH_TRIALS ?= 600
 BENCH := build/bench-optimiser
-OPTIMISE_LAYOUT := build/optimise_layout
 STAGE2 := design/search/stage2.toml
+STAGE3 := design/search/stage3.toml
 
 # a global search from the first cut, a search within 1.25 times of its best, both on the
-# schematic, then a search within 1.25 times of that over the parasitics of its layout
+# schematic, then two searches over the parasitics of the layout of the sizes that they start from
 optimise: models/spiral.lib $(TABLE_FILES)
 	$(PYTHON) -m beisize optimise lna --seed 1 --trials 3000 -j $(JOBS) --work build/optimise \
 		--out design/search/stage1.toml --schematic ''
@@ -109,22 +109,30 @@ optimise: models/spiral.lib $(TABLE_FILES)
 		--start design/search/stage1.toml --around 1.25 --out $(STAGE2) --schematic ''
 	$(MAKE) optimise-parasitics
 
-# the last search alone, over the layout of the second search's sizes
-optimise-parasitics: models/spiral.lib $(TABLE_FILES) $(OPTIMISE_LAYOUT)/lna_extracted_inductive.spice
+# the searches over parasitics alone, each over the layout of its start
+optimise-parasitics: models/spiral.lib $(TABLE_FILES) build/optimise_layout/lna_extracted_inductive.spice
 	$(PYTHON) -m beisize optimise lna --seed 3 --trials 1200 -j $(JOBS) --work build/optimise3 \
-		--start $(STAGE2) --around 1.25 --parasitics $(OPTIMISE_LAYOUT)/lna_extracted_inductive.spice
+		--start $(STAGE2) --around 1.25 --parasitics build/optimise_layout/lna_extracted_inductive.spice \
+		--out $(STAGE3) --schematic ''
+	$(MAKE) build/optimise_layout3/lna_extracted_inductive.spice
+	$(PYTHON) -m beisize optimise lna --seed 4 --trials 1200 -j $(JOBS) --work build/optimise4 \
+		--start $(STAGE3) --around 1.5 --parasitics build/optimise_layout3/lna_extracted_inductive.spice
 	$(MAKE) sweep-w2
 
-# layout and extraction of the second search's sizes, which the last search carries
-$(OPTIMISE_LAYOUT)/lna_extracted_inductive.spice: $(STAGE2) models/spiral.lib
-	mkdir -p $(OPTIMISE_LAYOUT) build/home/.xschem
-	$(PYTHON) -m beisize netlist lna --sizes $(STAGE2) --out $(OPTIMISE_LAYOUT)/lna.sch
-	HOME=$(CURDIR)/build/home xschem --rcfile xschem/xschemrc -n -s -q -x \
-		--tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
-		-o $(OPTIMISE_LAYOUT) -N lna.spice $(OPTIMISE_LAYOUT)/lna.sch
-	! grep -q 'IS MISSING' $(OPTIMISE_LAYOUT)/lna.spice
-	$(PYTHON) -m beisize layout lna --sizes $(STAGE2) --out $(OPTIMISE_LAYOUT)
-	$(PYTHON) -m beisize.extract lna --build $(OPTIMISE_LAYOUT) --sizes $(STAGE2)
+# layout and extraction of a search's sizes, for the next search to carry
+define layout_of
+$(1)/lna_extracted_inductive.spice: $(2) models/spiral.lib
+	mkdir -p $(1) build/home/.xschem
+	$$(PYTHON) -m beisize netlist lna --sizes $(2) --out $(1)/lna.sch
+	HOME=$$(CURDIR)/build/home xschem --rcfile xschem/xschemrc -n -s -q -x \
+		--tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$$(CURDIR)/xschem' \
+		-o $(1) -N lna.spice $(1)/lna.sch
+	! grep -q 'IS MISSING' $(1)/lna.spice
+	$$(PYTHON) -m beisize layout lna --sizes $(2) --out $(1)
+	$$(PYTHON) -m beisize.extract lna --build $(1) --sizes $(2)
+endef
+$(eval $(call layout_of,build/optimise_layout,$(STAGE2)))
+$(eval $(call layout_of,build/optimise_layout3,$(STAGE3)))
 
 # M2 from half to four times its fingers at the three locked corners, over the parasitics that
 # signoff judges, rerun after every search

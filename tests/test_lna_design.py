@@ -1,20 +1,29 @@
 # Committed LNA sizes against the node-x margin and the search reserve
+import re
+import subprocess
+
 import pytest
 
-from beisize import kit, optimise, sizes
+from beisize import optimise, sizes
 from beisize.checks import nodex
-from benchrun import ROOT, fresh
+from benchrun import ROOT
 
 BUILD = ROOT / "build" / "tests" / "lna_design"
 SIZES = ROOT / optimise.SIZES
 CORNERS, RESERVED = optimise.search_corners()
+CARRIED = re.compile(r"^# every trial carried the parasitics of (\S+)$", re.M)
 
 
 @pytest.fixture(scope="module")
-def cell():
-    folder = fresh(BUILD / "netlist")
-    print(f"lna design: netlisting {SIZES.relative_to(ROOT)}")
-    return optimise.write_netlist(SIZES, folder, folder / "home")
+def parasitics():
+    """The extraction that the committed search carried, built as make builds it, or '' for none."""
+    found = CARRIED.search(SIZES.read_text())
+    if not found:
+        return ""
+    print(f"lna design: building {found.group(1)}, which the search carried")
+    done = subprocess.run(["make", found.group(1)], cwd=ROOT, capture_output=True, text=True, timeout=900)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    return found.group(1)
 
 
 def test_sizes_name_the_optimiser():
@@ -28,19 +37,18 @@ def test_sizes_name_the_optimiser():
 
 
 @pytest.mark.parametrize("corner", CORNERS, ids=[corner["name"] for corner in CORNERS])
-def test_node_x_holds_the_margin(cell, corner):
-    folder = BUILD / corner["name"]
-    header = kit.corner_header(corner, [ROOT / optimise.SPIRAL_LIB])
-    kit.run_ngspice_output(kit.bench_deck(ROOT / "benches" / "nodex.sp", cell, header), folder)
-    figures = nodex.figures(folder)
-    print(f"lna design: {corner['name']} least {figures['g_min_ms']:.3f} mS at {figures['g_min_ghz']:.2f} GHz, "
-          f"margin {nodex.MARGIN_MS:g} mS")
-    assert nodex.meets(figures)
+def test_node_x_holds_the_margin(parasitics, corner):
+    results = optimise.evaluate(sizes.read_lna(SIZES), BUILD / "nodex" / corner["name"], [corner],
+                                benches=("nodex",), parasitics=parasitics)
+    least = results[corner["name"]][optimise.NODEX_FIGURE]
+    print(f"lna design: {corner['name']} least {least:.3f} mS, margin {nodex.MARGIN_MS:g} mS")
+    assert least >= nodex.MARGIN_MS
 
 
-def test_locked_corners_hold_the_reserve():
+def test_locked_corners_hold_the_reserve(parasitics):
     reserved = [corner for corner in CORNERS if corner["name"] in RESERVED]
-    results = optimise.evaluate(sizes.read_lna(SIZES), BUILD / "reserve", reserved, benches=("sp", "noise"))
+    results = optimise.evaluate(sizes.read_lna(SIZES), BUILD / "reserve", reserved, benches=("sp", "noise"),
+                                parasitics=parasitics)
     short = optimise.shortfalls(results, optimise.read_rows(), RESERVED)
     for (row, corner), value in short.items():
         print(f"lna design: {row} at {corner}, shortfall against limit and reserve {value:.4f}")

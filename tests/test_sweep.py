@@ -24,7 +24,7 @@ def mim_ff(side):
     return 1.5 * side ** 2 + 0.04 * 4 * side
 
 
-def made_up(sizes_data, folder, chosen):
+def made_up(sizes_data, folder, chosen, parasitics=""):
     """Figures that follow C1 without a simulation, for the sweep's own runs."""
     c1 = sizes_data["C1"]["capacitance_ff"]
     figures = {"sp.s21_db": 14.0, "noise.nf_db": 3.0, "sp.s11_db": -12.0, "sp.rejection_db": c1 / 20,
@@ -135,7 +135,7 @@ def test_no_drawable_point_is_refused(data):
 @pytest.fixture
 def no_runs(monkeypatch):
     calls = []
-    monkeypatch.setattr(optimise, "evaluate", lambda *args: calls.append(args) or {})
+    monkeypatch.setattr(optimise, "evaluate", lambda *args, **kwargs: calls.append(args) or {})
     return calls
 
 
@@ -222,6 +222,21 @@ def test_table_has_a_row_per_point_and_corner(monkeypatch, capsys):
     assert "C1 fF" in printed and "g_min_ms" in printed
 
 
+def test_every_point_carries_the_parasitics_named(monkeypatch):
+    carried = []
+
+    def recording(sizes_data, folder, chosen, parasitics=""):
+        carried.append(parasitics)
+        return made_up(sizes_data, folder, chosen)
+
+    monkeypatch.setattr(optimise, "evaluate", recording)
+    status = sweep.main(["lna", "C1", "--sizes", str(SIZES), "--from", "0.9", "--to", "1.1", "--steps", "3",
+                         "--corners", "typical", "--work", str(BUILD / "carried"), "--parasitics", "x.spice"])
+    print(f"sweep: points carried {carried}")
+    assert status == 0
+    assert carried == ["x.spice"] * 3
+
+
 def test_skipped_point_is_printed_with_its_reason(monkeypatch, capsys):
     monkeypatch.setattr(optimise, "evaluate", made_up)
     work = BUILD / "skipped"
@@ -246,7 +261,7 @@ def test_skipped_point_is_printed_with_its_reason(monkeypatch, capsys):
     ("corner", "ss_bcs: no results"),
 ])
 def test_failed_point_is_printed_and_fails_the_sweep(monkeypatch, capsys, fault, message):
-    def failing(sizes_data, folder, chosen):
+    def failing(sizes_data, folder, chosen, parasitics=""):
         results = made_up(sizes_data, folder, chosen)
         if sizes_data["C1"]["width_um"] != 16.55:
             return results
@@ -302,7 +317,7 @@ def test_record_names_the_worst_corner_and_the_missed_rows(monkeypatch, capsys, 
     # rejection falls just under 15 dB at one corner and just over at the other
     bad, good = ("slow_hot", "ss_bcs") if order == "slow_hot worse" else ("ss_bcs", "slow_hot")
 
-    def figures(sizes_data, folder, chosen):
+    def figures(sizes_data, folder, chosen, parasitics=""):
         results = made_up(sizes_data, folder, chosen)
         results[bad]["sp.rejection_db"] = 14.999
         results[good]["sp.rejection_db"] = 15.001
@@ -343,7 +358,7 @@ def test_record_of_met_rows_says_none(monkeypatch, capsys):
 
 
 def test_no_record_after_a_failed_point(monkeypatch, capsys):
-    def failing(sizes_data, folder, chosen):
+    def failing(sizes_data, folder, chosen, parasitics=""):
         if sizes_data["C1"]["width_um"] == 16.55:
             raise optimise.EvaluationError("slow_hot sp: ngspice exited 1")
         return made_up(sizes_data, folder, chosen)

@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from beisize import geometry, sizes
-from beisize.layout import coupling, layers, mim, mos, pad, ring, rppd, spiral, tap
+from beisize.layout import coupling, layers, mim, mos, pad, ring, rppd, spiral
 from beisize.layout.layers import DBU, box_um, to_dbu, topvia2
 from beisize.layout.pins import label
 from beisize.layout.stack import draw_stack
@@ -83,17 +83,10 @@ class Drawing:
     layout: db.Layout
     top: db.Cell
     record: dict
-    pins: list = field(default_factory=list)
     layer: dict = field(default_factory=dict)
 
     def shape(self, name, shape):
         self.top.shapes(self.layer[name]).insert(shape)
-
-    def place(self, cell, dx, dy, rotation=0):
-        trans = db.Trans(rotation, False, um(dx) if isinstance(dx, float) else dx,
-                         um(dy) if isinstance(dy, float) else dy)
-        self.top.insert(db.CellInstArray(cell.cell_index(), trans))
-        return trans
 
     def stack(self, box, lower, upper, skip=()):
         draw_stack(self.top, self.layout, box, lower, upper, skip=skip)
@@ -214,8 +207,13 @@ def mos_device(drawing, name, data, x, y, source_to_ring=False):
         drawing.stack(source_landing, "Metal2", "TopMetal2")
 
     # drain: Metal2 out to the right across the ring
-    drain_landing = db.Box(outer.right + um(LANDING_GAP), drain.top - land, outer.right + um(LANDING_GAP) + land,
-                           drain.top)
+    # keep the side landings a track space clear of the source landing's vertical on a narrow device
+    right = outer.right + um(LANDING_GAP)
+    left = outer.left - um(LANDING_GAP)
+    if source_landing is not None:
+        right = max(right, source_landing.right + um(TRACK_SPACE))
+        left = min(left, source_landing.left - um(TRACK_SPACE))
+    drain_landing = db.Box(right, drain.top - land, right + land, drain.top)
     drawing.shape("Metal2.drawing", db.Box(drain.right - um(1.0), drain.bottom, drain_landing.left + um(1.0),
                                            drain.top))
     drawing.stack(drain_landing, "Metal2", "TopMetal2")
@@ -225,8 +223,7 @@ def mos_device(drawing, name, data, x, y, source_to_ring=False):
     for cut in layers.via_array(via_box, um(layers.rule("V1_a")), um(layers.rule("V1_b1")),
                                 um(layers.rule("V1_c1"))):
         drawing.shape("Via1.drawing", cut)
-    gate_landing = db.Box(outer.left - um(LANDING_GAP) - land, via_box.center().y - land // 2, outer.left - um(LANDING_GAP),
-                          via_box.center().y + land // 2)
+    gate_landing = db.Box(left - land, via_box.center().y - land // 2, left, via_box.center().y + land // 2)
     drawing.shape("Metal2.drawing", db.Box(gate_landing.right - um(1.0), via_box.bottom, via_box.right,
                                            via_box.top))
     drawing.stack(gate_landing, "Metal2", "TopMetal2")
@@ -281,12 +278,6 @@ def rppd_device(drawing, name, data, x, y):
 
 
 # pads
-
-def copy_rotated(drawing, cell, trans):
-    """Copy a pad cell's shapes flat under trans and return trans."""
-    drawing.flat(cell, trans)
-    return trans
-
 
 def gsg_column(drawing, name, trans):
     """Ground, signal and ground pads as a column, from the GSG group drawn in a row and turned.
@@ -662,7 +653,8 @@ def build(data, coils):
     left_edge = um(EDGE)
     left_trans = db.Trans(1, False, left_edge + um(PAD_SIDE), rfin.center().y - um(PAD_PITCH + PAD_SIDE / 2))
     signal_in, grounds_in, tie_in = gsg_column(drawing, "gsg_in", left_trans)
-    right_x = rfout.right + um(PAD_TO_SPIRAL)
+    last = traces[SPIRALS[-1]]
+    right_x = max(rfout.right, (last[0] * last[1].marker).right) + um(PAD_TO_SPIRAL)
     right_trans = db.Trans(3, False, right_x, rfout.center().y + um(PAD_PITCH + PAD_SIDE / 2))
     signal_out, grounds_out, tie_out = gsg_column(drawing, "gsg_out", right_trans)
     run_in = db.Box(signal_in.right, rfin.center().y - um(TRACK_WIDTH) // 2, rfin.left + um(2.0),

@@ -64,7 +64,7 @@ The Python packages (numpy, scipy, optuna, scikit-rf, spicelib, jinja2, pytest, 
 | LNA sizes | `make optimise` (`beisize optimise lna`), outside CI | design/lna_sizes.toml and xschem/lna.sch |
 | one element swept | `beisize sweep lna ELEMENT --from F --to F --steps N --corners A,B`, outside CI | printed table and build/sweep/sweep.csv |
 | W2 sweep for the faults | `make sweep-w2`, outside CI and after every search | doc/sweep_w2.rst and build/sweep_w2/sweep.csv |
-| LNA schematic rendered anew | `make lna-rendered`, the build of every LNA fault | xschem/lna.sch and build/lna/lna.spice |
+| LNA rendered anew | `make lna-rendered`, the build of every LNA size fault | xschem/lna.sch, build/lna/lna.spice, the layout and its extraction |
 | optimiser benchmark | `make bench-optimiser`, outside CI | printed trials to the first candidate and best margin of each sampler |
 | LNA schematic | `beisize netlist lna` | xschem/lna.sch |
 | LNA netlist, layout and extraction | `make lna` (xschem, `beisize layout lna`, `beisize extract lna`) | build/lna/lna.spice, build/lna/lna.gds, build/lna/lna.spirals.json, build/lna/lna_extracted.spice and build/lna/lna_extracted_inductive.spice |
