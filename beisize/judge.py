@@ -17,12 +17,20 @@ def rows():
     return optimise.read_rows() + [dict(NODEX_ROW)]
 
 
-def verdicts(results, rows_judged):
-    """Each row's worst figure over the corners, as (row, value, corner, met), the first corner on a tie."""
-    margins = optimise.row_margins(results, rows_judged)
+def verdicts(results, rows_judged, lost=None):
+    """Each row's worst figure over the corners, as (row, value, corner, met), the first corner on a tie.
+
+    A row whose figure a run could not give, as lost names it, is missed at that corner with no value,
+    as signoff fails a row that finds no value.
+    """
+    lost = lost or {}
     found = []
     for row in rows_judged:
-        margin, corner = margins[row["name"]]
+        gone = [corner for corner in results if row["figure"] in lost.get(corner, {})]
+        if gone:
+            found.append((row, None, gone[0], False))
+            continue
+        margin, corner = optimise.row_margins(results, [row])[row["name"]]
         found.append((row, optimise.figure_of(results, corner, row), corner, margin >= 0))
     return found
 
@@ -56,17 +64,24 @@ def main(argv=None):
         data = sizes.read_lna(args.sizes)
         corner_list, _ = optimise.search_corners()
         print(f"judge: {args.sizes} over {args.parasitics} at {', '.join(c['name'] for c in corner_list)}")
-        results = optimise.evaluate(data, Path(args.work), corner_list, parasitics=args.parasitics)
-        found = verdicts(results, rows())
+        lost = {}
+        results = optimise.evaluate(data, Path(args.work), corner_list, parasitics=args.parasitics, lost=lost)
+        found = verdicts(results, rows(), lost)
     except (optimise.EvaluationError, ValueError, FileNotFoundError) as error:
         print(f"judge: ERROR {error}", file=sys.stderr)
         return 2
 
     # print each row's worst corner
     for row, value, corner, met in found:
-        print(f"judge: {row['name']:13s} {value:10.4f} at {corner:11s} ({limit_text(row)}) {'met' if met else 'MISSED'}")
+        shown = f"{value:10.4f}" if value is not None else "  no value"
+        print(f"judge: {row['name']:13s} {shown} at {corner:11s} ({limit_text(row)}) {'met' if met else 'MISSED'}")
+    for corner, figures in lost.items():
+        for figure, reason in figures.items():
+            print(f"judge: {corner} {figure}: {reason}")
     missed = [row["name"] for row, _, _, met in found if not met]
-    print(f"judge: {'FAIL, missed ' + ', '.join(missed) if missed else 'PASS'}")
+    for name in missed:
+        print(f"judge: missed {name}")
+    print(f"judge: {'FAIL' if missed else 'PASS'}")
     return 1 if missed else 0
 
 

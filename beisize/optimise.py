@@ -402,21 +402,28 @@ def write_netlist(sizes_path, folder, home):
     return text
 
 
-def bench_figures(bench, folder):
-    """Figures of one bench run, as its post script or its own prints give them."""
+def bench_figures(bench, folder, lost=None):
+    """Figures of one bench run, as its post script or its own prints give them.
+
+    A figure that the run can't give goes into lost, {name: reason}, when a dict is given.
+    """
     module = importlib.import_module(BENCH_MODULES[bench])
     results, failures = module.bench_figures(folder)
 
     # A figure that a run can't give fails its row in signoff, so the trial fails too.
-    if failures:
+    if failures and lost is None:
         raise EvaluationError(f"{bench}: " + "; ".join(failures.values()))
+    for name, reason in (failures or {}).items():
+        lost[f"{bench}.{name}"] = reason
     return results
 
 
-def evaluate(sizes_data, folder, corners, benches=BENCHES, parasitics=""):
+def evaluate(sizes_data, folder, corners, benches=BENCHES, parasitics="", lost=None):
     """Figures of the benches at every corner, named as the limits name them (sp.s21_db).
 
-    With parasitics, the trial is the last extraction with the trial's sizes put in.
+    With parasitics, the trial is the last extraction with the trial's sizes put in. With lost,
+    a dict, a figure that a run can't give is named there by corner, {corner: {figure: reason}},
+    and left out of the figures, in place of failing the whole evaluation.
     """
     folder = Path(folder)
     if folder.exists():
@@ -441,7 +448,7 @@ def evaluate(sizes_data, folder, corners, benches=BENCHES, parasitics=""):
             deck = kit.bench_deck(ROOT / "benches" / f"{bench}.sp", cell, header)
             try:
                 kit.run_ngspice_output(deck, run)
-                found = bench_figures(bench, run)
+                found = bench_figures(bench, run, None if lost is None else lost.setdefault(corner["name"], {}))
             except (kit.SimulationError, ValueError) as error:
                 raise EvaluationError(f"{corner['name']} {bench}: {error}") from error
             figures.update({f"{bench}.{name}": value for name, value in found.items()})

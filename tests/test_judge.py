@@ -38,7 +38,7 @@ def test_a_row_just_past_its_limit_fails(monkeypatch, capsys, row, inside, outsi
     assert run(monkeypatch, {"typical": figures(**{row: outside}), "slow_hot": figures()}) == 1
     out = capsys.readouterr().out
     print(out)
-    assert f"FAIL, missed {row}" in out
+    assert f"judge: missed {row}\n" in out and "judge: FAIL" in out
 
 
 @pytest.mark.parametrize("order", [("typical", "slow_hot"), ("slow_hot", "typical")])
@@ -48,6 +48,21 @@ def test_the_worst_corner_is_named_in_either_order(order):
     (found,) = judge.verdicts(results, [row])
     print(f"judge: worst {found[1]} at {found[2]}")
     assert found[1] == 12.5 and found[2] == order[1] and found[3]
+
+
+def test_a_figure_that_a_run_cannot_give_misses_its_row(monkeypatch, capsys):
+    found = figures()
+    del found["sp.rejection_db"]
+
+    def losing(*args, lost=None, **kwargs):
+        lost.setdefault("slow_hot", {})["sp.rejection_db"] = "the least S21 lies at the edge"
+        return {"typical": figures(), "slow_hot": found}
+
+    monkeypatch.setattr(optimise, "evaluate", losing)
+    assert judge.main(["lna", "--parasitics", str(NETLIST), "--work", "build/tests/judge"]) == 1
+    out = capsys.readouterr().out
+    print(out)
+    assert "judge: missed rejection_db\n" in out and "lies at the edge" in out
 
 
 def test_a_missing_figure_is_an_error(monkeypatch):
