@@ -62,8 +62,9 @@ primitives:
 	$(PYTHON) -m beisize layout primitives --out $(PRIMITIVES)
 
 # pictures of the primitives for doc/layout.rst
-pictures: primitives
+pictures: primitives $(LNA)/lna.gds
 	$(PYTHON) -m beisize.layout.pictures $(foreach cell,m1 m2 mb c1 cbs rb2 rref pad gsg,$(PRIMITIVES)/$(cell).gds) --out doc/layout
+	$(PYTHON) -m beisize.layout.pictures $(LNA)/lna.gds --out doc/layout --width 1280 --height 420
 
 # LNA cell views: schematic netlist, layout with its record, and the own extraction
 lna: models/spiral.lib $(LNA)/lna.spice $(LNA)/lna.gds $(LNA)/lna_extracted.spice
@@ -134,11 +135,11 @@ endef
 $(eval $(call layout_of,build/optimise_layout,$(STAGE2)))
 $(eval $(call layout_of,build/optimise_layout3,$(STAGE3)))
 
-# M2 from half to four times its fingers at the three locked corners, over the parasitics that
-# signoff judges, rerun after every search
+# M2 from half to four times its fingers at the three locked corners, over the parasitics with the
+# feeds' inductance that beisize judge holds, rerun after every search
 sweep-w2: models/spiral.lib $(LNA)/lna_extracted.spice
 	$(PYTHON) -m beisize sweep lna M2 --from 0.5 --to 4 --steps 57 --work build/sweep_w2 \
-		--parasitics $(LNA)/lna_extracted.spice --record doc/sweep_w2.rst
+		--parasitics $(LNA)/lna_extracted_inductive.spice --record doc/sweep_w2.rst
 
 bench-optimiser: models/spiral.lib $(TABLE_FILES)
 	mkdir -p $(BENCH)

@@ -504,6 +504,13 @@ def cbs_array(drawing, data, x, y):
     return {"top": trans * record.ports["t"], "tie": trans * record.tie}
 
 
+def cbs_width(data):
+    """Width in um of the Cbs row of plates."""
+    scratch = new_drawing()
+    cbs_array(scratch, data, 0.0, 0.0)
+    return scratch.top.bbox().width() * DBU
+
+
 def device_height(name, data):
     """Height in dbu of a device's drawing above its origin."""
     scratch = new_drawing()
@@ -529,7 +536,7 @@ def device_places(data, lead):
         "Mb": middle("Lg.lb") + 100.0,
         "Rb1": middle("Lg.lb") + 160.0,
         "M1": middle("Ls.la") - 13.34,
-        "Cbs": middle("L2.la") - 230.0,
+        "Cbs": middle("L2.lb") - cbs_width(data) / 2,
         "C2": under_bottom("C2", "L1.la"),
         "M2": middle("L1.lb") + LANDING / 2 + 6.0 + 3.345,
         "Rb2": middle("L1.lb") + 70.0,
@@ -590,10 +597,15 @@ def draw_block(data, coils, device_top=None):
         for key, box in found.items():
             net = nets[key]
             if name == "Cbs" and key == "top":
-                middle = lead["L2.lb"].center().x
-                box = db.Box(middle - um(TRACK_WIDTH) // 2, box.top, middle + um(TRACK_WIDTH) // 2, box.top)
+                # rise from the bus under L2's LB lead, or from the bus's end nearest to it
+                half = um(TRACK_WIDTH) // 2
+                middle = min(max(lead["L2.lb"].center().x, box.left + half), box.right - half)
+                box = db.Box(middle - half, box.top, middle + half, box.top)
             elif key == "tie" or net in ("rfin", "rfout") or (name == "Mb" and key == "s"):
                 continue
+            elif box.width() > um(TRACK_WIDTH) and key == "top":
+                # Run a top plate up from its left side, away from the bottom plate's landing on the right.
+                box = db.Box(box.left, box.top, box.left + um(TRACK_WIDTH), box.top)
             elif box.width() > um(TRACK_WIDTH):
                 middle = box.center().x
                 box = db.Box(middle - um(TRACK_WIDTH) // 2, box.top, middle + um(TRACK_WIDTH) // 2, box.top)

@@ -33,10 +33,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m beisize.layout.pictures")
     parser.add_argument("gds", nargs="+")
     parser.add_argument("--out", default="doc/layout")
+    parser.add_argument("--width", type=int, default=WIDTH, help="picture width in pixels")
+    parser.add_argument("--height", type=int, default=HEIGHT, help="picture height in pixels")
     args = parser.parse_args(argv)
     for gds in args.gds:
         try:
-            png = picture(gds, Path(args.out) / (Path(gds).stem + ".png"))
+            png = picture(gds, Path(args.out) / (Path(gds).stem + ".png"), args.width, args.height)
         except (FileNotFoundError, RuntimeError) as error:
             print(f"pictures: {error}", file=sys.stderr)
             return 1
