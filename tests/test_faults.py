@@ -26,7 +26,7 @@ FAULTS = faults()
 def test_lna_faults_are_listed():
     names = {fault["name"] for config, fault in FAULTS if config == "signoff/lna.toml"}
     print(f"faults: signoff/lna.toml plants {', '.join(sorted(names))}")
-    assert names == {"m2_half_width", "m2_half_width_match", "c1_low", "m2_oversized", "ls_short_both",
+    assert names == {"m2_half_width", "m2_half_width_noise", "c1_low", "m2_oversized", "ls_short_both",
                      "ls_short_layout"}
 
 

@@ -52,12 +52,16 @@ def cubic():
     return BUILD / "cubic", status, figures, output, errors
 
 
+# the sizes of the schematic search, a fixed LNA for the bench's own test
+REFERENCE_SIZES = ROOT / "design" / "search" / "stage2.toml"
+
+
 @pytest.fixture(scope="module")
 def lna():
     corner = next(corner for corner in optimise.search_corners()[0] if corner["name"] == "typical")
     folder = fresh(BUILD / "lna")
-    print(f"ip3 bench: netlisting {optimise.SIZES}")
-    cell = optimise.write_netlist(ROOT / optimise.SIZES, folder, folder / "home")
+    print(f"ip3 bench: netlisting {REFERENCE_SIZES.relative_to(ROOT)}")
+    cell = optimise.write_netlist(REFERENCE_SIZES, folder, folder / "home")
     run = BUILD / "lna_typical"
     print(f"ip3 bench: LNA at typical in {run.relative_to(ROOT)}")
     header = kit.corner_header(corner, [ROOT / optimise.SPIRAL_LIB])

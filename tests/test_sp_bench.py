@@ -18,6 +18,9 @@ GHZ = 1e9
 
 # printed figures of the committed LNA at typical, before K came from scikit-rf
 REFERENCE = CASES / "sp_lna_typical.txt"
+
+# the sizes of the schematic search, which the reference was printed from
+REFERENCE_SIZES = ROOT / "design" / "search" / "stage2.toml"
 FIGURES = ("s21_db", "s11_db", "s22_db", "rejection_db", "idd_ma", "k_min", "mu_min", "notch_ghz")
 REFERENCE_TOLERANCE = 1e-6
 
@@ -375,14 +378,14 @@ def test_touchstone_in_the_way_fails(notch_run):
     assert not figures
 
 
-# committed LNA at typical
+# LNA of the schematic search at typical
 
 @pytest.fixture(scope="module")
 def lna_typical():
-    """The sp bench and its post script on the committed sizes at the typical corner."""
+    """The sp bench and its post script on the schematic search's sizes at the typical corner."""
     folder = fresh(BUILD / "lna")
-    print(f"sp bench: netlisting {optimise.SIZES}")
-    cell = optimise.write_netlist(ROOT / optimise.SIZES, folder, folder / "home")
+    print(f"sp bench: netlisting {REFERENCE_SIZES.relative_to(ROOT)}")
+    cell = optimise.write_netlist(REFERENCE_SIZES, folder, folder / "home")
     [typical] = [corner for corner in corners.read_corners(corners.MAIN) if corner["name"] == "typical"]
     header = kit.corner_header(typical, [ROOT / optimise.SPIRAL_LIB])
     run = folder / "typical"

@@ -519,6 +519,13 @@ def device_height(name, data):
 
 
 # devices in the row below the channel, each placed from its landing under or near a lead
+def landings_at_origin(name, data):
+    """Left and right edges in um of each landing of a device drawn at the origin."""
+    scratch = new_drawing()
+    found = draw_device(scratch, name, data, 0.0, 0.0)
+    return {key: (box.left * DBU, box.right * DBU) for key, box in found.items()}
+
+
 def device_places(data, lead):
     """Origin x in um of each device, from the lead positions."""
     def middle(terminal):
@@ -530,16 +537,31 @@ def device_places(data, lead):
         width = float(data[name]["width_um"])
         return middle(terminal) + LANDING / 2 - reach - width
 
+    def centre(edges):
+        return (edges[0] + edges[1]) / 2
+
+    # M1's source under Ls's LA lead
+    m1 = landings_at_origin("M1", data)
+    m1_x = middle("Ls.la") - centre(m1["s"])
+
+    # M2's gate under L1's LB lead, its source landing a track space clear of that lead
+    m2 = landings_at_origin("M2", data)
+    m2_x = max(middle("L1.lb") - centre(m2["g"]), lead["L1.lb"].right * DBU + TRACK_SPACE - m2["s"][0])
+
+    # Rb2 beside M2's drain landing
+    rb2 = landings_at_origin("Rb2", data)
+    rb2_x = m2_x + m2["d"][1] + TRACK_SPACE + DEVICE_GAP - rb2["a"][0]
+
     return {
         "Cin": under_bottom("Cin", "Lg.la"),
         "Rref": middle("Lg.lb") + 40.0,
         "Mb": middle("Lg.lb") + 100.0,
         "Rb1": middle("Lg.lb") + 160.0,
-        "M1": middle("Ls.la") - 13.34,
+        "M1": m1_x,
         "Cbs": middle("L2.lb") - cbs_width(data) / 2,
         "C2": under_bottom("C2", "L1.la"),
-        "M2": middle("L1.lb") + LANDING / 2 + 6.0 + 3.345,
-        "Rb2": middle("L1.lb") + 70.0,
+        "M2": m2_x,
+        "Rb2": rb2_x,
         "Cout": middle("L3.lb") - float(data["Cout"]["width_um"]) / 2,
     }
 
