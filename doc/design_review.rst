@@ -31,7 +31,7 @@ The design review of the LNA plan worked cases through it before any design work
      - Magic does not extract IHP inductors and merges the nets on either side of each spiral; the kit's KLayout deck drops the metal inside the marker from connectivity
      - high
      - LVS of a cell with spirals on the kit's KLayout deck, and the simulated netlist is the own extraction, held to the schematic and to half of Magic's capacitance
-     - The trap cell through `signoff run signoff/trap.toml` in CI, and the record of what the deck and Magic extract in the spiral page (doc/spirals.rst)
+     - The trap cell and the whole LNA through `signoff run signoff/trap.toml` and `signoff run signoff/lna.toml` in CI, both on the kit's KLayout deck and their own extraction, and the record of what the deck and Magic extract in the spiral page (doc/spirals.rst). The LNA's extraction is described on the extraction page (doc/extraction.rst), and tests/test_lna_extraction.py holds it to the schematic's devices and sizes
    * - 5
      - The deck counts turns as separate TopMetal2 pieces, so a one-strip 3-turn L1 reads nr_r = 1, and a model fed from the deck gives 0.52 nH for 3.13 nH
      - high
@@ -41,12 +41,12 @@ The design review of the LNA plan worked cases through it before any design work
      - At a fixed current gm2/Cgs2 falls as W2 grows, so a half-width M2 gives more negative conductance and an oversized M2 may never reach K below 1
      - high
      - A sweep of W2 from 0.5 to 4 times at the three corners decides the row each fault fails, and a fault that fails none is a listed miss
-     - The W2 sweep (`make sweep-w2`, recorded on the M2 sweep page) at the three corners, and the faults m2_half_width (rejection_db), m2_half_width_match (s11_db) and m2_oversized (k_min at 19 fingers) in `signoff run signoff/lna.toml` in CI, all caught. The sweep shows that the conductance at x rises as W2 falls, and that K falls below 1 from 19 fingers (the faults page)
+     - The W2 sweep (`make sweep-w2`, recorded on the M2 sweep page) at the three corners over the inductive extraction, and the faults m2_half_width (rejection_db) and m2_half_width_noise (nf_db), both held by `beisize judge`, and m2_oversized (k_min) in `signoff run signoff/lna.toml` in CI. The sweep shows that the conductance at x rises as W2 falls, and that K stays at 1.44 or more up to four times the committed width, so m2_oversized fails no row and is listed as lna:faults:m2_oversized (the faults page)
    * - 7
      - A short of Ls drawn inside the marker is invisible to the deck, and one drawn outside is refused by LVS before any bench runs
      - high
      - The layout short is a fault that must fail lvs, and a second fault shorts Ls in both views and must fail s11_db
-     - The fault ls_short_both, s1 joined to vss in the rendered schematic, is caught by s11_db in `signoff run signoff/lna.toml` (-0.27 dB at slow_hot). Its layout half and ls_short_layout, which must fail lvs, wait for the LNA layout (beisize:fault:ls_short)
+     - The fault ls_short_layout, a TopMetal2 strip from the s1 lead of Ls to its vss lead drawn below the corridors by the layout generator, must fail lvs, and ls_short_both, s1 joined to vss in beisize/netlist.py, which the schematic and the layout generator both read, must fail s11_db on the extracted netlist, both in `signoff run signoff/lna.toml` (the faults page)
    * - 8
      - K and mu at the ports can't see the loop at node x, and a start-up bench with a slow ramp misses a slowly growing oscillation
      - high
@@ -126,7 +126,7 @@ The later review of the move from the one-strip spiral with an underpass to the 
 Later review: crossings, the search over them, and the layout
 -------------------------------------------------------------
 
-The later review of the crossings, the search over them with a reserve, and the planned layout found five faults. X1, X2 and X4 are built. For X3 the feed-line formulas and their two-lead test are built, and the LNA's own extraction, which will use them, waits for the LNA layout (beisize:layout:lna in signoff/pending). X5 is built in the shield and guard-ring check.
+The later review of the crossings, the search over them with a reserve, and the planned layout found five faults, and each is built. signoff refuses an inductor in an extracted netlist, so the feed inductance of X3 reaches the search and `beisize judge` but not the netlist that signoff judges (the extraction page, beisize:miss:feed_inductance in signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -150,15 +150,15 @@ The later review of the crossings, the search over them with a reserve, and the 
    * - X3
      - Feed-line inductance counted as self-inductance only: two 100 um TopMetal2 leads, 10 um wide with a 3 um gap, are 65.2 pH each and 38.2 pH mutual, so their loop is 54.1 pH, while a self-only sum gives 130.5 pH and moves the extracted notch from 7.199 to 6.978 GHz
      - medium
-     - beisize/feedline.py gives the partial self-inductance of a rectangular bar and the partial mutual of parallel segments at the geometric mean distance of their sections (Grover). The LNA's own extraction will add both for its feed segments, with C1 drawn at L1's leads
-     - tests/test_feedline.py: test_two_leads_match_the_review_figures holds 65.25, 38.07 and 54.35 pH within 3 % and fails the self-only sum on the same test, test_hand_calculation, and test_collinear_segments_add_up_to_the_whole_line in both orders. The extraction test on the two-lead case waits for the LNA layout
+     - beisize/feedline.py gives the partial self-inductance of a rectangular bar and the partial mutual of parallel segments at the geometric mean distance of their sections (Grover). The LNA's own extraction adds both for every feed segment that the layout record lists, as series L and K between feeds, with C1 drawn at L1's leads
+     - tests/test_feedline.py: test_two_leads_match_the_review_figures holds 65.25, 38.07 and 54.35 pH within 3 % and fails the self-only sum on the same test, test_hand_calculation, and test_collinear_segments_add_up_to_the_whole_line in both orders. tests/test_extract_parasitics.py holds the extraction's feeds to the two-lead case, and a self-only patch of the extraction fails it
    * - X4
      - design/lna_sizes.toml is rewritten by every search and signoff applies a fault with patch --forward, so a patch to its M2 or Ls lines is refused after the next search, and half of an odd finger count can't be drawn
      - medium
-     - Every LNA fault is a patch to beisize/netlist.py, the code that renders the sizes, applied before `make lna-rendered`. The M2 patches name their finger count, and `make optimise` ends with the W2 sweep, whose record shows when a count must change
-     - The five [[fault]] entries of signoff/lna.toml, each caught in `signoff run signoff/lna.toml` in CI, and the W2 sweep record (`make sweep-w2`, the M2 sweep page, at b14ee11)
+     - Every LNA size fault is a patch to beisize/sizes.py, the code that reads the sizes for both the schematic and the layout, applied before `make lna-rendered`, which renders, draws and extracts the LNA anew. The M2 patches name their finger count, and `make optimise` ends with the W2 sweep, whose record shows when a count must change
+     - The six [[fault]] entries of signoff/lna.toml in `signoff run signoff/lna.toml` in CI (the faults page), and the W2 sweep record (`make sweep-w2`, the M2 sweep page)
    * - X5
      - The keep-out check refuses every connected spiral, because the feed from Ls to the source of M1 runs 20 um inside a 30 um keep-out, and exempting the spiral's own nets would let a vss strap run beside Ls
      - medium
      - `beisize check-shield` exempts only the spiral's own metal and the two lead corridors, strips of the lead's width from LA and LB to the keep-out edge, and fails all other metal in the keep-out, the spiral's own nets included
-     - tests/test_shield.py: test_good_spiral_passes (feeds through both corridors), test_vss_strip_in_keep_out (a vss strip 25 and 29.99 um from the winding fails, 30.0 um passes) and test_own_net_outside_corridor_fails. The trap fails the check (listed miss beisize:miss:trap_keepout)
+     - tests/test_shield.py: test_good_spiral_passes (feeds through both corridors), test_vss_strip_in_keep_out (a vss strip 25 and 29.99 um from the winding fails, 30.0 um passes) and test_own_net_outside_corridor_fails. The whole LNA passes it in CI (`make check-lna-layout`), with C1 and C3 just outside the keep-outs of L1 and L3, and fails it with one pad shield taken away (tests/test_lna_layout.py). The trap cell still fails the check (listed miss beisize:miss:trap_keepout)

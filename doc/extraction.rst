@@ -91,4 +91,4 @@ What sign-off accepts
 
 signoff 1.6c was run on copies of the trap and the LNA with the extracted netlist changed. It accepted series resistors with nodes of their own, extra parameters on an inductor2 instance and capacitors between nets. It refused every inductor and coupling element with "Lf1 is no kit device, resistor or capacitor", also when it was wrapped in a subcircuit of the netlist's own, and an extra inductor2. The whole LNA with the feed inductors turned into resistors passed its comparison with Magic's capacitance.
 
-The netlist that signoff judges therefore runs each feed's resistor straight to the far end of its inductor, and leaves the inductors and their couplings out. This is optimistic. On the layout of the sizes committed before the search with parasitics, the sp bench at typical gave 12.06 dB of S21 and -12.65 dB of S11 without the feed inductance and 10.22 dB and -7.33 dB with it (`beisize optimise`'s evaluate on both netlists, build/probe_par). The search therefore carries the inductive netlist, and the gap stays listed in signoff/pending as beisize:miss:feed_inductance.
+The netlist that signoff judges therefore runs each feed's resistor straight to the far end of its inductor, and leaves the inductors and their couplings out. That is not the circuit that is drawn. On the layout of the sizes that the schematic search gave (design/search/stage2.toml), the sp bench at typical read 16.20 dB of S21 and -15.51 dB of S11 on the schematic, 12.06 dB and -12.65 dB on the judged netlist and 10.22 dB and -7.33 dB with the feeds' inductance (`beisize optimise`'s evaluate on the three netlists). The sizes are therefore searched over the inductive netlist, and once they carry the feeds' inductance, the judged netlist is detuned the other way. `beisize judge lna --parasitics build/lna/lna_extracted_inductive.spice` (`make check-feeds`, in CI) runs the sp, noise and node-x benches on the inductive netlist at every corner of both configurations and holds each binding row to its limits. It stands in for the rows that signoff can't judge, which stay in signoff/pending as 'tool:' rows.

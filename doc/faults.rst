@@ -1,11 +1,13 @@
 Planted faults
 ==============
 
-The LNA's faults are planted by signoff in a copy of the project. Each is a patch in tests/faults/ to beisize/netlist.py, the code that renders design/lna_sizes.toml into xschem/lna.sch, and never to the sizes file itself, because every search rewrites that file and the patch would no longer apply. The fault's build, `make lna-rendered`, renders the schematic anew from the sizes and netlists it, and signoff then simulates the one row that the fault must fail at the three corners of signoff/lna.toml. A fault is caught when that row's schematic item goes from pass to fail. The crossings configuration holds no faults.
+The LNA's faults are planted by signoff in a copy of the project. The size faults are patches in tests/faults/ to beisize/sizes.py, the code that reads design/lna_sizes.toml for both the schematic and the layout generator, and never to the sizes file itself, because every search rewrites that file and the patch would no longer apply. The fault's build, `make lna-rendered`, renders the schematic anew, netlists it, draws the layout and extracts it, so the fault is in every view. The layout short is a patch to the layout generator, and ls_short_both is a patch to beisize/netlist.py's pin table, which the schematic and the layout generator both read. The crossings configuration holds no faults.
+
+signoff judges the extraction without the feeds' inductance, and the sizes are searched over the extraction with it, so signoff's s21_db and rejection_db are open as 'tool:' rows (the extraction page). A fault aimed at a row that signoff can't judge is therefore given as a command, `make check-feeds`, which runs `beisize judge` on the inductive extraction of the faulted copy, and it is caught when that command fails and prints the missed row. The others are caught by signoff's own items.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 22 30 12 18
+   :widths: 18 20 30 14 18
 
    * - Fault
      - Patch
@@ -14,134 +16,139 @@ The LNA's faults are planted by signoff in a copy of the project. Each is a patc
      - Caught with
    * - m2_half_width
      - m2_half_width.patch
-     - M2 drawn with 8 fingers, half of the committed 16
-     - rejection_db
-     - 11.70 dB at slow_hot
-   * - m2_half_width_match
+     - M2 read with 5 fingers, half of the committed 10
+     - rejection_db, by beisize judge
+     - rejection_db 14.32 dB at fast_cold, beside S21 and NF
+   * - m2_half_width_noise
      - m2_half_width.patch
      - the same patch
-     - s11_db
-     - -6.89 dB at fast_cold
+     - nf_db, by beisize judge
+     - nf_db 4.55 dB at slow_hot
    * - c1_low
      - lna_c1_low.patch
-     - C1 drawn at 80 % of its capacitance, on the MIM grid (14.55 um square for 16.25 um, 80.2 %)
-     - rejection_db
-     - 8.47 dB at fast_cold
+     - C1 read at 80 % of its capacitance, on the MIM grid
+     - rejection_db, by beisize judge
+     - rejection_db 4.92 dB at tt_bcs, beside S21
    * - m2_oversized
      - m2_oversized.patch
-     - M2 drawn with 19 fingers, the first count at which the W2 sweep shows K below 1
+     - M2 read with 40 fingers, where the W2 sweep shows the least K
      - k_min
-     - 0.9969 at fast_cold
+     - not caught, listed as lna:faults:m2_oversized
    * - ls_short_both
      - ls_short_both.patch
-     - s1 joined to vss, which shorts Ls and puts the source of M1 on vss
+     - s1 joined to vss in both views, which shorts Ls and puts the source of M1 on vss
      - s11_db
-     - -0.27 dB at slow_hot
+     - s11_db -4.83 dB at slow_hot
+   * - ls_short_layout
+     - ls_short_layout.patch
+     - a TopMetal2 strip from Ls's s1 lead to its vss lead, drawn below the corridors and outside the IND marker
+     - lvs
+     - lvs: the source of M1 on vss and Ls missing from the layout
 
-The last column is the worst figure of each fault's row in `signoff run signoff/lna.toml` of the clean-clone CI run at commit d835c8b, which caught all five. The earlier `signoff run signoff/lna.toml --only faults` on the tree of b14ee11 gave the same figures. The layout half of ls_short_both, and ls_short_layout, which must fail lvs, wait for the LNA layout and stay in signoff/pending.
+The last column comes from `signoff run signoff/lna.toml` on the sizes, patches and layout generator of commit f22632a. beisize judge runs all nine corners of both configurations, so its figures may come from a crossing. A fault that fails no row stays in as a listed miss in signoff/pending, with the sweep as its record.
 
 W2 sweep
 --------
 
-The faults on M2 are aimed by a sweep of M2 from 0.5 to 4 times its fingers at the three locked corners, every other size kept. You rerun it with
+The faults on M2 are aimed by a sweep of M2 from 0.5 to 4 times its fingers at the three locked corners, every other size kept, over the parasitics of the inductive extraction, which `beisize judge` holds. You rerun it with
 
 .. code-block:: sh
 
    make sweep-w2
 
-which runs ``beisize sweep lna M2 --from 0.5 --to 4 --steps 57 --work build/sweep_w2 --record doc/sweep_w2.rst``. With 16 fingers this is every count from 8 to 64. The record page (M2 sweep) holds the worst figure of every binding row and the least node-x conductance at each count. `make optimise` runs the sweep again after the search, and when the committed finger count or the first count with K below 1 moves, you change the counts named in m2_half_width.patch and m2_oversized.patch to match.
+which runs ``beisize sweep lna M2 --from 0.5 --to 4 --steps 57 --work build/sweep_w2 --parasitics build/lna/lna_extracted_inductive.spice --record doc/sweep_w2.rst``. With 10 fingers this is every count from 5 to 40. The record page (M2 sweep) holds the worst figure of every binding row and the least node-x conductance at each count. `make optimise` runs the sweep again after the search, and when the committed finger count or the count of least K moves, you change the counts named in m2_half_width.patch and m2_oversized.patch to match.
 
-The counts below are taken from the record at b14ee11 (worst corner in parentheses).
+The counts below are taken from that record (worst corner in parentheses).
 
 .. list-table::
    :header-rows: 1
 
    * - M2 fingers
      - S21 dB
+     - NF dB
      - S11 dB
      - rejection dB
      - K
      - node x mS
-     - rows missed
+   * - 5
+     - 11.18 (slow_hot)
+     - 4.50 (slow_hot)
+     - -12.77 (fast_cold)
+     - 14.42 (fast_cold)
+     - 2.067 (slow_hot)
+     - 1.839
+   * - 6
+     - 11.74 (slow_hot)
+     - 4.29 (slow_hot)
+     - -12.91 (fast_cold)
+     - 15.01 (fast_cold)
+     - 1.930 (slow_hot)
+     - 1.808
+   * - 7
+     - 12.04 (slow_hot)
+     - 4.15 (slow_hot)
+     - -12.90 (fast_cold)
+     - 15.48 (fast_cold)
+     - 1.860 (slow_hot)
+     - 1.780
    * - 8
-     - 9.46 (slow_hot)
-     - -6.89 (fast_cold)
-     - 11.70 (slow_hot)
-     - 2.070
-     - 2.617
-     - s21_db, nf_db, s11_db, rejection_db
+     - 12.17 (slow_hot)
+     - 4.04 (slow_hot)
+     - -12.77 (fast_cold)
+     - 15.84 (fast_cold)
+     - 1.825 (slow_hot)
+     - 1.754
+   * - 10 (committed)
+     - 12.10 (slow_hot)
+     - 3.90 (slow_hot)
+     - -12.32 (fast_cold)
+     - 16.32 (fast_cold)
+     - 1.752 (fast_cold)
+     - 1.706
    * - 12
-     - 11.84 (slow_hot)
-     - -9.25 (fast_cold)
-     - 14.61 (slow_hot)
-     - 1.545
-     - 1.285
-     - s21_db, s11_db, rejection_db
-   * - 13
-     - 12.22 (slow_hot)
-     - -10.16 (fast_cold)
-     - 15.25 (slow_hot)
-     - 1.397
-     - 1.020
-     - none
-   * - 16 (committed)
-     - 12.91 (slow_hot)
-     - -11.42 (slow_hot)
-     - 16.85 (slow_hot)
-     - 1.130
-     - 0.277
-     - none
-   * - 17
-     - 13.02 (slow_hot)
-     - -11.51 (slow_hot)
-     - 17.27 (slow_hot)
-     - 1.075
-     - 0.114
-     - none
-   * - 18
-     - 13.08 (slow_hot)
-     - -11.46 (slow_hot)
-     - 17.64 (slow_hot)
-     - 1.032
-     - -0.086
-     - none
-   * - 19
-     - 13.08 (slow_hot)
-     - -11.26 (slow_hot)
-     - 17.95 (slow_hot)
-     - 0.997
-     - -0.194
-     - k_min, mu_min
-   * - 24
-     - 12.59 (slow_hot)
-     - -9.60 (slow_hot)
-     - 18.91 (slow_hot)
-     - 0.892
-     - -0.577
-     - s11_db, k_min, mu_min
-   * - 32
-     - 10.99 (slow_hot)
-     - -7.69 (slow_hot)
-     - 19.31 (slow_hot)
-     - 0.767
-     - 0.122
-     - s21_db, s11_db, k_min, mu_min
-   * - 64
-     - 5.33 (slow_hot)
-     - -5.91 (slow_hot)
-     - 18.94 (slow_hot)
-     - 0.549
-     - -1.708
-     - s21_db, s11_db, k_min, mu_min
+     - 11.78 (slow_hot)
+     - 3.80 (slow_hot)
+     - -11.80 (fast_cold)
+     - 16.56 (fast_cold)
+     - 1.677 (fast_cold)
+     - 1.664
+   * - 16
+     - 10.84 (slow_hot)
+     - 3.70 (slow_hot)
+     - -10.98 (fast_cold)
+     - 16.69 (fast_cold)
+     - 1.581 (fast_cold)
+     - 1.588
+   * - 20
+     - 9.80 (slow_hot)
+     - 3.64 (slow_hot)
+     - -10.45 (fast_cold)
+     - 16.60 (slow_hot)
+     - 1.524 (fast_cold)
+     - 1.520
+   * - 30
+     - 7.44 (slow_hot)
+     - 3.60 (slow_hot)
+     - -9.80 (fast_cold)
+     - 15.88 (slow_hot)
+     - 1.458 (fast_cold)
+     - 1.341
+   * - 40
+     - 5.53 (slow_hot)
+     - 3.63 (slow_hot)
+     - -9.47 (fast_cold)
+     - 15.44 (slow_hot)
+     - 1.440 (fast_cold)
+     - 0.972
 
-K is worst at fast_cold at every count. Every count under 13 misses S11, S21 and rejection together, so the half-width M2 fails two rows and has two entries.
+The half-width M2 misses S21 (11.18 dB at slow_hot), NF (4.50 dB at slow_hot) and rejection (14.42 dB at fast_cold) together, so it has two entries, one for rejection and one for the noise figure. An oversized M2 never reaches K below 1 over the parasitics. K falls from 1.75 at 10 fingers to 1.44 at 40, while S21 falls to 5.5 dB, so m2_oversized fails no row and stays listed as lna:faults:m2_oversized. On the schematic, the same sweep of the schematic search's sizes (16 fingers committed then) had reached K below 1 at 19 fingers.
 
-The sweep does not bear out the design review's expectations for M2 (finding 6). A smaller M2 gives less negative conductance at x in parallel terms, not more. The series resistance -gm2/(w^2 Cgs2 Cbs) grows as W2 falls, but the conductance that it puts across x scales with gm2 Cgs2/Cbs, and the least node-x conductance rises from 0.28 mS at 16 fingers to 2.62 mS at 8. Rejection still falls, by 5.2 dB at slow_hot, because the smaller Cin2 moves the trap's pole up and away from 5.9 GHz, and S21 and S11 fall too. An oversized M2 does reach K below 1, at 19 fingers (1.19 times), where node x has gone negative one count earlier. K at 19 fingers is 0.9969, so this fault holds little margin, and a new search can move the count either way.
+The node-x conductance still rises as W2 falls, from 1.71 mS at 10 fingers to 1.84 mS at 5, against the design review's expectation (finding 6), as it did on the schematic.
 
 C1 low
 ------
 
-A C1 at 80 % moves the inter-stage notch above the 6.5 to 8.5 GHz span of the sp bench at fast_cold, so notch_ghz can't be had there. ``beisize sweep lna C1 --from 0.8 --to 1.0 --steps 3`` at b57bec5 with the changes of 5248d60 gave these figures from the run folders of the 0.8 point.
+On the schematic search's sizes, a C1 at 80 % moved the inter-stage notch above the 6.5 to 8.5 GHz span of the sp bench at fast_cold, so notch_ghz can't be had there. ``beisize sweep lna C1 --from 0.8 --to 1.0 --steps 3`` at b57bec5 with the changes of 5248d60 gave these figures from the run folders of the 0.8 point.
 
 .. list-table::
    :header-rows: 1

@@ -242,3 +242,103 @@ A feed line adds inductance in series with the cell that it feeds, and for a go-
      - 130.5 pH
 
 tests/test_feedline.py holds these within 3 % and shows that the self-only sum fails the same test. It also splits a line into two collinear segments of 30 and 70 um, in both orders, and the sum of their self and mutual inductances meets the whole line's within 2.4e-4. Note that for a segment shorter than its width plus its thickness the self-inductance is an estimate only (2 % low at 13 um for this section).
+
+The whole LNA
+-------------
+
+.. image:: layout/lna.png
+
+`beisize layout lna` (beisize/layout/lna.py) draws the whole LNA with its pads from design/lna_sizes.toml into build/lna/lna.gds, and writes its record, build/lna/lna.spirals.json, which the extraction reads. The six spirals stand in one row in the generator's orientation, with every marker's lower edge on one line, so that all twelve leads point down into one routing channel. They are placed in signal order, Lg, Ls, L2, L1, Ld and L3, with 85 um between the windings of neighbours. The devices stand in a row below the channel, each under or beside the lead that it meets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Part
+     - Placed
+   * - rfin probe pads
+     - a ground, signal and ground column at the left edge, the signal pad level with Cin's top plate
+   * - Cin
+     - below the channel, its bottom plate's landing under the LA lead of Lg (g1)
+   * - Rref, Mb, Rb1
+     - the bias, below the channel between Lg and Ls
+   * - M1
+     - its source landing under the LA lead of Ls (s1), gate landing to the left (n1), drain landing to the right (y)
+   * - Cbs
+     - the seven plates of the primitive in a row under L2, their TopMetal2 bus on s2
+   * - C1, C3
+     - just outside the keep-outs of L1 and L3, in line with their lead corridors, the top plate under LA and the bottom plate stacked up to LB
+   * - C2
+     - its bottom plate's landing under the LA lead of L1 (t)
+   * - M2, Rb2
+     - M2's gate landing under the LB lead of L1 (x), Rb2 beside it
+   * - Cout
+     - its top plate under the LB lead of L3 (o), and rfout run to the pads
+   * - rfout probe pads
+     - a ground, signal and ground column at the right edge, beyond the keep-out of L3
+   * - vdd and vss pads
+     - below the device row, vss left of M1 and vdd between M2 and Ld
+
+The leads run straight down their corridors to 30 um beyond the winding, then step apart to 5 um, because the kit wants that space between wide TopMetal2 lines that run side by side for more than 50 um (TM2.bR). Every net is routed in the channel on one horizontal TopMetal1 track, 10 um wide at a 15 um pitch, with TopMetal2 verticals up from the device landings and down from the leads and a TopVia2 array where each vertical meets its track. Tracks are given by the left-edge rule, with vss on the top track, because the vss lead of Ls must stop above the drain landing of M1. A vertical of one net that would come within 5 um of another net's vertical stops the generator. The record lists every vertical and track piece as a feed, a tree from each terminal to the junctions on its track, for the extraction's feed-line R and L.
+
+Every transistor sits in its own ptap ring, which a Metal2 strap joins to a Metal1 vss bus under the device row. The bus also joins the ties of both GSG columns and of the two bottom pads, and a ptap ring, strapped to the bus, closes round the whole block. Note that a Metal1 strap from M2's ring to the bus made the kit's LVS deck lose M2 in flat mode, which signoff runs, while deep mode still found it, so the straps are on Metal2. The port labels sit on the four pads.
+
+The generator checks the row with beisize/layout/coupling.py before it draws. The gap between the windings of every pair must be at least 50 um, and the coupling factor of every pair, from Neumann's formula on the centre lines of the turns and the spiral model's L, at most 0.02. A pair that breaks either stops the generator with the pair and its figure. tests/test_coupling.py holds the mutual inductance of two coaxial single-turn octagons within 0.1 % of Maxwell's formula for the loops of equal area, and tests/test_lna_layout.py refuses a row at a 49.9 um gap and a row at a 50.5 um gap, where the most closely coupled pair passes 0.02.
+
+`beisize layout lna` on the committed sizes prints the block's size and every pair's gap and coupling. The block is 2215.68 um by 701.06 um to the outer edge of its ring, 1.5533 mm2, which misses the stretch row paper_area_um2 (at most 0.69 mm2) by a factor of 2.25. The single row of spirals sets the width, and it is the price of leads that all point one way, because the trace check expects every spiral in the generator's orientation (the spiral extraction page) and a two-row floorplan would leave the lower row's leads pointing away from the channel.
+
+.. list-table:: Spiral pairs of the committed sizes, from `beisize layout lna`
+   :header-rows: 1
+
+   * - Pair
+     - Gap between windings (um)
+     - Coupling factor
+   * - Lg and Ls
+     - 85.00
+     - 0.01413
+   * - Lg and L2
+     - 488.50
+     - 0.00082
+   * - Lg and L1
+     - 822.98
+     - 0.00017
+   * - Lg and Ld
+     - 1087.28
+     - 0.00014
+   * - Lg and L3
+     - 1435.01
+     - 0.00006
+   * - Ls and L2
+     - 85.00
+     - 0.01678
+   * - Ls and L1
+     - 419.48
+     - 0.00120
+   * - Ls and Ld
+     - 683.78
+     - 0.00067
+   * - Ls and L3
+     - 1031.51
+     - 0.00022
+   * - L2 and L1
+     - 85.00
+     - 0.01172
+   * - L2 and Ld
+     - 349.30
+     - 0.00205
+   * - L2 and L3
+     - 697.03
+     - 0.00042
+   * - L1 and Ld
+     - 85.00
+     - 0.01144
+   * - L1 and L3
+     - 432.73
+     - 0.00083
+   * - Ld and L3
+     - 85.00
+     - 0.01417
+
+Neighbours in the row couple most, from 0.0114 (L1 and Ld) to 0.0168 (Ls and L2), all under the limit of 0.02. The extraction leaves the spirals' mutual coupling out, and the feed lines' couplings in (the extraction page).
+
+`signoff run signoff/lna.toml` on the sizes and generator of commit f22632a found the block clean in the kit's DRC deck (density rules and antennas aside, as for every cell), matched it in LVS on the kit's KLayout deck, which signoff runs in flat mode for a cell with spirals, and accepted the own extraction against Magic's capacitance (pex). It gives the block's bounding box as 1.5551 mm2. `beisize check-shield build/lna/lna.gds --cell lna` passes with 8 pads, 4 rings, 15 devices and 6 spirals, and CI runs it as `make check-lna-layout`. The rows that the extraction is judged on are on the LNA page (After extraction).

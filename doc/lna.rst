@@ -3,7 +3,7 @@ Current-reuse LNA
 
 The LNA stacks two sg13_lv_nmos stages on one current at 1.2 V. M1 is the inductively degenerated input stage. Its drain current flows up through L2 into the source of M2, which Cbs holds at AC ground, and its signal goes through C2 and the image trap (L1 in parallel with C1) to the gate of M2. The path from y through C2, the trap and the input capacitance of M2 (Cin2) is sized to be series resonant at 5.9 GHz, so that the current of M1 is forced into Cin2 and builds the voltage at x. At 7.3 GHz the trap is parallel resonant and blocks that path. Ld loads the drain of M2, and a second trap (L3 in parallel with C3) in series with Cout feeds rfout, so the output match blocks the image too. A mirror (Mb, Rref, Rb1) sets the current from inside the block, and Rb2 holds the gate of M2 at vdd, so the drain of M1 sits at vdd minus VGS2.
 
-The sizes come in two steps. `beisize size lna` writes a first cut from the tables and closed forms, and the optimiser (doc/optimiser.rst) searches from it for sizes that meet every binding row at the three corners of the specification with a design reserve, and at six crossings of its ranges. There is no layout yet, so every figure below comes from the schematic netlist.
+The sizes come in three steps. `beisize size lna` writes a first cut from the tables and closed forms. The optimiser (doc/optimiser.rst) searches from it on the schematic for sizes that meet every binding row at the three corners of the specification with a design reserve, and at six crossings of its ranges, and keeps the result as design/search/stage2.toml. The LNA is then laid out (doc/layout.rst) and extracted (doc/extraction.rst), and two more searches carry the extracted parasitics into every trial, which gives design/lna_sizes.toml. The sections from Bias to Trap driven from node y give the figures of the schematic search's sizes on their schematic, from the runs that they name, made while those sizes were committed. The section After extraction gives the committed sizes on their schematic, on the extraction that signoff judges and on the extraction with the feeds' inductance.
 
 Output trap
 -----------
@@ -142,7 +142,7 @@ Four choices of the first cut are not closed forms of the plan, and the optimise
 Optimised sizes
 ---------------
 
-design/lna_sizes.toml holds the best trial of `make optimise` (doc/optimiser.rst), and its header names the commands, seeds and trial counts, the reserve, the figures of the search at each corner and the finalists' start-up runs. `beisize netlist lna` renders xschem/lna.sch from it, and `make lna` netlists it to build/lna/lna.spice. The elements outside the search (Cin and Mb) are the first cut's. Q is the spiral model's at 5.9 GHz and 27 C.
+design/lna_sizes.toml holds the best trial of `make optimise` (doc/optimiser.rst), the last of its searches over the parasitics of the layout, and its header names the command, seed and trial count, the reserve, the extraction that every trial carried, the figures of the search at each corner and the finalists' start-up runs. `beisize netlist lna` renders xschem/lna.sch from it, and `make lna` netlists it to build/lna/lna.spice, lays it out and extracts it. The elements outside the search (Cin and Mb) are the first cut's. Q is the spiral model's at 5.9 GHz and 27 C.
 
 .. list-table::
    :header-rows: 1
@@ -151,60 +151,60 @@ design/lna_sizes.toml holds the best trial of `make optimise` (doc/optimiser.rst
      - Size
      - Value
    * - M1
-     - 260 um, 52 fingers of 5 um
+     - 255 um, 51 fingers of 5 um
      - 
    * - M2
-     - 80 um, 16 fingers of 5 um
+     - 50 um, 10 fingers of 5 um
      - 
    * - Lg
-     - 2 turns of 7 um, din 181.78 um
-     - 1.729 nH, Q 10.6
+     - 2 turns of 11 um, din 155.29 um
+     - 1.370 nH, Q 14.7
    * - Ls
-     - 1 turn of 13 um, din 231.12 um
-     - 0.584 nH, Q 11.3
+     - 1 turn of 7 um, din 304.5 um
+     - 0.820 nH, Q 6.7
    * - L2
-     - 4 turns of 4 um, din 54.47 um
-     - 1.703 nH, Q 6.4
+     - 2 turns of 5 um, din 223.48 um
+     - 2.242 nH, Q 8.2
    * - Cbs
-     - 7 cap_cmim of 53.9 x 53.9 um
-     - 30.57 pF
+     - 4 cap_cmim of 57.65 x 57.65 um
+     - 19.98 pF
    * - C2
-     - cap_cmim 18.8 x 18.8 um
-     - 533.2 fF
+     - cap_cmim 17.15 x 17.15 um
+     - 443.9 fF
    * - L1
-     - 2 turns of 10 um, din 132.27 um
-     - 1.155 nH, Q 13.0
+     - 2 turns of 13 um, din 121.3 um
+     - 1.013 nH, Q 15.2
    * - C1
-     - cap_cmim 16.25 x 16.25 um
-     - 398.7 fF, zero at 7.42 GHz with L1
+     - cap_cmim 17.75 x 17.75 um
+     - 475.4 fF, zero at 7.26 GHz with L1
    * - Rb2
-     - rppd w = 2 um, l = 1.65 um
-     - 248.9 ohm
+     - rppd w = 2 um, l = 3.12 um
+     - 439.4 ohm
    * - Ld
-     - 2 turns of 10 um, din 227.25 um
-     - 2.138 nH, Q 15.3
+     - 2 turns of 16 um, din 192.73 um
+     - 1.670 nH, Q 20.9
    * - L3
-     - 1 turn of 7 um, din 175.15 um
-     - 0.457 nH, Q 6.3
+     - 1 turn of 8 um, din 213.18 um
+     - 0.558 nH, Q 7.3
    * - C3
-     - cap_cmim 27.1 x 27.1 um
-     - 1106 fF, zero at 7.09 GHz with L3
+     - cap_cmim 25.55 x 25.55 um
+     - 983.3 fF, zero at 6.80 GHz with L3
    * - Cout
-     - cap_cmim 11.95 x 11.95 um
-     - 216.1 fF, 172 ohm at d2 with the output trap
+     - cap_cmim 11.45 x 11.45 um
+     - 198.5 fF, 142 ohm at d2 with the output trap
    * - Rref
-     - rppd w = 1 um, l = 12.61 um
-     - 3.33 kohm, for 4.91 mA with a mirror ratio of 26
+     - rppd w = 1 um, l = 12.33 um
+     - 3.26 kohm, for 4.91 mA with a mirror ratio of 25
    * - Rb1
-     - rppd w = 0.5 um, l = 4.46 um
-     - 2.43 kohm
+     - rppd w = 0.5 um, l = 3.87 um
+     - 2.13 kohm
 
-Every spiral has a spacing of 3 um and a 10 um margin. The six markers add to 0.3169 mm2. The search put the two notches apart, the inter-stage one at 7.42 GHz and the output one at 7.09 GHz, so that cap wcs pulls the first towards 7.3 GHz and cap bcs the second. The current rose to 4.91 mA, which puts fast_cold at 5.30 mA against the reserved 5.7 mA, and M2 came down to 80 um, where its gate shows more negative conductance. The search took L2 and L3 narrow (4 and 7 um), which lowers their Q to about 6 and saves area. Rb2 damps node x as before.
+Every spiral has a spacing of 3 um and a 10 um margin. The six markers add to 0.4197 mm2, against 0.3169 mm2 for the schematic search's sizes, because the wider last search took larger spirals of wider strips (Ld of 16 um and Lg of 11 um, with Q of 20.9 and 14.7) to win back the gain that the feed lines cost. The notches sit at 7.26 GHz (L1 and C1) and 6.80 GHz (L3 and C3), M2 came down to 50 um and Cbs to four plates of 19.98 pF, and the current stays at 4.91 mA. The sizes still meet every limit at all nine corners over the parasitics that the search carried, and hold the search's reserve except on rejection at fast_cold (15.87 dB against 16 dB reserved, listed as beisize:miss:lna_reserve).
 
 Bias
 ----
 
-benches/op.sp prints the operating point. The figures come from `signoff sim signoff/lna_crossings.toml op --schematic --samples 0` on the committed sizes, which runs every corner of both configurations.
+benches/op.sp prints the operating point. The figures come from `signoff sim signoff/lna_crossings.toml op --schematic --samples 0` on the schematic search's sizes, which runs every corner of both configurations.
 
 .. list-table::
    :header-rows: 1
@@ -307,7 +307,7 @@ The sp bench's post script writes the sweep of every run beside its data as sp.s
 
 The noise figure is found at 5.9 GHz with a one-point ngspice noise analysis. rfin is driven from a 50 ohm source and rfout loaded with 50 ohm, both noiseless. The post script adds the source's own noise at 290 K to the input-referred noise density, F = 1 + S_in / (4 k 290 K 50 ohm), so the reference stays at 290 K when the circuit runs at 85 C or -40 C, and the load's noise stays out of the figure. It also prints nf_gain_db, the transducer gain of the same circuit, which equals S21.
 
-The nodex bench drives a 1 A test current into the gate of M2 (node x) with rfin and rfout terminated in 50 ohm, so v(xdut.x) is the driving-point impedance of that node. Its post script takes the real part of 1/v(xdut.x) from 0.1 to 20 GHz and prints the least value and its frequency. A negative conductance at x can make the loop through M2, Cbs and the trap oscillate while K and mu at the ports still look stable. The least net conductance must be at least 0.1 mS at every corner of both configurations. signoff judges own rows on the extracted netlist too, which the LNA does not have yet, so this limit is held by tests/test_lna_design.py in CI on the committed sizes and by the optimiser as its constraint, and the bench is not listed in signoff/lna.cell.toml. On a first cut without the output trap the check failed with -2.18 mS at 1.42 GHz at typical and -3.02 mS at fast_cold, because below about 2 GHz L2 ties s2 to y, and C2 with the trap then adds to the gate-source capacitance of M2 against Cbs.
+The nodex bench drives a 1 A test current into the gate of M2 (node x) with rfin and rfout terminated in 50 ohm, so v(xdut.x) is the driving-point impedance of that node. Its post script takes the real part of 1/v(xdut.x) from 0.1 to 20 GHz and prints the least value and its frequency. A negative conductance at x can make the loop through M2, Cbs and the trap oscillate while K and mu at the ports still look stable. The least net conductance must be at least 0.1 mS at every corner of both configurations. signoff judges own rows on the extracted netlist too, which the LNA does not have yet, so this limit is held by tests/test_lna_design.py in CI on the schematic search's sizes and by the optimiser as its constraint, and the bench is not listed in signoff/lna.cell.toml. On a first cut without the output trap the check failed with -2.18 mS at 1.42 GHz at typical and -3.02 mS at fast_cold, because below about 2 GHz L2 ties s2 to y, and C2 with the trap then adds to the gate-source capacitance of M2 against Cbs.
 
 .. list-table::
    :header-rows: 1
@@ -343,7 +343,7 @@ The nodex bench drives a 1 A test current into the gate of M2 (node x) with rfin
      - 0.212
      - 7.11
 
-These figures come from `python3 -m pytest -q -s tests/test_lna_design.py` on the committed sizes. On these sizes the least conductance lies near the two notches, 7.0 to 7.8 GHz, and no longer below 2 GHz.
+These figures come from `python3 -m pytest -q -s tests/test_lna_design.py` on the schematic search's sizes. On these sizes the least conductance lies near the two notches, 7.0 to 7.8 GHz, and no longer below 2 GHz.
 
 The start-up bench ramps vdd from 0 to its corner's value in 5 ns, drives rfin from a 50 ohm source that steps by 10 mV at 60 ns with a 10 ps edge, and loads rfout with 50 ohm. Its post script prints ring_mv, the peak-to-peak of rfout from 90 to 100 ns, with the supply current at the operating point and just before the step. ring_mv is left out when the supply current at the step is more than 1 % off its operating point, because the input must step once the bias has settled, and the whole run is void when it stops short of 100 ns or takes a time step above 5 ps in the window. A post script exits 0 with a figure left out, so that signoff fails only the rows of that figure, and exits 1 on bad data, which voids every figure of the run. Rb1 and Cin set how fast the gate of M1 settles, which is why the search keeps Rb1 at 3 kohm or less. The earlier 10 kohm Rb1 left the supply current at 2.62 mA at 60 ns against 3.84 mA at DC at typical, so that bench refused it.
 
@@ -374,7 +374,7 @@ Each tone is paired with its nearer product, 5.895 with 5.885 GHz (the low side)
 
 The deck tightens reltol to 1e-5 and vntol to 10 nV and limits the time step to 1 ps. At the default reltol of 1e-3 the Newton iterations stop early, and in scratch runs at typical, which are not kept, the products at -40 dBm read 0.7 dB low with a 1 ps step and still 0.3 dB low with a 0.5 ps step. With the bench's settings at typical, halving the largest step to 0.5 ps moved iip3_dbm by 0.018 dB, reltol 1e-6 with vntol 1 nV moved it by 0.007 dB, and 60 ns of settling in place of 30 ns moved it by less than 0.0001 dB.
 
-The figures below come from `signoff sim signoff/lna_crossings.toml ip3 --schematic -j 3` with the bench of commit 8af282e on the committed sizes. No slope lies more than 0.03 from 1 or 3 at any corner, against the 0.2 that the check allows, and the low side gives the lower intercept at each. gain_db lies 0.02 to 0.03 dB below s21_db of the Results section at the three corners of the specification. fast_cold misses the stretch row iip3_dbm (at least -10 dBm) by 0.40 dB.
+The figures below come from `signoff sim signoff/lna_crossings.toml ip3 --schematic -j 3` with the bench of commit 8af282e on the schematic search's sizes. No slope lies more than 0.03 from 1 or 3 at any corner, against the 0.2 that the check allows, and the low side gives the lower intercept at each. gain_db lies 0.02 to 0.03 dB below s21_db of the Results section at the three corners of the specification. fast_cold misses the stretch row iip3_dbm (at least -10 dBm) by 0.40 dB.
 
 .. list-table::
    :header-rows: 1
@@ -430,10 +430,90 @@ The figures below come from `signoff sim signoff/lna_crossings.toml ip3 --schema
      - 0.995
      - 3.022
 
-Results
--------
+After extraction
+----------------
 
-The figures come from `signoff run signoff/lna.toml` and `signoff run signoff/lna_crossings.toml` on the committed sizes, with the 30 mismatch samples of sp at typical. Every binding row is met on the schematic at every corner of both configurations, and at the three corners of the specification each ranked row also holds the search's reserve (in brackets). The two runs agree at the three corners that they share.
+The committed sizes were searched over the parasitics of the layout (doc/optimiser.rst), so they meet the rows only with them. The table gives each binding row's worst figure over all nine corners of both configurations on three netlists of the committed sizes, with the corner where it is worst.
+
+- Schematic: `signoff sim signoff/lna_crossings.toml sp --schematic --samples 0` and the same for noise.
+- Judged by signoff: `signoff run signoff/lna_crossings.toml` on build/lna/lna_extracted.spice, the extraction without the feeds' inductance (the extraction page).
+- With the feeds' inductance: `beisize judge lna --parasitics build/lna/lna_extracted_inductive.spice` (`make check-feeds`).
+
+All three ran on the sizes and the layout generator of commit f22632a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Schematic
+     - Judged by signoff
+     - With the feeds' inductance
+   * - s21_db
+     - at least 12 dB
+     - 9.46 (slow_hot)
+     - 7.93 (slow_hot)
+     - 12.09 (slow_hot)
+   * - nf_db
+     - at most 4 dB
+     - 3.32 (slow_hot)
+     - 3.94 (slow_hot)
+     - 3.90 (slow_hot)
+   * - s11_db
+     - at most -10 dB
+     - -6.15 (fast_cold)
+     - -13.69 (fast_cold)
+     - -10.01 (ff_wcs)
+   * - rejection_db
+     - at least 15 dB
+     - 8.54 (slow_hot)
+     - 12.25 (slow_hot)
+     - 16.31 (fast_cold)
+   * - idd_ma
+     - at most 6 mA
+     - 4.94 (fast_cold)
+     - 4.80 (fast_cold)
+     - 4.80 (fast_cold)
+   * - k_min
+     - at least 1
+     - 1.379 (ff_wcs)
+     - 2.225 (fast_cold)
+     - 1.263 (ff_wcs)
+   * - mu_min
+     - at least 1
+     - 1.000002 (fast_cold)
+     - 1.0000 (fast_cold)
+     - 1.0000 (fast_cold)
+   * - node-x conductance
+     - at least 0.1 mS (own)
+     - 
+     - 
+     - 1.596 mS (ff_wcs)
+
+signoff's run also met ring_mv (at most 0.0205 mV, at ss_cold), rejection_mc_db (least 20.25 dB over the 30 samples at typical) and the two headroom rows (least 165.0 mV for M1 at ss_bcs and 413.0 mV for M2 at ff_hot_low), which it now judges on the extraction, because the own extraction keeps the schematic's device names.
+
+Only the netlist with the feeds' inductance is the drawn circuit, and it meets every binding row at every corner, though with little margin at slow_hot (S21 0.09 dB, NF 0.10 dB) and ff_wcs (S11 0.01 dB). The schematic misses S21, S11 and rejection, because the sizes expect the feeds' inductance and capacitance. The netlist that signoff judges has the capacitance without the inductance and misses S21 and rejection the other way, so those two rows stay open in signoff/pending as 'tool:' rows, with `beisize judge` as their stand-in in CI.
+
+These are the recorded attempts on the rows after extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - the schematic search's sizes (design/search/stage2.toml) over their own extraction, sp at typical and slow_hot
+     - S21 10.22 and 8.52 dB, S11 -7.33 and -6.94 dB with the feeds' inductance (`beisize optimise`'s evaluate, build/probe_par and build/diag)
+   * - the same sizes with 4 um tracks in place of 10 um, over their own extraction
+     - S21 10.57 and 8.87 dB, S11 -7.55 and -7.03 dB, so narrower tracks win little, and the tracks stayed at 10 um
+   * - the search within 1.25 times of stage 2 over its extraction (seed 3, 1200 trials, design/search/stage3.toml)
+     - summed shortfall 0.2410, S21 11.39 dB at slow_hot and S11 -9.62 dB at ff_wcs, under their limits
+   * - the search within 1.5 times of stage 3 over its extraction (seed 4, 1200 trials, design/lna_sizes.toml)
+     - summed shortfall 0.0089, every limit met at all nine corners, the reserve missed on rejection at fast_cold only
+
+Results on the schematic
+------------------------
+
+The figures come from `signoff run signoff/lna.toml` and `signoff run signoff/lna_crossings.toml` on the schematic search's sizes (design/search/stage2.toml), run while they were the schematic search's sizes and before the LNA was laid out, with the 30 mismatch samples of sp at typical. Every binding row is met on the schematic at every corner of both configurations, and at the three corners of the specification each ranked row also holds the search's reserve (in brackets). The two runs agree at the three corners that they share.
 
 .. list-table::
    :header-rows: 1
@@ -941,7 +1021,7 @@ The first cut is not stable. In the sweeps of that `signoff sim` run, K is below
 Trap driven from node y
 -----------------------
 
-Design-review finding 9 asks for the rejection of the trap alone, driven from the real impedance at node y, beside the whole LNA's rejection at both cap corners. `beisize trap --from-y design/lna_sizes.toml` works it out from the closed form at each corner of the specification. M1 drives y as a current, so the figure is \|Vx / I\| into y, with ro of M1 and Cdd1 from a stage run, the L2 branch (the spiral model in series with Cbs), C2, and L1 and C1 at the corner's temperature and cap corner. Cin2 and the conductance at x come from a stage run of the loaded M2 at the same corner, with Ld, the output trap, Cout and the port on its drain. The ideal-source figure drives t from a voltage source. The figures below come from that command on the committed sizes, and the rejection_db column from the `signoff run` of the Results section. The command covers the corners of the specification only, where the cap corners come with their MOS corners (cap wcs at slow_hot, cap bcs at fast_cold).
+Design-review finding 9 asks for the rejection of the trap alone, driven from the real impedance at node y, beside the whole LNA's rejection at both cap corners. `beisize trap --from-y design/lna_sizes.toml`, run on the schematic search's sizes, works it out from the closed form at each corner of the specification. M1 drives y as a current, so the figure is \|Vx / I\| into y, with ro of M1 and Cdd1 from a stage run, the L2 branch (the spiral model in series with Cbs), C2, and L1 and C1 at the corner's temperature and cap corner. Cin2 and the conductance at x come from a stage run of the loaded M2 at the same corner, with Ld, the output trap, Cout and the port on its drain. The ideal-source figure drives t from a voltage source. The figures below come from that command on the schematic search's sizes, and the rejection_db column from the `signoff run` of the Results section. The command covers the corners of the specification only, where the cap corners come with their MOS corners (cap wcs at slow_hot, cap bcs at fast_cold).
 
 .. list-table::
    :header-rows: 1
@@ -978,9 +1058,9 @@ Tests
    * - Test
      - Checks
    * - tests/test_sp_bench.py
-     - the sp bench on passive two-ports in tests/cases (a 6 dB pad, a mismatched load, a gain block and an LC notch at 7.3 GHz) against closed forms, the worst-of-band picks in both orders, the committed LNA at typical against the figures printed before K came from scikit-rf (within 1e-6 absolute), its sp.s2p read back against the sweep, and a Touchstone file that can't be written, and a figure left out that fails the post script only when it is required
+     - the sp bench on passive two-ports in tests/cases (a 6 dB pad, a mismatched load, a gain block and an LC notch at 7.3 GHz) against closed forms, the worst-of-band picks in both orders, the schematic search's LNA (design/search/stage2.toml) at typical against the figures printed before K came from scikit-rf (within 1e-6 absolute), its sp.s2p read back against the sweep, and a Touchstone file that can't be written, and a figure left out that fails the post script only when it is required
    * - tests/test_ip3_bench.py
-     - the IIP3 bench on memoryless cubics in tests/cases against the hand intercept (within 0.3 dB) and driven into compression, both slope limits at 0.19 and 0.21 in both directions on synthetic runs, the worse side and the furthest slope picked in both orders, the 20 dB floor margin, missing lines, levels and files, changed settings, garbled columns, and the LNA at typical
+     - the IIP3 bench on memoryless cubics in tests/cases against the hand intercept (within 0.3 dB) and driven into compression, both slope limits at 0.19 and 0.21 in both directions on synthetic runs, the worse side and the furthest slope picked in both orders, the 20 dB floor margin, missing lines, levels and files, changed settings, garbled columns, and the schematic search's LNA (design/search/stage2.toml) at typical
    * - tests/test_montecarlo.py
      - the kit's cap_cmim mismatch sigma read from its model, garbled and missing model files, the hand sigma of a unit and of an array, and the notch sigma/mean of 30 mismatch samples at typical within a factor of 2 of the hand figure
    * - tests/test_faults.py
@@ -999,8 +1079,14 @@ Tests
      - the node-x conductance of an ideal trap and M2 against the closed forms within 0.1 %, a planted small Cbs that must fail the margin, cases just above and below it, the least-of pick in both orders, and bad data files
    * - tests/test_optimise.py
      - each row just inside and just outside its reserve at a locked corner and at a crossing, the summed shortfall against a hand value, mu never ranked, the least-area pick in both orders, the best-trial picks, the finalists' start-up check, bad rows and corners, a failed ngspice run and bad bench files failing their trial, the same best trial from the same seed, and one real trial from the committed sizes
+   * - tests/test_judge.py
+     - beisize judge on made-up figures: each kind of row just inside and just outside its limit, the worst corner named in both orders, a figure that a run can't give missing its row, and a missing figure or netlist failing the run
+   * - tests/test_lna_extraction.py
+     - the LNA drawn and extracted from the committed sizes: every schematic device with its sizes, and the judged netlist without L or K beside the inductive one
+   * - tests/test_parasitics.py
+     - the overlay of a trial's sizes on an extraction: the same sizes give the extraction back, new sizes move the devices, the plates and the Cbs count while wiring and feeds stay, and a device missing from either netlist or a missing or garbled extraction fails
    * - tests/test_lna_design.py
-     - the committed sizes' header, their reserve at the three corners of the specification, and their node-x conductance against the 0.1 mS margin at all nine corners
+     - the committed sizes' header, and over the extraction that their search carried (built by make), their reserve at the three corners of the specification (a listed miss, beisize:miss:lna_reserve) and their node-x conductance against the 0.1 mS margin at all nine corners
    * - tests/test_corners.py
      - the corners of both configurations and their union, and bad configurations that must fail
    * - tests/test_startup_bench.py
