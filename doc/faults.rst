@@ -58,7 +58,7 @@ The faults on M2 are aimed by a sweep of M2 from 0.5 to 4 times its fingers at t
 
 which runs ``beisize sweep lna M2 --from 0.5 --to 4 --steps 57 --work build/sweep_w2 --parasitics build/lna/lna_extracted_inductive.spice --record doc/sweep_w2.rst``. With 10 fingers this is every count from 5 to 40. The record page (M2 sweep) holds the worst figure of every binding row and the least node-x conductance at each count. `make optimise` runs the sweep again after the search, and when the committed finger count or the count of least K moves, you change the counts named in m2_half_width.patch and m2_oversized.patch to match.
 
-The counts below are taken from that record (worst corner in parentheses).
+The counts below are taken from that record, made at c5fba60 (worst corner in parentheses).
 
 .. list-table::
    :header-rows: 1
@@ -71,77 +71,77 @@ The counts below are taken from that record (worst corner in parentheses).
      - K
      - node x mS
    * - 5
-     - 11.18 (slow_hot)
+     - 11.17 (slow_hot)
      - 4.50 (slow_hot)
-     - -12.77 (fast_cold)
+     - -12.80 (fast_cold)
      - 14.42 (fast_cold)
-     - 2.067 (slow_hot)
+     - 2.074 (slow_hot)
      - 1.839
    * - 6
-     - 11.74 (slow_hot)
+     - 11.73 (slow_hot)
      - 4.29 (slow_hot)
-     - -12.91 (fast_cold)
+     - -12.94 (fast_cold)
      - 15.01 (fast_cold)
-     - 1.930 (slow_hot)
+     - 1.937 (slow_hot)
      - 1.808
    * - 7
      - 12.04 (slow_hot)
      - 4.15 (slow_hot)
-     - -12.90 (fast_cold)
+     - -12.93 (fast_cold)
      - 15.48 (fast_cold)
-     - 1.860 (slow_hot)
+     - 1.865 (slow_hot)
      - 1.780
    * - 8
-     - 12.17 (slow_hot)
+     - 12.16 (slow_hot)
      - 4.04 (slow_hot)
-     - -12.77 (fast_cold)
+     - -12.80 (fast_cold)
      - 15.84 (fast_cold)
-     - 1.825 (slow_hot)
+     - 1.829 (slow_hot)
      - 1.754
    * - 10 (committed)
-     - 12.10 (slow_hot)
+     - 12.09 (slow_hot)
      - 3.90 (slow_hot)
-     - -12.32 (fast_cold)
-     - 16.32 (fast_cold)
-     - 1.752 (fast_cold)
+     - -12.35 (fast_cold)
+     - 16.31 (fast_cold)
+     - 1.748 (fast_cold)
      - 1.706
    * - 12
-     - 11.78 (slow_hot)
+     - 11.77 (slow_hot)
      - 3.80 (slow_hot)
-     - -11.80 (fast_cold)
-     - 16.56 (fast_cold)
-     - 1.677 (fast_cold)
+     - -11.83 (fast_cold)
+     - 16.55 (fast_cold)
+     - 1.673 (fast_cold)
      - 1.664
    * - 16
-     - 10.84 (slow_hot)
+     - 10.83 (slow_hot)
      - 3.70 (slow_hot)
-     - -10.98 (fast_cold)
-     - 16.69 (fast_cold)
-     - 1.581 (fast_cold)
+     - -11.00 (fast_cold)
+     - 16.68 (fast_cold)
+     - 1.578 (fast_cold)
      - 1.588
    * - 20
      - 9.80 (slow_hot)
      - 3.64 (slow_hot)
-     - -10.45 (fast_cold)
+     - -10.47 (fast_cold)
      - 16.60 (slow_hot)
-     - 1.524 (fast_cold)
+     - 1.521 (fast_cold)
      - 1.520
    * - 30
      - 7.44 (slow_hot)
      - 3.60 (slow_hot)
      - -9.80 (fast_cold)
      - 15.88 (slow_hot)
-     - 1.458 (fast_cold)
-     - 1.341
+     - 1.455 (fast_cold)
+     - 1.340
    * - 40
      - 5.53 (slow_hot)
      - 3.63 (slow_hot)
      - -9.47 (fast_cold)
      - 15.44 (slow_hot)
-     - 1.440 (fast_cold)
-     - 0.972
+     - 1.438 (fast_cold)
+     - 0.970
 
-The half-width M2 misses S21 (11.18 dB at slow_hot), NF (4.50 dB at slow_hot) and rejection (14.42 dB at fast_cold) together, so it has two entries, one for rejection and one for the noise figure. An oversized M2 never reaches K below 1 over the parasitics. K falls from 1.75 at 10 fingers to 1.44 at 40, while S21 falls to 5.5 dB, so m2_oversized fails no row and stays listed as lna:faults:m2_oversized. On the schematic, the same sweep of the schematic search's sizes (16 fingers committed then) had reached K below 1 at 19 fingers.
+The half-width M2 misses S21 (11.17 dB at slow_hot), NF (4.50 dB at slow_hot) and rejection (14.42 dB at fast_cold) together, so it has two entries, one for rejection and one for the noise figure. An oversized M2 never reaches K below 1 over the parasitics. K falls from 1.75 at 10 fingers to 1.44 at 40, while S21 falls to 5.5 dB, so m2_oversized fails no row and stays listed as lna:faults:m2_oversized. On the schematic, the same sweep of the schematic search's sizes (16 fingers committed then) had reached K below 1 at 19 fingers.
 
 The node-x conductance still rises as W2 falls, from 1.71 mS at 10 fingers to 1.84 mS at 5, against the design review's expectation (finding 6), as it did on the schematic.
 

@@ -14,7 +14,8 @@ from beisize.layout import primitives as drawn
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 BUILD = ROOT / "build" / "tests" / "extract_devices"
-LNA_SIZES = ROOT / "design" / "lna_sizes.toml"
+# the schematic search's sizes, which the figures below are written for, so that a new search moves none
+LNA_SIZES = ROOT / "design" / "search" / "stage2.toml"
 
 # the primitive cells' ports as the LNA's pins
 NETS = {"m1": {"d": "d", "g": "g", "s": "s", "b": "vss"}, "rb2": {"a": "a", "b": "b"}}

@@ -134,6 +134,15 @@ def _label(key):
     return "pad" if key[0] == "pad" else key[2] if key[0] == "junction" else f"{key[1]}_{key[2]}"
 
 
+def _root(parent, key):
+    """The root of key in a union-find table, halving the path on the way."""
+    parent.setdefault(key, key)
+    while parent[key] != key:
+        parent[key] = parent[parent[key]]
+        key = parent[key]
+    return key
+
+
 def add_feeds(network, feeds, pads, stack=None):
     """Write each feed as R and L in series from its from node to its to node, and the K of each pair.
 
@@ -158,11 +167,7 @@ def add_feeds(network, feeds, pads, stack=None):
     parent = {}
 
     def find(key):
-        parent.setdefault(key, key)
-        while parent[key] != key:
-            parent[key] = parent[parent[key]]
-            key = parent[key]
-        return key
+        return _root(parent, key)
 
     order = []
     for _, start, end in resolved:
@@ -183,11 +188,7 @@ def add_feeds(network, feeds, pads, stack=None):
     same = {}
 
     def alias(key):
-        same.setdefault(key, key)
-        while same[key] != key:
-            same[key] = same[same[key]]
-            key = same[key]
-        return key
+        return _root(same, key)
 
     for feed, start, end in resolved:
         if not segments(feed, stack):

@@ -1,6 +1,5 @@
 # LNA layout
 import argparse
-import json
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -12,6 +11,7 @@ from beisize.layout import coupling, layers, mim, mos, pad, ring, rppd, spiral
 from beisize.layout.layers import DBU, box_um, to_dbu, topvia2
 from beisize.layout.pins import label
 from beisize.layout.stack import draw_stack
+from beisize.layout import trap
 from beisize.layout.trap import spiral_entry
 from beisize.netlist import LNA_PINS
 
@@ -748,16 +748,6 @@ def group_routes(pins):
     return [route for route in routes.values() if route.net != GROUND or len(route.pins) > 1]
 
 
-def write(drawing, out_dir):
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    gds = out_dir / f"{CELL}.gds"
-    drawing.layout.write(str(gds))
-    record = out_dir / f"{CELL}.spirals.json"
-    record.write_text(json.dumps(drawing.record, indent=2) + "\n")
-    return gds, record
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="beisize layout lna")
     parser.add_argument("--sizes", default="design/lna_sizes.toml")
@@ -782,7 +772,7 @@ def main(argv=None):
     for entry in record["coupling"]:
         first, second = entry["pair"]
         print(f"lna:   {first:3s} {second:3s} gap {entry['gap_um']:8.2f} um  k {entry['k']:.5f}")
-    gds, path = write(drawing, args.out)
+    gds, path = trap.write(drawing.layout, drawing.record, args.out, CELL)
     print(f"lna: wrote {gds} and {path}")
     return 0
 

@@ -139,12 +139,13 @@ def spiral_entry(instance, record, nets):
     }
 
 
-def write(layout, record, out_dir):
+def write(layout, record, out_dir, cell=CELL):
+    """Write CELL.gds and its record, CELL.spirals.json, into out_dir."""
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    gds = out_dir / f"{CELL}.gds"
+    gds = out_dir / f"{cell}.gds"
     layout.write(str(gds))
-    spirals = out_dir / f"{CELL}.spirals.json"
+    spirals = out_dir / f"{cell}.spirals.json"
     spirals.write_text(json.dumps(record, indent=2) + "\n")
     return gds, spirals
 
