@@ -102,7 +102,7 @@ The record holds the gate resistance computed from what was drawn. Each finger i
      - 0.147
      - 16.932
 
-Note that for M1 the strap is almost as large as the poly, so the drawn 52-finger device has about three times the 0.34 ohm that the kit's model gives at rfmode = 0 for 59 fingers. tests/test_layout_mos.py holds the hand calculation for mb. The LNA's own extraction will add these figures to its netlist.
+Note that for M1 the strap is almost as large as the poly, so the drawn 52-finger device has about three times the 0.34 ohm that the kit's model gives at rfmode = 0 for 59 fingers. tests/test_layout_mos.py holds the hand calculation for mb. The LNA's own extraction adds each transistor's figure as a series resistor at its gate (the extraction page).
 
 Guard ring
 ----------

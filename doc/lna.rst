@@ -494,6 +494,8 @@ signoff's run also met ring_mv (at most 0.0205 mV, at ss_cold), rejection_mc_db 
 
 Only the netlist with the feeds' inductance is the drawn circuit, and it meets every binding row at every corner, though with little margin at slow_hot (S21 0.09 dB, NF 0.10 dB) and ff_wcs (S11 0.01 dB). The schematic misses S21, S11 and rejection, because the sizes expect the feeds' inductance and capacitance. The netlist that signoff judges has the capacitance without the inductance and misses S21 and rejection the other way, so those two rows stay open in signoff/pending as 'tool:' rows, with `beisize judge` as their stand-in in CI.
 
+The stretch rows in the same `signoff run signoff/lna_crossings.toml`, on the netlist that it judges, are s22_db -2.70 dB at ff_wcs, rejection_stretch_db 12.25 dB at slow_hot, paper_power_ma 4.80 mA at fast_cold (met) and paper_area_um2 1.5551 mm2 (missed, doc/layout.rst). iip3_dbm was not measured at six of the nine corners, because at the lowest level (-50 dBm) the IM3 product at 5.885 GHz stood less than 20 dB above the run's numerical floor (16.5 dB at typical), which the IIP3 bench refuses, so this stretch row is unmeasured on the extraction.
+
 These are the recorded attempts on the rows after extraction.
 
 .. list-table::

@@ -104,7 +104,9 @@ def simulated():
     result = subprocess.run(["signoff", "sim", "signoff/lna.toml", "sp", "--corner", "typical",
                              "--samples", str(SAMPLES), "--schematic"], cwd=ROOT, capture_output=True, text=True,
                             timeout=1800)
-    assert result.returncode == 0, result.stdout + result.stderr
+    # signoff sim exits 1 when a row is missed on the schematic, which the committed sizes are, because
+    # they are searched over the layout's parasitics. The spread needs only every sample's run.
+    assert result.returncode in (0, 1) and "Not a sign-off." in result.stdout, result.stdout + result.stderr
     notches = []
     for index in range(1, SAMPLES + 1):
         results, failures = sp.bench_figures(RUNS / f"typical_sample_{index}")

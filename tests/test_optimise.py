@@ -494,7 +494,8 @@ def test_one_real_trial_writes_sizes_and_schematic(table_folder):
     out, schematic = BUILD / "real_sizes.toml", BUILD / "real.sch"
     for path in (out, schematic):
         path.unlink(missing_ok=True)
-    start = ROOT / optimise.SIZES
+    # Start from the schematic search's sizes, which the small test table can bias.
+    start = ROOT / "design" / "search" / "stage2.toml"
     arguments = ["lna", "--trials", "1", "--seed", "4", "--start", str(start), "--tables", str(table_folder),
                  "--work", str(work), "--out", str(out), "--schematic", str(schematic)]
     print(f"optimise: beisize optimise {' '.join(arguments)}")

@@ -1,4 +1,6 @@
 # Passives bench post script
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
@@ -137,7 +139,9 @@ def test_pad_layout_missing_or_garbled(tmp_path):
 def test_good_run(tmp_path, run_corner):
     (tmp_path / "run.log").write_text(GOOD_LOG)
     gds = write_pad(tmp_path / "pad.gds", [(-5, -5, 65, 65)])
-    results, failures = passives.bench_figures(tmp_path, pad_gds=gds)
+    # The log's C1 is the schematic search's, 16.25 um square.
+    stage2 = Path(__file__).resolve().parents[1] / "design" / "search" / "stage2.toml"
+    results, failures = passives.bench_figures(tmp_path, sizes_path=stage2, pad_gds=gds)
     print(results)
     assert failures == {}
     assert results["c1_c_pct"] == pytest.approx(100 * (398.69 / 398.69375 - 1), abs=1e-6)
