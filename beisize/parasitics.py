@@ -35,10 +35,6 @@ def _line(name, nodes, model_name, params):
     return " ".join([name, *nodes, model_name] + [f"{key}={value}" for key, value in params])
 
 
-def _base(name):
-    return re.sub(r"\d+$", "", name[1:]) if re.fullmatch(r"XCbs\d+", name) else name[1:]
-
-
 def read_extracted(path):
     """Body lines of the extracted netlist's subcircuit, failing on a missing or garbled file."""
     path = Path(path)

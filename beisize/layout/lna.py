@@ -7,12 +7,10 @@ from pathlib import Path
 import klayout.db as db
 
 from beisize import geometry, sizes
-from beisize.layout import coupling, layers, mim, mos, pad, ring, rppd, spiral
+from beisize.layout import coupling, layers, mim, mos, pad, ring, rppd, spiral, trap
 from beisize.layout.layers import DBU, box_um, to_dbu, topvia2
 from beisize.layout.pins import label
 from beisize.layout.stack import draw_stack
-from beisize.layout import trap
-from beisize.layout.trap import spiral_entry
 from beisize.netlist import LNA_PINS
 
 CELL = "lna"
@@ -105,7 +103,8 @@ class Drawing:
                 continue
             shapes = cell.begin_shapes_rec(index)
             while not shapes.at_end():
-                self.top.shapes(self.layer[key]).insert(shapes.shape().polygon.transformed(db.ICplxTrans(trans) * shapes.trans()))
+                placed = db.ICplxTrans(trans) * shapes.trans()
+                self.top.shapes(self.layer[key]).insert(shapes.shape().polygon.transformed(placed))
                 shapes.next()
         self.layout.delete_cell_rec(cell.cell_index())
 
@@ -142,10 +141,10 @@ def check_row(coils, centres):
 
 # devices
 
-def mim_plate(drawing, name, origin, size, tab_side):
-    """A cap_cmim with a TopMetal2 patch over its top plate and its bottom plate run out on a Metal5 tab.
+def mim_plate(drawing, name, origin, size):
+    """A cap_cmim with a TopMetal2 patch over its top plate and its bottom plate run out right on a Metal5 tab.
 
-    Returns the TopMetal2 boxes of the top and bottom terminals.
+    Returns the TopMetal2 boxes of the top and bottom terminals, and the plate.
     """
     plate = mim.draw_mim(drawing.top, drawing.layout, origin, size)
     half = min(um(mim.STRAP_WIDTH), plate.top_plate.width()) // 2
@@ -155,15 +154,10 @@ def mim_plate(drawing, name, origin, size, tab_side):
     for cut in topvia2(patch):
         drawing.shape("TopVia2.drawing", cut)
 
-    # run the bottom plate out beside the MIM and stack it up to TopMetal2
+    # run the bottom plate out to the right and stack it up to TopMetal2
     bottom = plate.bottom_plate
-    reach = um(LANDING + 2 * 1.0)
-    if tab_side == "right":
-        tab = db.Box(bottom.right - um(1.0), bottom.top - um(LANDING), bottom.right + reach, bottom.top)
-        landing = db.Box(tab.right - um(LANDING), tab.bottom, tab.right, tab.top)
-    else:
-        tab = db.Box(bottom.left - reach, bottom.top - um(LANDING), bottom.left + um(1.0), bottom.top)
-        landing = db.Box(tab.left, tab.bottom, tab.left + um(LANDING), tab.top)
+    tab = db.Box(bottom.right - um(1.0), bottom.top - um(LANDING), bottom.right + um(LANDING + 2.0), bottom.top)
+    landing = db.Box(tab.right - um(LANDING), tab.bottom, tab.right, tab.top)
     drawing.shape("Metal5.drawing", tab)
     drawing.stack(landing, "Metal5", "TopMetal2", skip=("Metal5",))
     nets = nets_of(name.rstrip("0123456789") if name.startswith("Cbs") else name)
@@ -206,13 +200,15 @@ def mos_device(drawing, name, data, x, y, source_to_ring=False):
                                                source_landing.bottom + um(1.0)))
         drawing.stack(source_landing, "Metal2", "TopMetal2")
 
-    # drain: Metal2 out to the right across the ring
-    # keep the side landings a track space clear of the source landing's vertical on a narrow device
+    # Keep the side landings a track space clear of the source landing's
+    # vertical, which a narrow device's ring doesn't.
     right = outer.right + um(LANDING_GAP)
     left = outer.left - um(LANDING_GAP)
     if source_landing is not None:
         right = max(right, source_landing.right + um(TRACK_SPACE))
         left = min(left, source_landing.left - um(TRACK_SPACE))
+
+    # drain: Metal2 out to the right across the ring
     drain_landing = db.Box(right, drain.top - land, right + land, drain.top)
     drawing.shape("Metal2.drawing", db.Box(drain.right - um(1.0), drain.bottom, drain_landing.left + um(1.0),
                                            drain.top))
@@ -250,23 +246,18 @@ def rppd_device(drawing, name, data, x, y):
     body_left = trans * record.body
     landings = {}
 
-    # run head a left and head b right on Metal1, clear of the tie on the right
-    for key, head in heads.items():
-        if key == "a":
-            landing = db.Box(body_left.left - um(6.0) - land, head.center().y - land // 2, body_left.left - um(6.0),
-                             head.center().y + land // 2)
-            strip = db.Box(landing.right - um(1.0), head.bottom, head.right, head.top)
-        else:
-            landing = db.Box(tie.right + um(6.0), head.center().y - land // 2, tie.right + um(6.0) + land,
-                             head.center().y + land // 2)
-            strip = None
-        if strip is not None:
-            drawing.shape("Metal1.drawing", strip)
-        drawing.stack(landing, "Metal1", "TopMetal2")
-        landings[key] = landing
+    # run head a out to the left on Metal1
+    head = heads["a"]
+    landings["a"] = db.Box(body_left.left - um(6.0) - land, head.center().y - land // 2, body_left.left - um(6.0),
+                           head.center().y + land // 2)
+    drawing.shape("Metal1.drawing", db.Box(landings["a"].right - um(1.0), head.bottom, head.right, head.top))
 
-    # Head b crosses the tie, so it leaves on Metal2.
+    # Head b crosses the tie, so it leaves on Metal2 to a landing right of the tie.
     head = heads["b"]
+    landings["b"] = db.Box(tie.right + um(6.0), head.center().y - land // 2, tie.right + um(6.0) + land,
+                           head.center().y + land // 2)
+    for landing in landings.values():
+        drawing.stack(landing, "Metal1", "TopMetal2")
     cuts = layers.via_array(head, um(layers.rule("V1_a")), um(layers.rule("V1_b1")), um(layers.rule("V1_c1")))
     for cut in cuts:
         drawing.shape("Via1.drawing", cut)
@@ -295,7 +286,6 @@ def single_pad(drawing, name, x, y, ground):
     """One shielded pad with its lower left corner at (x, y); a ground pad is strapped to its shield."""
     scratch = drawing.layout.create_cell(f"pad_{name}")
     record = pad.draw_pad_shapes(scratch, drawing.layout, db.Point(0, 0), PAD_SIDE)
-    straps = []
     if ground:
         half = um(pad.STRAP_WIDTH) // 2
         centre = record.pad.center().x
@@ -303,7 +293,6 @@ def single_pad(drawing, name, x, y, ground):
         scratch.shapes(drawing.layer["TopMetal2.drawing"]).insert(strap)
         landing = db.Box(strap.left, strap.bottom + um(1.0), strap.right, strap.top - um(1.0))
         draw_stack(scratch, drawing.layout, landing, "Metal1", "TopMetal2", skip=("Metal1", "TopMetal2"))
-        straps.append(strap)
     trans = db.Trans(um(x), um(y))
     drawing.flat(scratch, trans)
     return trans * record.pad, trans * record.tie
@@ -485,7 +474,7 @@ def draw_device(drawing, name, data, x, y):
     if name == "Cbs":
         return cbs_array(drawing, data, x, y)
     size = mim.MimSize(float(data[name]["width_um"]), float(data[name]["length_um"])).check()
-    patch, landing, _ = mim_plate(drawing, name, db.Point(um(x), um(y)), size, "right")
+    patch, landing, _ = mim_plate(drawing, name, db.Point(um(x), um(y)), size)
     return {"top": patch, "bottom": landing}
 
 
@@ -583,7 +572,7 @@ def draw_block(data, coils, device_top=None):
         top.insert(db.CellInstArray(cell.cell_index(), trans))
         traces[name] = (trans, entry)
         nets = nets_of(name)
-        item = spiral_entry(name, entry, {"la": nets["la"], "lb": nets["lb"]})
+        item = trap.spiral_entry(name, entry, {"la": nets["la"], "lb": nets["lb"]})
         item["marker"] = box_um(trans * entry.marker)
         item["centre"] = list(centres[name])
         record["spirals"].append(item)
