@@ -279,7 +279,7 @@ The whole LNA
    * - vdd and vss pads
      - below the device row, vss left of M1 and vdd between M2 and Ld
 
-The leads run straight down their corridors to 30 um beyond the winding, then step apart to 5 um, because the kit wants that space between wide TopMetal2 lines that run side by side for more than 50 um (TM2.bR). Every net is routed in the channel on one horizontal TopMetal1 track, 10 um wide at a 15 um pitch, with TopMetal2 verticals up from the device landings and down from the leads and a TopVia2 array where each vertical meets its track. Tracks are given by the left-edge rule, with vss on the top track, because the vss lead of Ls must stop above the drain landing of M1. A vertical of one net that would come within 5 um of another net's vertical stops the generator. The record lists every vertical and track piece as a feed, a tree from each terminal to the junctions on its track, for the extraction's feed-line R and L.
+The leads run straight down their corridors to 30 um beyond the winding, then step apart to 5 um, because the kit wants that space between wide TopMetal2 lines that run side by side for more than 50 um (TM2.bR). Every net is routed in the channel on one horizontal TopMetal1 track, 10 um wide at a 15 um pitch, with TopMetal2 verticals up from the device landings and down from the leads and a TopVia2 array where each vertical meets its track. Tracks are given by the left-edge rule, with vss on the top track, because the vss lead of Ls must stop above the drain landing of M1. A vertical of one net that would come within 5 um of another net's vertical stops the generator. tests/test_lna_layout.py holds the router to this: spans 5 um apart share a track and 4.99 um apart don't, vss takes the top track in either order of the routes, and two nets' verticals 4.99 um apart are refused while 5.0 um pass. The record lists every vertical and track piece as a feed, a tree from each terminal to the junctions on its track, for the extraction's feed-line R and L.
 
 Every transistor sits in its own ptap ring, which a Metal2 strap joins to a Metal1 vss bus under the device row. The bus also joins the ties of both GSG columns and of the two bottom pads, and a ptap ring, strapped to the bus, closes round the whole block. Note that a Metal1 strap from M2's ring to the bus made the kit's LVS deck lose M2 in flat mode, which signoff runs, while deep mode still found it, so the straps are on Metal2. The port labels sit on the four pads.
 

@@ -126,3 +126,48 @@ def test_block_area_is_recorded(drawn):
     _, record = drawn
     width, height = record["size_um"]
     assert math.isclose(record["area_um2"], width * height, rel_tol=1e-6)
+
+
+# channel router
+
+def pin(net, left, right, y, above):
+    return lna.Pin(net, f"{net}.{left}", db.Box(lna.um(left), lna.um(y), lna.um(right), lna.um(y)), above)
+
+
+def route(net, *pins):
+    return lna.Route(net, pins=list(pins))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tracks_share_only_where_spans_clear_by_the_space(order):
+    routes = [route("a", pin("a", 0, 10, -100, False), pin("a", 90, 100, 0, True)),
+              route("b", pin("b", 105, 115, -100, False), pin("b", 150, 160, 0, True)),
+              route("c", pin("c", 114.99 + 5, 125, -100, False), pin("c", 200, 210, 0, True)),
+              route("vss", pin("vss", 300, 310, 0, True), pin("vss", 320, 330, -100, False))][::order]
+    count = lna.assign_tracks(routes)
+    tracks = {item.net: item.track for item in routes}
+    print(f"lna router: {count} tracks {tracks}")
+    assert tracks["vss"] == 0
+    assert tracks["a"] == tracks["b"] != tracks["vss"]
+    assert tracks["c"] != tracks["b"]
+
+
+@pytest.mark.parametrize("gap, refused", [(4.99, True), (5.0, False)])
+def test_verticals_of_two_nets_keep_the_track_space(gap, refused):
+    # b starts further left, so it takes the upper track and its vertical rises past a's track
+    first = route("a", pin("a", 0, 10, 0, True), pin("a", 50, 60, 0, True))
+    second = route("b", pin("b", 10 + gap, 20 + gap, -100, False), pin("b", -60, -50, -100, False))
+    lna.assign_tracks([first, second])
+    assert (first.track, second.track) == (1, 0)
+    top = lna.um(-10)
+    if refused:
+        with pytest.raises(ValueError, match="overlap"):
+            lna.check_verticals([first, second], top)
+    else:
+        lna.check_verticals([first, second], top)
+
+
+def test_verticals_of_one_net_may_overlap():
+    one = route("a", pin("a", 0, 10, 0, True), pin("a", 2, 12, -100, False))
+    lna.assign_tracks([one])
+    lna.check_verticals([one], lna.um(-10))
