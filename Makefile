@@ -79,7 +79,7 @@ $(LNA)/lna_extracted.spice: $(LNA)/lna.gds $(LNA)/lna.spice $(wildcard beisize/e
 check-lna-layout: $(LNA)/lna.gds
 	$(PYTHON) -m beisize check-shield $(LNA)/lna.gds --cell lna
 
-# binding rows over the extraction with the feeds' L and K, which signoff can't take
+# binding rows over the extraction with the feeds' L and K and the spirals' mutuals, which signoff can't take
 check-feeds: $(LNA)/lna_extracted.spice
 	$(PYTHON) -m beisize judge lna --parasitics $(LNA)/lna_extracted_inductive.spice
 
@@ -100,9 +100,11 @@ BENCH_TRIALS ?= 600
 BENCH := build/bench-optimiser
 STAGE2 := design/search/stage2.toml
 STAGE3 := design/search/stage3.toml
+STAGE4 := design/search/stage4.toml
+STAGE5 := design/search/stage5.toml
 
 # a global search from the first cut, a search within 1.25 times of its best, both on the
-# schematic, then two searches over the parasitics of the layout of the sizes that they start from
+# schematic, then four searches over the parasitics of the layout of the sizes that they start from
 optimise: models/spiral.lib $(TABLE_FILES)
 	$(PYTHON) -m beisize optimise lna --seed 1 --trials 3000 -j $(JOBS) --work build/optimise \
 		--out design/search/stage1.toml --schematic ''
@@ -117,7 +119,15 @@ optimise-parasitics: models/spiral.lib $(TABLE_FILES) build/optimise_layout/lna_
 		--out $(STAGE3) --schematic ''
 	$(MAKE) build/optimise_layout3/lna_extracted_inductive.spice
 	$(PYTHON) -m beisize optimise lna --seed 4 --trials 1200 -j $(JOBS) --work build/optimise4 \
-		--start $(STAGE3) --around 1.5 --parasitics build/optimise_layout3/lna_extracted_inductive.spice
+		--start $(STAGE3) --around 1.5 --parasitics build/optimise_layout3/lna_extracted_inductive.spice \
+		--out $(STAGE4) --schematic ''
+	$(MAKE) build/optimise_layout4/lna_extracted_inductive.spice
+	$(PYTHON) -m beisize optimise lna --seed 5 --trials 1200 -j $(JOBS) --work build/optimise5 \
+		--start $(STAGE4) --around 1.25 --parasitics build/optimise_layout4/lna_extracted_inductive.spice \
+		--out $(STAGE5) --schematic ''
+	$(MAKE) build/optimise_layout5/lna_extracted_inductive.spice
+	$(PYTHON) -m beisize optimise lna --seed 6 --trials 600 -j $(JOBS) --work build/optimise6 \
+		--start $(STAGE5) --around 1.1 --parasitics build/optimise_layout5/lna_extracted_inductive.spice
 	$(MAKE) sweep-w2
 
 # layout and extraction of a search's sizes, for the next search to carry
@@ -134,9 +144,11 @@ $(1)/lna_extracted_inductive.spice: $(2) models/spiral.lib
 endef
 $(eval $(call layout_of,build/optimise_layout,$(STAGE2)))
 $(eval $(call layout_of,build/optimise_layout3,$(STAGE3)))
+$(eval $(call layout_of,build/optimise_layout4,$(STAGE4)))
+$(eval $(call layout_of,build/optimise_layout5,$(STAGE5)))
 
 # M2 from half to four times its fingers at the three locked corners, over the parasitics with the
-# feeds' inductance that beisize judge holds, rerun after every search
+# feeds' and spirals' inductance that beisize judge holds, rerun after every search
 sweep-w2: models/spiral.lib $(LNA)/lna_extracted.spice
 	$(PYTHON) -m beisize sweep lna M2 --from 0.5 --to 4 --steps 57 --work build/sweep_w2 \
 		--parasitics $(LNA)/lna_extracted_inductive.spice --record doc/sweep_w2.rst

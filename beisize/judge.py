@@ -50,7 +50,7 @@ def main(argv=None):
                                                  "can't take, and hold every binding row to its limits.")
     parser.add_argument("cell")
     parser.add_argument("--parasitics", required=True, metavar="NETLIST",
-                        help="the extraction with the feeds' L and K")
+                        help="the extraction with the feeds' L and K and the spirals' mutuals")
     parser.add_argument("--sizes", default=SIZES)
     parser.add_argument("--work", default=WORK)
     args = parser.parse_args(argv)

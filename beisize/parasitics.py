@@ -52,12 +52,22 @@ def read_extracted(path):
 def overlay(extracted_path, schematic_path, out_path):
     """The extracted netlist with every device sized as the trial's schematic sizes it.
 
-    Wiring, pad, gate and feed parasitics stay as the last extraction found them.
+    Wiring, pad, gate and feed parasitics, and the spirals' mutual inductance,
+    stay as the last extraction found them.
     The spirals' plate capacitance follows the trial's geometry, the deck's
     junction figures follow the width, and the Cbs plates are placed again
     on the extracted nodes in the trial's count.
     """
     header, body = read_extracted(extracted_path)
+
+    # the LA net outside each spiral's coupled share of coil
+    outside = {}
+    for line in body:
+        words = line.split()
+        if re.fullmatch(r"LkL\w+", words[0]):
+            if len(words) != 4:
+                raise ParasiticsError(f"cannot read coupled share: {line}")
+            outside[words[2]] = words[1]
     try:
         trial = read_schematic(schematic_path, CELL)
     except ExtractError as error:
@@ -67,8 +77,8 @@ def overlay(extracted_path, schematic_path, out_path):
     lines, seen, cbs_nodes = [], set(), None
     for line in body:
         if not line.startswith("X"):
-            # drop the plate capacitors, which are written again from the trial's spirals
-            if re.match(r"CpL\w+[ab] ", line):
+            # drop the plate and crossing capacitors, which are written again from the trial's spirals
+            if re.match(r"(CpL\w+[ab]|CxL\w+) ", line):
                 continue
             lines.append(line)
             continue
@@ -91,12 +101,19 @@ def overlay(extracted_path, schematic_path, out_path):
                   for key, value in params]
         lines.append(_line(name, nodes, model_name, params))
 
-        # plates of a spiral from the trial's geometry
+        # plates, and crossing where it lies outside, of a spiral from the trial's geometry
         if model_name == "inductor2":
             geometry = Spiral(int(spice_number(new["nr_r"])), *(spice_number(new[key]) * 1e6 for key in ("w", "s", "d")))
-            end = model.network(geometry, drawable=False).end_capacitance
-            lines.append(f"Cp{name[1:]}a {nodes[0]} {nodes[2]} {end:.6e}")
-            lines.append(f"Cp{name[1:]}b {nodes[1]} {nodes[2]} {end:.6e}")
+            values = model.network(geometry, drawable=False)
+            la = outside.get(nodes[0], nodes[0])
+            lines.append(f"Cp{name[1:]}a {la} {nodes[2]} {values.end_capacitance:.6e}")
+            lines.append(f"Cp{name[1:]}b {nodes[1]} {nodes[2]} {values.end_capacitance:.6e}")
+            share = spice_number(old.get("lout", "0"))
+            if share >= values.coil_inductance:
+                raise ParasiticsError(f"{name}: the coupled share of {share * 1e9:.4g} nH outside the model "
+                                      f"is not less than the trial's coil of {values.coil_inductance * 1e9:.4g} nH")
+            if spice_number(old.get("crossing", "1")) == 0 and values.crossing_capacitance > 0.0:
+                lines.append(f"Cx{name[1:]} {la} {nodes[1]} {values.crossing_capacitance:.6e}")
 
     # place the trial's Cbs plates on the extracted nodes
     plates = [instance for instance in trial.instances if re.fullmatch(r"XCbs\d+", instance.name)]

@@ -567,7 +567,10 @@ def library_text(kit=None):
         "",
         "* The model carries the kit's inductor2 device name, because the kit gives no model for it.",
         "* plates=0 leaves the plate capacitance to the substrate out, for an extraction that holds it.",
-        ".subckt inductor2 la lb sub w=8e-6 s=3e-6 d=80e-6 nr_r=3 margin=10e-6 plates=1",
+        "* lout leaves that much of the coil to an inductor in series outside, which an extraction couples",
+        "* to the other spirals, because ngspice can't couple inductors inside two instances from a subcircuit.",
+        "* crossing=0 leaves the crossing capacitance out, for an extraction that puts it across both.",
+        ".subckt inductor2 la lb sub w=8e-6 s=3e-6 d=80e-6 nr_r=3 margin=10e-6 plates=1 lout=0 crossing=1",
         "",
         "* sizes in um",
         ".param nt={nr_r} wd={w*1e6} sp={s*1e6} din={d*1e6} mg={margin*1e6}",
@@ -632,7 +635,7 @@ def library_text(kit=None):
     lines.append(".param lcoil={lwheeler + lleads - lladder}")
     lines += [
         "",
-        "lcoil la n0 {lcoil}",
+        "lcoil la n0 {lcoil - lout}",
         f"r0 n0 m0 {{rtm2 + rtm1 + rvia}} tc1={TC1:g}",
     ]
 
@@ -650,7 +653,7 @@ def library_text(kit=None):
         "",
         "ca la sub {plates*csub/2}",
         "cb lb sub {plates*csub/2}",
-        "cx la lb {ccross}",
+        "cx la lb {crossing*ccross}",
         "",
         ".ends inductor2",
         "",

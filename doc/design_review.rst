@@ -162,3 +162,8 @@ The later review of the crossings, the search over them with a reserve, and the 
      - medium
      - `beisize check-shield` exempts only the spiral's own metal and the two lead corridors, strips of the lead's width from LA and LB to the keep-out edge, and fails all other metal in the keep-out, the spiral's own nets included
      - tests/test_shield.py: test_good_spiral_passes (feeds through both corridors), test_vss_strip_in_keep_out (a vss strip 25 and 29.99 um from the winding fails, 30.0 um passes) and test_own_net_outside_corridor_fails. The whole LNA passes it in CI (`make check-lna-layout`), with C1 and C3 just outside the keep-outs of L1 and L3, and fails it with one pad shield taken away (tests/test_lna_layout.py). The trap cell still fails the check (listed miss beisize:miss:trap_keepout)
+   * - X6
+     - The spirals' mutual inductance was left out of the extraction, and L1 beside Ld took S11 to -8.94 dB at ff_wcs
+     - high
+     - Signed spiral mutuals extracted, L1 and Ld 235 um apart, sizes searched again
+     - tests/test_spiral_coupling.py and `make check-feeds` in CI

@@ -17,18 +17,18 @@ signoff judges the extraction without the feeds' inductance, and the sizes are s
    * - m2_half_width
      - m2_half_width.patch
      - M2 read with 5 fingers, half of the committed 10
-     - rejection_db, by beisize judge
-     - rejection_db 14.32 dB at fast_cold, beside S21 and NF
+     - s21_db, by beisize judge
+     - s21_db 11.91 dB at ss_bcs, beside NF
    * - m2_half_width_noise
      - m2_half_width.patch
      - the same patch
      - nf_db, by beisize judge
-     - nf_db 4.55 dB at slow_hot
+     - nf_db 4.05 dB at slow_hot
    * - c1_low
      - lna_c1_low.patch
      - C1 read at 80 % of its capacitance, on the MIM grid
      - rejection_db, by beisize judge
-     - rejection_db 4.92 dB at tt_bcs, beside S21
+     - rejection_db 4.65 dB at tt_bcs
    * - m2_oversized
      - m2_oversized.patch
      - M2 read with 40 fingers, where the W2 sweep shows the least K
@@ -38,14 +38,14 @@ signoff judges the extraction without the feeds' inductance, and the sizes are s
      - ls_short_both.patch
      - s1 joined to vss in both views, which shorts Ls and puts the source of M1 on vss
      - s11_db
-     - s11_db -4.83 dB at slow_hot
+     - s11_db -3.21 dB at slow_hot
    * - ls_short_layout
      - ls_short_layout.patch
      - a TopMetal2 strip from Ls's s1 lead to its vss lead, drawn below the corridors and outside the IND marker
      - lvs
      - lvs: the source of M1 on vss and Ls missing from the layout
 
-The last column comes from `signoff run signoff/lna.toml` on the sizes, patches and layout generator of commit f22632a. beisize judge runs all nine corners of both configurations, so its figures may come from a crossing. A fault that fails no row stays in as a listed miss in signoff/pending, with the sweep as its record.
+The last column comes from `signoff run signoff/lna.toml` on the sizes of the seed-6 search, with L1 and Ld 235 um apart and the spirals' mutual inductance in the inductive extraction. beisize judge runs all nine corners of both configurations, so its figures may come from a crossing. A fault that fails no row stays in as a listed miss in signoff/pending, with the sweep as its record.
 
 W2 sweep
 --------
@@ -58,7 +58,7 @@ The faults on M2 are aimed by a sweep of M2 from 0.5 to 4 times its fingers at t
 
 which runs ``beisize sweep lna M2 --from 0.5 --to 4 --steps 57 --work build/sweep_w2 --parasitics build/lna/lna_extracted_inductive.spice --record doc/sweep_w2.rst``. With 10 fingers this is every count from 5 to 40. The record page (M2 sweep) holds the worst figure of every binding row and the least node-x conductance at each count. `make optimise` runs the sweep again after the search, and when the committed finger count or the count of least K moves, you change the counts named in m2_half_width.patch and m2_oversized.patch to match.
 
-The counts below are taken from that record, made at c5fba60 (worst corner in parentheses).
+The counts below are taken from that record, made on the sizes of the seed-6 search (worst corner in parentheses).
 
 .. list-table::
    :header-rows: 1
@@ -71,79 +71,79 @@ The counts below are taken from that record, made at c5fba60 (worst corner in pa
      - K
      - node x mS
    * - 5
-     - 11.17 (slow_hot)
-     - 4.50 (slow_hot)
-     - -12.80 (fast_cold)
-     - 14.42 (fast_cold)
-     - 2.074 (slow_hot)
-     - 1.839
+     - 12.07 (slow_hot)
+     - 4.02 (slow_hot)
+     - -17.08 (fast_cold)
+     - 16.00 (fast_cold)
+     - 1.950 (fast_cold)
+     - 1.513
    * - 6
-     - 11.73 (slow_hot)
-     - 4.29 (slow_hot)
-     - -12.94 (fast_cold)
-     - 15.01 (fast_cold)
-     - 1.937 (slow_hot)
-     - 1.808
+     - 12.67 (slow_hot)
+     - 3.85 (slow_hot)
+     - -17.21 (slow_hot)
+     - 16.46 (slow_hot)
+     - 1.843 (fast_cold)
+     - 1.481
    * - 7
-     - 12.04 (slow_hot)
-     - 4.15 (slow_hot)
-     - -12.93 (fast_cold)
-     - 15.48 (fast_cold)
-     - 1.865 (slow_hot)
-     - 1.780
+     - 13.00 (slow_hot)
+     - 3.74 (slow_hot)
+     - -16.20 (slow_hot)
+     - 16.45 (slow_hot)
+     - 1.769 (fast_cold)
+     - 1.451
    * - 8
-     - 12.16 (slow_hot)
-     - 4.04 (slow_hot)
-     - -12.80 (fast_cold)
-     - 15.84 (fast_cold)
-     - 1.829 (slow_hot)
-     - 1.754
-   * - 10 (committed)
-     - 12.09 (slow_hot)
-     - 3.90 (slow_hot)
-     - -12.35 (fast_cold)
-     - 16.31 (fast_cold)
-     - 1.748 (fast_cold)
-     - 1.706
+     - 13.14 (slow_hot)
+     - 3.66 (slow_hot)
+     - -15.26 (slow_hot)
+     - 16.40 (slow_hot)
+     - 1.714 (fast_cold)
+     - 1.424
+   * - 10
+     - 13.10 (slow_hot)
+     - 3.55 (slow_hot)
+     - -13.74 (slow_hot)
+     - 16.22 (slow_hot)
+     - 1.636 (fast_cold)
+     - 1.374
    * - 12
-     - 11.77 (slow_hot)
-     - 3.80 (slow_hot)
-     - -11.83 (fast_cold)
-     - 16.55 (fast_cold)
-     - 1.673 (fast_cold)
-     - 1.664
+     - 12.80 (slow_hot)
+     - 3.48 (slow_hot)
+     - -12.66 (slow_hot)
+     - 15.99 (slow_hot)
+     - 1.584 (fast_cold)
+     - 1.329
    * - 16
-     - 10.83 (slow_hot)
-     - 3.70 (slow_hot)
-     - -11.00 (fast_cold)
-     - 16.68 (fast_cold)
-     - 1.578 (fast_cold)
-     - 1.588
+     - 11.90 (slow_hot)
+     - 3.42 (slow_hot)
+     - -10.39 (slow_hot)
+     - 15.50 (slow_hot)
+     - 1.516 (fast_cold)
+     - 1.247
    * - 20
-     - 9.80 (slow_hot)
-     - 3.64 (slow_hot)
-     - -10.47 (fast_cold)
-     - 16.60 (slow_hot)
-     - 1.521 (fast_cold)
-     - 1.520
+     - 10.91 (slow_hot)
+     - 3.39 (slow_hot)
+     - -9.18 (slow_hot)
+     - 15.05 (slow_hot)
+     - 1.475 (fast_cold)
+     - 1.171
    * - 30
-     - 7.44 (slow_hot)
-     - 3.60 (slow_hot)
-     - -9.80 (fast_cold)
-     - 15.88 (slow_hot)
-     - 1.455 (fast_cold)
-     - 1.340
+     - 8.61 (slow_hot)
+     - 3.40 (slow_hot)
+     - -7.81 (slow_hot)
+     - 14.24 (slow_hot)
+     - 1.420 (fast_cold)
+     - 0.857
    * - 40
-     - 5.53 (slow_hot)
-     - 3.63 (slow_hot)
-     - -9.47 (fast_cold)
-     - 15.44 (slow_hot)
-     - 1.438 (fast_cold)
-     - 0.970
+     - 6.74 (slow_hot)
+     - 3.46 (slow_hot)
+     - -7.23 (slow_hot)
+     - 13.74 (slow_hot)
+     - 1.397 (fast_cold)
+     - 0.403
 
-The half-width M2 misses S21 (11.17 dB at slow_hot), NF (4.50 dB at slow_hot) and rejection (14.42 dB at fast_cold) together, so it has two entries, one for rejection and one for the noise figure. An oversized M2 never reaches K below 1 over the parasitics. K falls from 1.75 at 10 fingers to 1.44 at 40, while S21 falls to 5.5 dB, so m2_oversized fails no row and stays listed as lna:faults:m2_oversized. On the schematic, the same sweep of the schematic search's sizes (16 fingers committed then) had reached K below 1 at 19 fingers.
+The half-width M2 misses S21 (11.91 dB at ss_bcs) and NF (4.05 dB at slow_hot) together, so it has two entries, one for S21 and one for the noise figure. An oversized M2 never reaches K below 1 over the parasitics. K falls from 1.64 at 10 fingers to 1.40 at 40, while S21 falls to 6.7 dB, so m2_oversized fails no row and stays listed as lna:faults:m2_oversized. On the schematic, the same sweep of the schematic search's sizes (16 fingers committed then) had reached K below 1 at 19 fingers.
 
-The node-x conductance still rises as W2 falls, from 1.71 mS at 10 fingers to 1.84 mS at 5, against the design review's expectation (finding 6), as it did on the schematic.
+The node-x conductance still rises as W2 falls, from 1.37 mS at 10 fingers to 1.51 mS at 5, against the design review's expectation (finding 6), as it did on the schematic.
 
 C1 low
 ------

@@ -248,7 +248,7 @@ The whole LNA
 
 .. image:: layout/lna.png
 
-`beisize layout lna` (beisize/layout/lna.py) draws the whole LNA with its pads from design/lna_sizes.toml into build/lna/lna.gds, and writes its record, build/lna/lna.spirals.json, which the extraction reads. The six spirals stand in one row in the generator's orientation, with every marker's lower edge on one line, so that all twelve leads point down into one routing channel. They are placed in signal order, Lg, Ls, L2, L1, Ld and L3, with 85 um between the windings of neighbours. The devices stand in a row below the channel, each under or beside the lead that it meets.
+`beisize layout lna` (beisize/layout/lna.py) draws the whole LNA with its pads from design/lna_sizes.toml into build/lna/lna.gds, and writes its record, build/lna/lna.spirals.json, which the extraction reads. The six spirals stand in one row in the generator's orientation, with every marker's lower edge on one line, so that all twelve leads point down into one routing channel. They are placed in signal order, Lg, Ls, L2, L1, Ld and L3, with 85 um between the windings of neighbours, except 235 um between L1 and Ld. L1 is M2's gate network and Ld its drain load, and their mutual inductance feeds M2's drain back to its gate, which at 85 um took S11 over -10 dB at ff_wcs. The devices stand in a row below the channel, each under or beside the lead that it meets.
 
 .. list-table::
    :header-rows: 1
@@ -285,60 +285,76 @@ Every transistor sits in its own ptap ring, which a Metal2 strap joins to a Meta
 
 The generator checks the row with beisize/layout/coupling.py before it draws. The gap between the windings of every pair must be at least 50 um, and the coupling factor of every pair, from Neumann's formula on the centre lines of the turns and the spiral model's L, at most 0.02. A pair that breaks either stops the generator with the pair and its figure. tests/test_coupling.py holds the mutual inductance of two coaxial single-turn octagons within 0.1 % of Maxwell's formula for the loops of equal area, and tests/test_lna_layout.py refuses a row at a 49.9 um gap and a row at a 50.5 um gap, where the most closely coupled pair passes 0.02.
 
-`beisize layout lna` on the committed sizes prints the block's size and every pair's gap and coupling. The block is 2215.68 um by 701.06 um to the outer edge of its ring, 1.5533 mm2, which misses the stretch row paper_area_um2 (at most 0.69 mm2) by a factor of 2.25. The single row of spirals sets the width, and it is the price of leads that all point one way, because the trace check expects every spiral in the generator's orientation (the spiral extraction page) and a two-row floorplan would leave the lower row's leads pointing away from the channel.
+`beisize layout lna` on the committed sizes prints the block's size and every pair's gap and coupling. The block is 2188.89 um by 671.21 um to the outer edge of its ring, 1.4692 mm2, which misses the stretch row paper_area_um2 (at most 0.69 mm2) by a factor of 2.13. The single row of spirals sets the width, and it is the price of leads that all point one way, because the trace check expects every spiral in the generator's orientation (the spiral extraction page) and a two-row floorplan would leave the lower row's leads pointing away from the channel.
 
-.. list-table:: Spiral pairs of the committed sizes, from `beisize layout lna`
+.. list-table:: Spiral pairs of the committed sizes, from `beisize layout lna` and `beisize extract lna`
    :header-rows: 1
 
    * - Pair
      - Gap between windings (um)
      - Coupling factor
+     - Mutual inductance (pH)
    * - Lg and Ls
      - 85.00
-     - 0.01413
+     - 0.01122
+     - -9.9
    * - Lg and L2
-     - 488.50
-     - 0.00082
+     - 458.65
+     - 0.00066
+     - -1.0
    * - Lg and L1
-     - 822.98
-     - 0.00017
+     - 772.79
+     - 0.00015
+     - -0.2
    * - Lg and Ld
-     - 1087.28
-     - 0.00014
-   * - Lg and L3
-     - 1435.01
+     - 1189.63
      - 0.00006
+     - -0.1
+   * - Lg and L3
+     - 1486.52
+     - 0.00003
+     - -0.0
    * - Ls and L2
      - 85.00
-     - 0.01678
+     - 0.01519
+     - -17.8
    * - Ls and L1
-     - 419.48
-     - 0.00120
+     - 399.14
+     - 0.00124
+     - -1.1
    * - Ls and Ld
-     - 683.78
-     - 0.00067
+     - 815.98
+     - 0.00032
+     - -0.3
    * - Ls and L3
-     - 1031.51
-     - 0.00022
+     - 1112.87
+     - 0.00013
+     - -0.1
    * - L2 and L1
      - 85.00
-     - 0.01172
+     - 0.01146
+     - -16.3
    * - L2 and Ld
-     - 349.30
-     - 0.00205
+     - 501.84
+     - 0.00074
+     - -1.2
    * - L2 and L3
-     - 697.03
-     - 0.00042
+     - 798.73
+     - 0.00023
+     - -0.2
    * - L1 and Ld
-     - 85.00
-     - 0.01144
+     - 235.00
+     - 0.00256
+     - -3.1
    * - L1 and L3
-     - 432.73
-     - 0.00083
+     - 531.89
+     - 0.00045
+     - -0.3
    * - Ld and L3
      - 85.00
-     - 0.01417
+     - 0.01167
+     - -9.2
 
-Neighbours in the row couple most, from 0.0114 (L1 and Ld) to 0.0168 (Ls and L2), all under the limit of 0.02. The extraction leaves the spirals' mutual coupling out, and the feed lines' couplings in (the extraction page).
+The mutual inductance is signed for currents from LA to LB in both spirals. Every spiral is a copy placed by translation, so every pair couples negatively. Neighbours 85 um apart couple most, from 0.0112 (Lg and Ls) to 0.0152 (Ls and L2), all under the limit of 0.02, and L1 and Ld, 235 um apart, couple with 0.0026 (-3.1 pH). The extraction with the feeds' inductance carries every pair's mutual, and the extraction that signoff judges carries none (the extraction page).
 
-`signoff run signoff/lna.toml` on the sizes and generator of commit f22632a found the block clean in the kit's DRC deck (density rules and antennas aside, as for every cell), matched it in LVS on the kit's KLayout deck, which signoff runs in flat mode for a cell with spirals, and accepted the own extraction against Magic's capacitance (pex). It gives the block's bounding box as 1.5551 mm2. `beisize check-shield build/lna/lna.gds --cell lna` passes with 8 pads, 4 rings, 15 devices and 6 spirals, and CI runs it as `make check-lna-layout`. The rows that the extraction is judged on are on the LNA page (After extraction).
+`signoff run signoff/lna.toml` on the sizes of the seed-6 search, drawn with L1 and Ld 235 um apart, found the block clean in the kit's DRC deck (density rules and antennas aside, as for every cell), matched it in LVS on the kit's KLayout deck, which signoff runs in flat mode for a cell with spirals, and accepted the own extraction against Magic's capacitance (pex). It gives the block's bounding box as 1.4709 mm2. `beisize check-shield build/lna/lna.gds --cell lna` passes with 8 pads, 4 rings, 15 devices and 6 spirals, and CI runs it as `make check-lna-layout`. The rows that the extraction is judged on are on the LNA page (After extraction).

@@ -3,7 +3,7 @@ Current-reuse LNA
 
 The LNA stacks two sg13_lv_nmos stages on one current at 1.2 V. M1 is the inductively degenerated input stage. Its drain current flows up through L2 into the source of M2, which Cbs holds at AC ground, and its signal goes through C2 and the image trap (L1 in parallel with C1) to the gate of M2. The path from y through C2, the trap and the input capacitance of M2 (Cin2) is sized to be series resonant at 5.9 GHz, so that the current of M1 is forced into Cin2 and builds the voltage at x. At 7.3 GHz the trap is parallel resonant and blocks that path. Ld loads the drain of M2, and a second trap (L3 in parallel with C3) in series with Cout feeds rfout, so the output match blocks the image too. A mirror (Mb, Rref, Rb1) sets the current from inside the block, and Rb2 holds the gate of M2 at vdd, so the drain of M1 sits at vdd minus VGS2.
 
-The sizes come in three steps. `beisize size lna` writes a first cut from the tables and closed forms. The optimiser (doc/optimiser.rst) searches from it on the schematic for sizes that meet every binding row at the three corners of the specification with a design reserve, and at six crossings of its ranges, and keeps the result as design/search/stage2.toml. The LNA is then laid out (doc/layout.rst) and extracted (doc/extraction.rst), and two more searches carry the extracted parasitics into every trial, which gives design/lna_sizes.toml. The sections from Bias to Trap driven from node y give the figures of the schematic search's sizes on their schematic, from the runs that they name, made while those sizes were committed. The section After extraction gives the committed sizes on their schematic, on the extraction that signoff judges and on the extraction with the feeds' inductance.
+The sizes come in three steps. `beisize size lna` writes a first cut from the tables and closed forms. The optimiser (doc/optimiser.rst) searches from it on the schematic for sizes that meet every binding row at the three corners of the specification with a design reserve, and at six crossings of its ranges, and keeps the result as design/search/stage2.toml. The LNA is then laid out (doc/layout.rst) and extracted (doc/extraction.rst), and three more searches carry the extracted parasitics into every trial, which gives design/lna_sizes.toml. The sections from Bias to Trap driven from node y give the figures of the schematic search's sizes on their schematic, from the runs that they name, made while those sizes were committed. The section After extraction gives the committed sizes on their schematic, on the extraction that signoff judges and on the extraction with the feeds' and spirals' inductance.
 
 Output trap
 -----------
@@ -151,55 +151,55 @@ design/lna_sizes.toml holds the best trial of `make optimise` (doc/optimiser.rst
      - Size
      - Value
    * - M1
-     - 255 um, 51 fingers of 5 um
+     - 240 um, 48 fingers of 5 um
      - 
    * - M2
      - 50 um, 10 fingers of 5 um
      - 
    * - Lg
-     - 2 turns of 11 um, din 155.29 um
-     - 1.370 nH, Q 14.7
+     - 2 turns of 8 um, din 123.53 um
+     - 1.098 nH, Q 10.7
    * - Ls
-     - 1 turn of 7 um, din 304.5 um
-     - 0.820 nH, Q 6.7
+     - 1 turn of 10 um, din 268.65 um
+     - 0.703 nH, Q 9.2
    * - L2
-     - 2 turns of 5 um, din 223.48 um
-     - 2.242 nH, Q 8.2
+     - 2 turns of 6 um, din 199.14 um
+     - 1.944 nH, Q 9.6
    * - Cbs
-     - 4 cap_cmim of 57.65 x 57.65 um
-     - 19.98 pF
+     - 4 cap_cmim of 54.7 x 54.7 um
+     - 17.99 pF
    * - C2
-     - cap_cmim 17.15 x 17.15 um
-     - 443.9 fF
+     - cap_cmim 16.05 x 16.05 um
+     - 389.0 fF
    * - L1
-     - 2 turns of 13 um, din 121.3 um
-     - 1.013 nH, Q 15.2
+     - 2 turns of 13 um, din 123.84 um
+     - 1.037 nH, Q 15.4
    * - C1
-     - cap_cmim 17.75 x 17.75 um
-     - 475.4 fF, zero at 7.26 GHz with L1
+     - cap_cmim 17.8 x 17.8 um
+     - 478.1 fF, zero at 7.14 GHz with L1
    * - Rb2
-     - rppd w = 2 um, l = 3.12 um
-     - 439.4 ohm
+     - rppd w = 2 um, l = 3.74 um
+     - 519.7 ohm
    * - Ld
-     - 2 turns of 16 um, din 192.73 um
-     - 1.670 nH, Q 20.9
+     - 2 turns of 11 um, din 161.89 um
+     - 1.437 nH, Q 14.9
    * - L3
-     - 1 turn of 8 um, din 213.18 um
-     - 0.558 nH, Q 7.3
+     - 1 turn of 11 um, din 172.64 um
+     - 0.432 nH, Q 9.3
    * - C3
-     - cap_cmim 25.55 x 25.55 um
-     - 983.3 fF, zero at 6.80 GHz with L3
+     - cap_cmim 28.5 x 28.5 um
+     - 1222.9 fF, zero at 6.93 GHz with L3
    * - Cout
-     - cap_cmim 11.45 x 11.45 um
-     - 198.5 fF, 142 ohm at d2 with the output trap
+     - cap_cmim 12.2 x 12.2 um
+     - 225.2 fF, 141 ohm at d2 with the output trap
    * - Rref
-     - rppd w = 1 um, l = 12.33 um
-     - 3.26 kohm, for 4.91 mA with a mirror ratio of 25
+     - rppd w = 1 um, l = 11.44 um
+     - 3.03 kohm, for a mirror design current of 4.93 mA with a mirror ratio of 24
    * - Rb1
-     - rppd w = 0.5 um, l = 3.87 um
-     - 2.13 kohm
+     - rppd w = 0.5 um, l = 3.97 um
+     - 2.18 kohm
 
-Every spiral has a spacing of 3 um and a 10 um margin. The six markers add to 0.4197 mm2, against 0.3169 mm2 for the schematic search's sizes, because the wider last search took larger spirals of wider strips (Ld of 16 um and Lg of 11 um, with Q of 20.9 and 14.7) to win back the gain that the feed lines cost. The notches sit at 7.26 GHz (L1 and C1) and 6.80 GHz (L3 and C3), M2 came down to 50 um and Cbs to four plates of 19.98 pF, and the current stays at 4.91 mA. The sizes still meet every limit at all nine corners over the parasitics that the search carried, and hold the search's reserve except on rejection at fast_cold (15.87 dB against 16 dB reserved, listed as beisize:miss:lna_reserve).
+Every spiral has a spacing of 3 um and a 10 um margin. The six markers add to 0.3309 mm2, against 0.3169 mm2 for the schematic search's sizes. The notches sit at 7.14 GHz (L1 and C1) and 6.93 GHz (L3 and C3). Over the parasitics that the last search carried, the spirals' mutual inductance among them, the sizes meet every limit at all nine corners and hold the search's reserve at the three corners of the specification.
 
 Bias
 ----
@@ -437,9 +437,9 @@ The committed sizes were searched over the parasitics of the layout (doc/optimis
 
 - Schematic: `signoff sim signoff/lna_crossings.toml sp --schematic --samples 0` and the same for noise.
 - Judged by signoff: `signoff run signoff/lna_crossings.toml` on build/lna/lna_extracted.spice, the extraction without the feeds' inductance (the extraction page).
-- With the feeds' inductance: `beisize judge lna --parasitics build/lna/lna_extracted_inductive.spice` (`make check-feeds`).
+- With the feeds' and spirals' inductance: `beisize judge lna --parasitics build/lna/lna_extracted_inductive.spice` (`make check-feeds`), which carries the feeds' L and K and every spiral pair's mutual inductance.
 
-All three ran on the sizes and the layout generator of commit f22632a.
+All three ran on the sizes of the seed-6 search, drawn with L1 and Ld 235 um apart.
 
 .. list-table::
    :header-rows: 1
@@ -448,53 +448,53 @@ All three ran on the sizes and the layout generator of commit f22632a.
      - Limit
      - Schematic
      - Judged by signoff
-     - With the feeds' inductance
+     - With the feeds' and spirals' inductance
    * - s21_db
      - at least 12 dB
-     - 9.46 (slow_hot)
-     - 7.93 (slow_hot)
-     - 12.09 (slow_hot)
+     - 11.23 (slow_hot)
+     - 9.64 (slow_hot)
+     - 13.10 (slow_hot)
    * - nf_db
      - at most 4 dB
-     - 3.32 (slow_hot)
-     - 3.94 (slow_hot)
-     - 3.90 (slow_hot)
+     - 3.36 (slow_hot)
+     - 3.78 (slow_hot)
+     - 3.55 (slow_hot)
    * - s11_db
      - at most -10 dB
-     - -6.15 (fast_cold)
-     - -13.69 (fast_cold)
-     - -10.01 (ff_wcs)
+     - -3.27 (fast_cold)
+     - -10.37 (ff_wcs)
+     - -10.09 (ff_wcs)
    * - rejection_db
      - at least 15 dB
-     - 8.54 (slow_hot)
-     - 12.25 (slow_hot)
-     - 16.31 (fast_cold)
+     - 9.34 (slow_hot)
+     - 11.47 (slow_hot)
+     - 16.22 (slow_hot)
    * - idd_ma
      - at most 6 mA
-     - 4.94 (fast_cold)
-     - 4.80 (fast_cold)
-     - 4.80 (fast_cold)
+     - 5.10 (fast_cold)
+     - 4.96 (fast_cold)
+     - 4.96 (fast_cold)
    * - k_min
      - at least 1
-     - 1.379 (ff_wcs)
-     - 2.225 (fast_cold)
-     - 1.263 (ff_wcs)
+     - 0.874 (ff_wcs)
+     - 2.598 (fast_cold)
+     - 1.166 (ff_wcs)
    * - mu_min
      - at least 1
-     - 1.000002 (fast_cold)
-     - 1.0000 (fast_cold)
+     - 0.9916 (ff_wcs)
+     - 1.000005 (fast_cold)
      - 1.0000 (fast_cold)
    * - node-x conductance
      - at least 0.1 mS (own)
      - 
      - 
-     - 1.596 mS (ff_wcs)
+     - 1.263 mS (ff_wcs)
 
-signoff's run also met ring_mv (at most 0.0205 mV, at ss_cold), rejection_mc_db (least 20.25 dB over the 30 samples at typical) and the two headroom rows (least 165.0 mV for M1 at ss_bcs and 413.0 mV for M2 at ff_hot_low), which it now judges on the extraction, because the own extraction keeps the schematic's device names.
+signoff's run also met ring_mv (0.0012 to 0.0073 mV over the nine corners), rejection_mc_db (least 19.76 dB over the 30 samples at typical) and the two headroom rows (least 162.0 mV for M1 at ss_bcs and 411.5 mV for M2 at ff_hot_low), which it judges on the extraction, because the own extraction keeps the schematic's device names.
 
-Only the netlist with the feeds' inductance is the drawn circuit, and it meets every binding row at every corner, though with little margin at slow_hot (S21 0.09 dB, NF 0.10 dB) and ff_wcs (S11 0.01 dB). The schematic misses S21, S11 and rejection, because the sizes expect the feeds' inductance and capacitance. The netlist that signoff judges has the capacitance without the inductance and misses S21 and rejection the other way, so those two rows stay open in signoff/pending as 'tool:' rows, with `beisize judge` as their stand-in in CI.
+Only the netlist with the feeds' and spirals' inductance is the drawn circuit, and it meets every binding row at every corner, with the least margin on S11 at ff_wcs (0.09 dB) and K at ff_wcs (1.166). The schematic misses S21, S11, rejection, K and mu, because the sizes expect the feeds' inductance and capacitance. The netlist that signoff judges has the capacitance without the inductance and misses S21 and rejection the other way, so those two rows stay open in signoff/pending as 'tool:' rows, with `beisize judge` as their stand-in in CI.
 
-The stretch rows in the same `signoff run signoff/lna_crossings.toml`, on the netlist that it judges, are s22_db -2.70 dB at ff_wcs, rejection_stretch_db 12.25 dB at slow_hot, paper_power_ma 4.80 mA at fast_cold (met) and paper_area_um2 1.5551 mm2 (missed, doc/layout.rst). iip3_dbm was not measured at six of the nine corners, because at the lowest level (-50 dBm) the IM3 product at 5.885 GHz stood less than 20 dB above the run's numerical floor (16.5 dB at typical), which the IIP3 bench refuses, so this stretch row is unmeasured on the extraction.
+The stretch rows in the same `signoff run signoff/lna_crossings.toml`, on the netlist that it judges, are s22_db -4.22 dB at ff_wcs, rejection_stretch_db 11.47 dB at slow_hot, paper_power_ma 4.96 mA at fast_cold (met) and paper_area_um2 1.4709 mm2 (missed, doc/layout.rst). iip3_dbm was not measured at seven of the nine corners, because at the lowest level (-50 dBm) the IM3 product at 5.885 GHz stood less than 20 dB above the run's numerical floor (11.4 dB at typical), which the IIP3 bench refuses, so this stretch row is unmeasured on the extraction.
 
 These are the recorded attempts on the rows after extraction.
 
@@ -509,8 +509,12 @@ These are the recorded attempts on the rows after extraction.
      - S21 10.57 and 8.87 dB, S11 -7.55 and -7.03 dB, so narrower tracks win little, and the tracks stayed at 10 um
    * - the search within 1.25 times of stage 2 over its extraction (seed 3, 1200 trials, design/search/stage3.toml)
      - summed shortfall 0.2410, S21 11.39 dB at slow_hot and S11 -9.62 dB at ff_wcs, under their limits
-   * - the search within 1.5 times of stage 3 over its extraction (seed 4, 1200 trials, design/lna_sizes.toml)
+   * - the search within 1.5 times of stage 3 over its extraction (seed 4, 1200 trials, design/search/stage4.toml)
      - summed shortfall 0.0089, every limit met at all nine corners, the reserve missed on rejection at fast_cold only
+   * - the search within 1.25 times of stage 4 over its extraction with the spirals' mutuals, L1 and Ld 235 um apart (seed 5, 1200 trials, design/search/stage5.toml)
+     - no shortfall over that extraction, but S11 -9.85 dB at ff_wcs once drawn and extracted again
+   * - the search within 1.1 times of stage 5 over its extraction (seed 6, 600 trials, design/lna_sizes.toml)
+     - no shortfall over that extraction, and every row met at all nine corners once drawn and extracted again
 
 Results on the schematic
 ------------------------
@@ -1083,12 +1087,14 @@ Tests
      - each row just inside and just outside its reserve at a locked corner and at a crossing, the summed shortfall against a hand value, mu never ranked, the least-area pick in both orders, the best-trial picks, the finalists' start-up check, bad rows and corners, a failed ngspice run and bad bench files failing their trial, the same best trial from the same seed, and one real trial from the committed sizes
    * - tests/test_judge.py
      - beisize judge on made-up figures: each kind of row just inside and just outside its limit, the worst corner named in both orders, a figure that a run can't give missing its row, and a missing figure or netlist failing the run
+   * - tests/test_spiral_coupling.py
+     - the spirals' signed mutuals in the extraction: translated spirals side by side couple negatively and a mirrored one positively, ports in line with the centre fail, the coupled shares and K as written, and in ngspice the split spiral's impedance within 1e-6 of the model's and the coupled pair's transimpedance within 1 % of the Neumann mutual
    * - tests/test_lna_extraction.py
      - the LNA drawn and extracted from the committed sizes: every schematic device with its sizes, and the judged netlist without L or K beside the inductive one
    * - tests/test_parasitics.py
-     - the overlay of a trial's sizes on an extraction: the same sizes give the extraction back, new sizes move the devices, the plates and the Cbs count while wiring and feeds stay, and a device missing from either netlist or a missing or garbled extraction fails
+     - the overlay of a trial's sizes on an extraction: the same sizes give the extraction back, new sizes move the devices, the plates and the Cbs count while wiring and feeds stay, a spiral's coupled share keeps its place while its plates and crossing follow the trial, a share as large as the trial's coil fails, and a device missing from either netlist or a missing or garbled extraction fails
    * - tests/test_lna_design.py
-     - the committed sizes' header, and over the extraction that their search carried (built by make), their reserve at the three corners of the specification (a listed miss, beisize:miss:lna_reserve) and their node-x conductance against the 0.1 mS margin at all nine corners
+     - the committed sizes' header, and over the extraction that their search carried (built by make), their reserve at the three corners of the specification and their node-x conductance against the 0.1 mS margin at all nine corners
    * - tests/test_corners.py
      - the corners of both configurations and their union, and bad configurations that must fail
    * - tests/test_startup_bench.py

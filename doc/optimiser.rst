@@ -91,9 +91,9 @@ You rerun the search with
 
     make optimise JOBS=7
 
-It builds the tables and the spiral model if they are out of date, and runs four studies. The first searches the whole space from the first cut on the schematic (seed 1, 3000 trials) and writes design/search/stage1.toml. The second searches within a factor of 1.25 of that file's point, still on the schematic (seed 2, 1500 trials), and writes design/search/stage2.toml. `make optimise-parasitics` then runs the last two. It draws and extracts the LNA at the second study's sizes in build/optimise_layout, and the third study searches within a factor of 1.25 of them with every trial carrying the parasitics of that extraction (seed 3, 1200 trials) and writes design/search/stage3.toml. It draws and extracts the third study's sizes in build/optimise_layout3, and the fourth study searches within a factor of 1.5 of them over those parasitics (seed 4, 1200 trials), writes design/lna_sizes.toml and renders xschem/lna.sch from it. It then reruns the W2 sweep (`make sweep-w2`). When the sweep moves the committed M2 count or the first count with K below 1, you change the counts named in the M2 fault patches to match (the faults page). Each file's header names its command, seed and trial count, the reserve, the parasitics that its trials carried, the best trial, its figures at each corner, the finalists' start-up runs and its point. You then run `make lna`, `signoff run signoff/lna.toml` and `signoff run signoff/lna_crossings.toml`.
+It builds the tables and the spiral model if they are out of date, and runs five studies. The first searches the whole space from the first cut on the schematic (seed 1, 3000 trials) and writes design/search/stage1.toml. The second searches within a factor of 1.25 of that file's point, still on the schematic (seed 2, 1500 trials), and writes design/search/stage2.toml. `make optimise-parasitics` then runs the last three. It draws and extracts the LNA at the second study's sizes in build/optimise_layout, and the third study searches within a factor of 1.25 of them with every trial carrying the parasitics of that extraction (seed 3, 1200 trials) and writes design/search/stage3.toml. It draws and extracts the third study's sizes in build/optimise_layout3, and the fourth study searches within a factor of 1.5 of them over those parasitics (seed 4, 1200 trials) and writes design/search/stage4.toml. It draws and extracts the fourth study's sizes in build/optimise_layout4, and the fifth study searches within a factor of 1.25 of them over those parasitics, the spirals' mutual inductance among them (seed 5, 1200 trials), writes design/lna_sizes.toml and renders xschem/lna.sch from it. It then reruns the W2 sweep (`make sweep-w2`). When the sweep moves the committed M2 count or the first count with K below 1, you change the counts named in the M2 fault patches to match (the faults page). Each file's header names its command, seed and trial count, the reserve, the parasitics that its trials carried, the best trial, its figures at each corner, the finalists' start-up runs and its point. You then run `make lna`, `signoff run signoff/lna.toml` and `signoff run signoff/lna_crossings.toml`.
 
-A trial that carries parasitics is the extracted netlist with every device sized as the trial sizes it (beisize/parasitics.py). The wiring, pad, gate and feed parasitics stay as the extraction found them, the spirals' plate capacitance follows the trial's geometry, the junction areas of each transistor follow its width, and the Cbs plates are placed again on the extracted nodes in the trial's count. The netlist carried is the extraction that keeps the feeds' L and K (the extraction page). Sizes that move a spiral by much also move the feeds, so the committed sizes are drawn and extracted again before signoff judges them.
+A trial that carries parasitics is the extracted netlist with every device sized as the trial sizes it (beisize/parasitics.py). The wiring, pad, gate and feed parasitics and the spirals' mutual inductance stay as the extraction found them, the spirals' plate and crossing capacitance follows the trial's geometry, the junction areas of each transistor follow its width, and the Cbs plates are placed again on the extracted nodes in the trial's count. The netlist carried is the extraction that keeps the feeds' L and K and the spirals' mutuals (the extraction page). Sizes that move a spiral by much also move the feeds, so the committed sizes are drawn and extracted again before signoff judges them.
 
 The options of `beisize optimise lna` are:
 
@@ -115,7 +115,7 @@ The options of `beisize optimise lna` are:
    * - --parasitics NETLIST
      - an extracted netlist whose parasitics every trial carries
 
-With -j 1 a study is repeatable: the same seed and trial count give the same best trial (tests/test_optimise.py). With several workers each worker seeds its sampler with the seed plus its index, and the order in which trials finish depends on the machine, so the best trial can differ between runs. The committed sizes came from the two commands of `make optimise`, the first run with -j 6 and the second with -j 7, as the headers of design/search/stage1.toml and design/lna_sizes.toml name them.
+With -j 1 a study is repeatable: the same seed and trial count give the same best trial (tests/test_optimise.py). With several workers each worker seeds its sampler with the seed plus its index, and the order in which trials finish depends on the machine, so the best trial can differ between runs. The committed sizes came from the commands of `make optimise`, run with -j 6 for the first and -j 7 for the others, as the header of each file names them.
 
 Results of the committed search
 -------------------------------

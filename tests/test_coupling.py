@@ -12,7 +12,7 @@ from beisize import spiral
 from beisize.geometry import DBU, Spiral
 from beisize.layout import coupling
 from beisize.layout.coupling import FloorplanError
-from beisize.layout.spiral import winding
+from beisize.layout.spiral import draw_spiral, winding
 
 MU0 = 4e-7 * math.pi
 
@@ -199,6 +199,103 @@ def test_mutual_refuses_garbled_filaments():
         with pytest.raises(ValueError, match="order"):
             coupling.mutual(ring, other, order=order)
     print("garbled and meeting filaments are refused")
+
+
+# winding sense and signed mutual
+
+def test_winding_sense_of_the_leads():
+    centre = (120.0, -35.5)
+
+    def turned(point, quarters):
+        dx, dy = point[0] - centre[0], point[1] - centre[1]
+        for _ in range(quarters):
+            dx, dy = -dy, dx
+        return centre[0] + dx, centre[1] + dy
+
+    # leads below the centre, LA left of LB as drawn, then mirrored
+    la, lb = (113.0, -187.0), (127.0, -187.0)
+    for quarters in range(4):
+        drawn = coupling.winding_sense(centre, turned(la, quarters), turned(lb, quarters))
+        mirrored = coupling.winding_sense(centre, turned(lb, quarters), turned(la, quarters))
+        print(f"leads turned by {90 * quarters:3d} degrees: sense {drawn:+d}, mirrored {mirrored:+d}")
+        assert (drawn, mirrored) == (-1, 1)
+
+    # take the ports from the generator
+    layout = db.Layout()
+    layout.dbu = DBU
+    _, record = draw_spiral(layout, "Ld", LD)
+    ports = [(box.center().x * DBU, box.center().y * DBU) for box in (record.port_la, record.port_lb)]
+    print(f"drawn Ld ports LA {ports[0]} and LB {ports[1]} um")
+    assert coupling.winding_sense((0.0, 0.0), *ports) == -1
+
+
+def test_winding_sense_refuses_ports_in_line_and_garbled_points():
+    for la, lb in (((0.0, -100.0), (0.0, -120.0)), ((-10.0, 0.0), (10.0, 0.0)), ((0.0, 0.0), (10.0, -100.0))):
+        with pytest.raises(ValueError, match="in line with the centre"):
+            coupling.winding_sense((0.0, 0.0), la, lb)
+    points = [(0.0, 0.0), (-7.0, -100.0), (7.0, -100.0)]
+    for index, name in enumerate(("centre", "port_la", "port_lb")):
+        for bad in ("0, 0", (1.0, 2.0, 3.0), (math.nan, 0.0)):
+            garbled = points[:index] + [bad] + points[index + 1:]
+            with pytest.raises(ValueError, match=f"{name} must be"):
+                coupling.winding_sense(*garbled)
+    print("ports in line with the centre and garbled points are refused")
+
+
+def test_side_by_side_copies_couple_negatively():
+    apart = 300.0
+    copied = coupling.spiral_mutual(LD, (0.0, 0.0), -1, LD, (apart, 0.0), -1)
+    mirrored = coupling.spiral_mutual(LD, (0.0, 0.0), -1, LD, (apart, 0.0), 1)
+    print(f"two Ld {apart:g} um apart: copied M {copied * 1e12:.6f} pH, mirrored {mirrored * 1e12:.6f} pH")
+    assert copied < 0
+    assert mirrored == -copied
+
+
+def test_spiral_mutual_is_symmetric_and_sized_by_the_centre_lines():
+    for sense_a, sense_b in ((-1, -1), (-1, 1), (1, -1)):
+        forward = coupling.spiral_mutual(LD, (0.0, 0.0), sense_a, LG, (300.0, 40.0), sense_b)
+        backward = coupling.spiral_mutual(LG, (300.0, 40.0), sense_b, LD, (0.0, 0.0), sense_a)
+        print(f"Ld {sense_a:+d} and Lg {sense_b:+d}: M {forward * 1e12:.6f} pH, swapped {backward * 1e12:.6f} pH")
+        assert backward == forward
+
+    # magnitude of the side-by-side copies
+    signed = coupling.spiral_mutual(LD, (0.0, 0.0), -1, LD, (300.0, 0.0), -1)
+    lines = coupling.mutual(coupling.centre_lines(LD, (0.0, 0.0)), coupling.centre_lines(LD, (300.0, 0.0)))
+    assert abs(signed) == abs(lines)
+
+
+def test_coaxial_spirals_couple_positively():
+    # nest the smaller turn inside the larger in one plane
+    nested = coupling.spiral_mutual(UPPER, (50.0, 20.0), -1, LOWER, (50.0, 20.0), -1)
+    assert coupling.spiral_mutual(UPPER, (50.0, 20.0), 1, LOWER, (50.0, 20.0), 1) == nested
+
+    # Each single turn stands for the circle of the octagon's mean radius, the
+    # mean of its apothem and its vertex radius.
+    radii = []
+    for size in (UPPER, LOWER):
+        points = np.array(coupling.centre_lines(size, (0.0, 0.0))[0])[:, :2]
+        radii.append((-points[0][1] + np.mean(np.linalg.norm(points, axis=1))) / 2)
+    hand = maxwell(*radii, 0.0)
+    print(f"nested coplanar turns: M {nested * 1e12:.3f} pH, Maxwell at the mean radii {radii[0]:.3f} and "
+          f"{radii[1]:.3f} um {hand * 1e12:.3f} pH, off by {nested / hand - 1:+.3%}")
+    assert nested > 0
+    assert nested == pytest.approx(hand, rel=0.05)
+
+    # stack two Ld as drawn, senses alike
+    sense = -1
+    lines = coupling.centre_lines(LD, (0.0, 0.0))
+    stacked = sense * sense * coupling.mutual(lines, raised(lines, HEIGHT))
+    print(f"two Ld stacked {HEIGHT:g} um apart: M {stacked * 1e12:.3f} pH")
+    assert stacked > 0
+
+
+def test_spiral_mutual_refuses_a_bad_sense():
+    for bad in (0, 2, True, "1"):
+        with pytest.raises(ValueError, match="sense_a must be"):
+            coupling.spiral_mutual(SMALL, (0.0, 0.0), bad, SMALL, (500.0, 0.0), -1)
+        with pytest.raises(ValueError, match="sense_b must be"):
+            coupling.spiral_mutual(SMALL, (0.0, 0.0), -1, SMALL, (500.0, 0.0), bad)
+    print("senses 0, 2, True and '1' are refused")
 
 
 # gap

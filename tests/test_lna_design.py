@@ -45,7 +45,6 @@ def test_node_x_holds_the_margin(parasitics, corner):
     assert least >= nodex.MARGIN_MS
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss beisize:miss:lna_reserve")
 def test_locked_corners_hold_the_reserve(parasitics):
     reserved = [corner for corner in CORNERS if corner["name"] in RESERVED]
     results = optimise.evaluate(sizes.read_lna(SIZES), BUILD / "reserve", reserved, benches=("sp", "noise"),

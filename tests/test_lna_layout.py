@@ -55,6 +55,14 @@ def test_every_pair_meets_the_floorplan_rules(drawn):
         assert entry["k"] <= 0.02
 
 
+def test_m2_gate_network_and_drain_load_stand_apart(drawn):
+    _, record = drawn
+    gaps = {tuple(entry["pair"]): entry["gap_um"] for entry in record["coupling"]}
+    print(f"lna layout: L1 and Ld {gaps[('L1', 'Ld')]} um apart, L2 and L1 {gaps[('L2', 'L1')]} um")
+    assert gaps[("L1", "Ld")] == pytest.approx(235.0, abs=0.01)
+    assert gaps[("L2", "L1")] == pytest.approx(85.0, abs=0.01)
+
+
 def test_feeds_name_their_ends(drawn):
     _, record = drawn
     terminals = {f"{name}.{pin}" for name in LNA_PINS for pin in lna.PIN_NAMES[lna.sizes.LNA_ELEMENTS[name]]}

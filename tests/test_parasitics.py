@@ -96,3 +96,42 @@ def test_feed_resistor_without_its_inductor_fails():
         feeds.without_inductance(["Rf1 a a_f1 0.5", "Lf2 x_f2 b 5e-11"])
     with pytest.raises(ExtractError, match="without their resistor"):
         feeds.without_inductance(["Lf1 a_f1 b 5e-11"])
+
+
+# spirals with a coupled share of coil outside
+
+def coupled_extraction(tmp_path, share):
+    text = EXTRACTED.read_text().replace(
+        "XL1 d_L1_la vdd vss inductor2 w=10e-6 s=3e-6 d=100e-6 nr_r=2 plates=0\n",
+        f"LkL1 d_L1_la d_L1_la_L1_coil {share:.6e}\n"
+        f"XL1 d_L1_la_L1_coil vdd vss inductor2 w=10e-6 s=3e-6 d=100e-6 nr_r=2 plates=0 lout={share:.6e} crossing=0\n"
+        "CxL1 d_L1_la vdd 1.000000e-15\n")
+    path = tmp_path / "coupled.spice"
+    path.write_text(text)
+    return path
+
+
+def test_coupled_share_keeps_its_place_and_the_crossing_follows_the_trial(tmp_path):
+    extracted = coupled_extraction(tmp_path, 2e-10)
+    schematic = tmp_path / "wider.spice"
+    schematic.write_text(SCHEMATIC.read_text().replace("d=100e-6 nr_r=2", "d=120e-6 nr_r=2"))
+    out = parasitics.overlay(extracted, schematic, tmp_path / "trial.spice").read_text()
+    print(out)
+    lines = out.splitlines()
+
+    # keep the share and its node, and put the plates and crossing on the outside net
+    assert "LkL1 d_L1_la d_L1_la_L1_coil 2.000000e-10" in lines
+    spiral = next(line for line in lines if line.startswith("XL1 "))
+    assert spiral.startswith("XL1 d_L1_la_L1_coil vdd vss inductor2 ") and "d=120e-6" in spiral
+    assert "lout=2.000000e-10" in spiral and "crossing=0" in spiral
+    values = model.network(Spiral(2, 10.0, 3.0, 120.0), drawable=False)
+    assert f"CpL1a d_L1_la vss {values.end_capacitance:.6e}" in lines
+    assert f"CxL1 d_L1_la vdd {values.crossing_capacitance:.6e}" in lines
+    assert sum(line.startswith("CxL1 ") for line in lines) == 1
+
+
+def test_share_as_large_as_the_trial_coil_fails(tmp_path):
+    coil = model.network(Spiral(2, 10.0, 3.0, 100.0), drawable=False).coil_inductance
+    parasitics.overlay(coupled_extraction(tmp_path, 0.999 * coil), SCHEMATIC, tmp_path / "trial.spice")
+    with pytest.raises(parasitics.ParasiticsError, match="not less than the trial's coil"):
+        parasitics.overlay(coupled_extraction(tmp_path, 1.001 * coil), SCHEMATIC, tmp_path / "trial.spice")

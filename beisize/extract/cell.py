@@ -107,7 +107,7 @@ def pair_devices(subckt, extracted, paired, nets, traced, schematic_path):
     return parts
 
 
-# suffix of the netlist that keeps the feeds' L and K
+# suffix of the netlist that keeps the feeds' L and K and the spirals' mutuals
 INDUCTIVE = "_inductive"
 
 
@@ -199,9 +199,13 @@ def extract(cell, build, sizes_path, out=None):
     inputs = [gds, schematic_path, record_path] + ([Path(sizes_path)] if traced else [])
     lines = network.lines()
     if figures:
+        pairs = inductors.mutuals(traced)
+        for name_a, name_b, henries in pairs:
+            print(f"extract: spirals {name_a} and {name_b} mutual {henries * 1e12:.3f} pH")
         full = out.with_name(f"{out.stem}{INDUCTIVE}{out.suffix}")
-        full.write_text(extracted_netlist(subckt, inputs, lines, capacitance, ground))
-        print(f"extract: wrote {full}, with the feeds' L and K")
+        full.write_text(extracted_netlist(subckt, inputs, inductors.with_coupling(lines, traced, pairs),
+                                          capacitance, ground))
+        print(f"extract: wrote {full}, with the feeds' L and K and the spirals' mutual inductance")
         lines = feeds.without_inductance(lines)
     out.write_text(extracted_netlist(subckt, inputs, lines, capacitance, ground))
     print(f"extract: wrote {out}" + (", with the feeds' R only" if figures else ""))

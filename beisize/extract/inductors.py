@@ -1,11 +1,20 @@
 # Spirals in the extraction
 import math
 
+import numpy as np
+
 from beisize import spiral as model
 from beisize.checks import spirals
 from beisize.extract.devices import SPIRAL, Part, base_name
 from beisize.extract.errors import ExtractError
 from beisize.extract.netlists import spice_number
+from beisize.layout import coupling
+
+# share of each coil written outside its model, where the coupling to the other spirals is held
+OUTSIDE_SHARE = 0.25
+
+# a coupling below this is left out of the netlist
+LEAST_COUPLING = 1e-6
 
 # The deck names its inductor2 device class "inductor", so the reference must too.
 DECK_INDUCTOR = "inductor"
@@ -114,3 +123,94 @@ def spiral_part(instance, nets, result):
     base = base_name(instance.name)
     part.plates = [(f"Cp{base}a", "la", end), (f"Cp{base}b", "lb", end)]
     return part
+
+
+# mutual inductance between the spirals
+
+def _middle(box):
+    left, bottom, right, top = box
+    return ((left + right) / 2, (bottom + top) / 2)
+
+
+def mutuals(traced):
+    """Signed mutual inductance in H of every pair of traced spirals, as (name_a, name_b, henries).
+
+    Each pair is taken by Neumann's formula on the turns' centre lines at the
+    drawn centres, for currents from LA to LB, with each winding's sense read
+    from its traced ports.
+    """
+    placed = []
+    for name in sorted(traced):
+        trace = traced[name].trace
+        centre = _middle(trace.marker)
+        try:
+            sense = coupling.winding_sense(centre, _middle(trace.port_la), _middle(trace.port_lb))
+        except ValueError as error:
+            raise ExtractError(f"spiral {name}: {error}") from None
+        placed.append((name, trace.spiral(), centre, sense))
+    pairs = []
+    for index, (name_a, size_a, centre_a, sense_a) in enumerate(placed):
+        for name_b, size_b, centre_b, sense_b in placed[index + 1:]:
+            try:
+                henries = coupling.spiral_mutual(size_a, centre_a, sense_a, size_b, centre_b, sense_b)
+            except ValueError as error:
+                raise ExtractError(f"spirals {name_a} and {name_b}: {error}") from None
+            pairs.append((name_a, name_b, henries))
+    return pairs
+
+
+def crossing_capacitance(geometry):
+    return model.network(geometry).crossing_capacitance
+
+
+def with_coupling(lines, traced, pairs):
+    """The netlist lines with a share of each spiral's coil in series at LA, and those shares coupled.
+
+    The share outside is taken off the coil inside through the model's lout,
+    so each spiral keeps its inductance, and the K of a pair sets the mutual
+    of the whole coils. The crossing capacitance moves out across both
+    shares, and the plates stay on the LA net, so the network is unchanged.
+    """
+    if not pairs:
+        return list(lines)
+    taken = {word for line in lines for word in line.split()}
+    outside, kept = {}, []
+    for line in lines:
+        words = line.split()
+        base = base_name(words[0]) if words else ""
+        if not words or words[0][:1].upper() != "X" or base not in traced:
+            kept.append(line)
+            continue
+        if len(words) < 5 or words[4] != MODEL:
+            raise ExtractError(f"cannot read spiral instance: {line}")
+        coil = model.network(traced[base].trace.spiral()).coil_inductance
+        share = OUTSIDE_SHARE * coil
+        node = f"{words[1]}_{base}_coil"
+        if node in taken:
+            raise ExtractError(f"spiral {base}: node {node} is taken")
+        taken.add(node)
+        kept.append(f"Lk{base} {words[1]} {node} {share:.6e}")
+        kept.append(" ".join([words[0], node, *words[2:]]) + f" lout={share:.6e} crossing=0")
+        crossing = crossing_capacitance(traced[base].trace.spiral())
+        if crossing > 0.0:
+            kept.append(f"Cx{base} {words[1]} {words[2]} {crossing:.6e}")
+        outside[base] = share
+    missing = sorted(set(traced) - set(outside))
+    if missing:
+        raise ExtractError(f"spirals {', '.join(missing)} have no instance in the netlist")
+
+    # refuse a set of mutuals that no set of coupled coils can hold
+    names = sorted(outside)
+    matrix = np.diag([outside[name] for name in names])
+    for name_a, name_b, henries in pairs:
+        i, j = names.index(name_a), names.index(name_b)
+        matrix[i, j] = matrix[j, i] = henries
+    if np.linalg.eigvalsh(matrix).min() <= 0.0:
+        raise ExtractError("the spirals' mutual inductances exceed what their outside shares can hold")
+
+    # couple the shares
+    for name_a, name_b, henries in pairs:
+        factor = henries / math.sqrt(outside[name_a] * outside[name_b])
+        if abs(factor) >= LEAST_COUPLING:
+            kept.append(f"Kk{name_a}_{name_b} Lk{name_a} Lk{name_b} {factor:.6g}")
+    return kept

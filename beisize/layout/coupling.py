@@ -145,6 +145,34 @@ def mutual(first, second, order=ORDER):
     return NEUMANN_SCALE * total
 
 
+def winding_sense(centre, port_la, port_lb):
+    """+1 where a current from LA to LB circles the centre counterclockwise, -1 where clockwise.
+
+    The two leads leave side by side, so the current goes the long way round,
+    against the short turn from LA's lead to LB's about the centre.
+    """
+    x, y = _centre("centre", centre)
+    la = _centre("port_la", port_la)
+    lb = _centre("port_lb", port_lb)
+    turn = (la[0] - x) * (lb[1] - y) - (la[1] - y) * (lb[0] - x)
+    if turn == 0.0:
+        raise ValueError(f"ports LA {la} and LB {lb} lie in line with the centre ({x:g}, {y:g}), "
+                         "so the winding sense is undecided")
+    return -1 if turn > 0 else 1
+
+
+def spiral_mutual(size_a, centre_a, sense_a, size_b, centre_b, sense_b):
+    """Signed mutual inductance in H of two placed spirals, for currents from LA to LB in each.
+
+    sense is +1 for a winding counterclockwise from LA to LB, -1 for clockwise.
+    """
+    for name, sense in (("sense_a", sense_a), ("sense_b", sense_b)):
+        if isinstance(sense, bool) or sense not in (1, -1):
+            raise ValueError(f"{name} must be +1 or -1, got {sense!r}")
+    linked = mutual(centre_lines(size_a, centre_a), centre_lines(size_b, centre_b))
+    return sense_a * sense_b * linked
+
+
 def coupling(size_a, centre_a, size_b, centre_b):
     """Magnitude of the coupling factor of two spirals, from their centre lines and the model's L."""
     linked = mutual(centre_lines(size_a, centre_a), centre_lines(size_b, centre_b))

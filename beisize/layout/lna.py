@@ -22,6 +22,10 @@ SPIRALS = ("Lg", "Ls", "L2", "L1", "Ld", "L3")
 
 # floorplan in um
 SPIRAL_GAP = 85.0
+
+# M2's gate network (L1) and its drain load (Ld) stand wider apart, because
+# their mutual inductance feeds M2's drain back to its gate
+WIDE_GAPS = {("L1", "Ld"): 235.0}
 KEEP_OUT = 30.0
 PAD_TO_SPIRAL = 60.0
 TRACK_WIDTH = 10.0
@@ -127,10 +131,10 @@ def read_sizes(path):
 def spiral_centres(coils, left):
     """Winding centres in um with every marker's bottom edge on y = 0."""
     centres, x = {}, left
-    for name in SPIRALS:
+    for name, following in zip(SPIRALS, SPIRALS[1:] + ("",)):
         half = coils[name].marker / 2
         centres[name] = (round(x + half, 3), round(half, 3))
-        x += 2 * half + SPIRAL_GAP - 2 * coils[name].margin
+        x += 2 * half + WIDE_GAPS.get((name, following), SPIRAL_GAP) - 2 * coils[name].margin
     return centres
 
 
