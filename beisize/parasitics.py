@@ -54,7 +54,7 @@ def overlay(extracted_path, schematic_path, out_path):
 
     Wiring, pad, gate and feed parasitics, and the spirals' mutual inductance,
     stay as the last extraction found them.
-    The spirals' plate capacitance follows the trial's geometry, the deck's
+    The spirals' plate and crossing capacitance follows the trial's geometry, the deck's
     junction figures follow the width, and the Cbs plates are placed again
     on the extracted nodes in the trial's count.
     """

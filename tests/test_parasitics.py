@@ -135,3 +135,11 @@ def test_share_as_large_as_the_trial_coil_fails(tmp_path):
     parasitics.overlay(coupled_extraction(tmp_path, 0.999 * coil), SCHEMATIC, tmp_path / "trial.spice")
     with pytest.raises(parasitics.ParasiticsError, match="not less than the trial's coil"):
         parasitics.overlay(coupled_extraction(tmp_path, 1.001 * coil), SCHEMATIC, tmp_path / "trial.spice")
+
+
+def test_garbled_coupled_share_fails(tmp_path):
+    extracted = coupled_extraction(tmp_path, 2e-10)
+    extracted.write_text(extracted.read_text().replace("LkL1 d_L1_la d_L1_la_L1_coil 2.000000e-10",
+                                                       "LkL1 d_L1_la 2.000000e-10"))
+    with pytest.raises(parasitics.ParasiticsError, match="cannot read coupled share"):
+        parasitics.overlay(extracted, SCHEMATIC, tmp_path / "trial.spice")

@@ -102,6 +102,15 @@ def test_spiral_without_instance_or_with_a_taken_node_fails():
         inductors.with_coupling(LINES + ["Cw1 a1_L1_coil vss 1e-15"], spirals, rows)
 
 
+def test_couplings_under_the_least_are_left_out():
+    spirals = pair()
+    share = inductors.OUTSIDE_SHARE * model.network(SIZE).coil_inductance
+    for factor, written in ((0.99e-6, False), (1.01e-6, True)):
+        lines = inductors.with_coupling(LINES, spirals, [("L1", "L2", -factor * share)])
+        print(f"k {factor:g}: {'written' if written else 'left out'}")
+        assert any(line.startswith("KkL1_L2 ") for line in lines) == written
+
+
 def test_mutual_beyond_the_shares_fails():
     spirals = pair()
     share = inductors.OUTSIDE_SHARE * model.network(SIZE).coil_inductance

@@ -7,14 +7,12 @@ from beisize import spiral as model
 from beisize.checks import spirals
 from beisize.extract.devices import SPIRAL, Part, base_name
 from beisize.extract.errors import ExtractError
+from beisize.extract.feeds import LEAST_COUPLING
 from beisize.extract.netlists import spice_number
 from beisize.layout import coupling
 
 # share of each coil written outside its model, where the coupling to the other spirals is held
 OUTSIDE_SHARE = 0.25
-
-# a coupling below this is left out of the netlist
-LEAST_COUPLING = 1e-6
 
 # The deck names its inductor2 device class "inductor", so the reference must too.
 DECK_INDUCTOR = "inductor"
@@ -159,10 +157,6 @@ def mutuals(traced):
     return pairs
 
 
-def crossing_capacitance(geometry):
-    return model.network(geometry).crossing_capacitance
-
-
 def with_coupling(lines, traced, pairs):
     """The netlist lines with a share of each spiral's coil in series at LA, and those shares coupled.
 
@@ -183,17 +177,16 @@ def with_coupling(lines, traced, pairs):
             continue
         if len(words) < 5 or words[4] != MODEL:
             raise ExtractError(f"cannot read spiral instance: {line}")
-        coil = model.network(traced[base].trace.spiral()).coil_inductance
-        share = OUTSIDE_SHARE * coil
+        values = model.network(traced[base].trace.spiral())
+        share = OUTSIDE_SHARE * values.coil_inductance
         node = f"{words[1]}_{base}_coil"
         if node in taken:
             raise ExtractError(f"spiral {base}: node {node} is taken")
         taken.add(node)
         kept.append(f"Lk{base} {words[1]} {node} {share:.6e}")
         kept.append(" ".join([words[0], node, *words[2:]]) + f" lout={share:.6e} crossing=0")
-        crossing = crossing_capacitance(traced[base].trace.spiral())
-        if crossing > 0.0:
-            kept.append(f"Cx{base} {words[1]} {words[2]} {crossing:.6e}")
+        if values.crossing_capacitance > 0.0:
+            kept.append(f"Cx{base} {words[1]} {words[2]} {values.crossing_capacitance:.6e}")
         outside[base] = share
     missing = sorted(set(traced) - set(outside))
     if missing:
