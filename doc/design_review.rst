@@ -167,3 +167,8 @@ The later review of the crossings, the search over them with a reserve, and the 
      - high
      - Signed spiral mutuals extracted, L1 and Ld 235 um apart, sizes searched again
      - tests/test_spiral_coupling.py and `make check-feeds` in CI
+   * - X7
+     - The figures take vdd as an ideal source, unstated, though vdd is the RF ground of Ld, Rb2 and Rref
+     - medium
+     - The LNA's ports table and the README require vdd decoupled at its pad
+     - Documents only

@@ -22,7 +22,7 @@ L3 is one more spiral and C3 one more MIM. Scratch runs of the sp bench at the n
    * - rfout
      - RF output, 50 ohm, DC blocked by Cout
    * - vdd
-     - 1.2 V supply, the only bias that a testbench gives
+     - 1.2 V supply, the only bias that a testbench gives. Every figure on this page holds with vdd an ideal source. The block holds no decoupling of its own, so you decouple vdd to vss at its pad with negligible inductance
    * - vss
      - ground and substrate
 
@@ -199,6 +199,8 @@ design/lna_sizes.toml holds the best trial of `make optimise` (doc/optimiser.rst
      - rppd w = 0.5 um, l = 3.97 um
      - 2.18 kohm
 
+4.93 mA is the mirror's design current, and the stack draws less, because M1 sits at a lower VDS than the diode Mb (Bias, below). The `signoff run signoff/lna_crossings.toml` of the section After extraction reads a supply current of 4.26 mA at typical, 3.68 mA at slow_hot and 4.96 mA at fast_cold on the extraction, and the section's `signoff sim` on the schematic reads 4.37 mA at typical.
+
 Every spiral has a spacing of 3 um and a 10 um margin. The six markers add to 0.3309 mm2, against 0.3169 mm2 for the schematic search's sizes. The notches sit at 7.14 GHz (L1 and C1) and 6.93 GHz (L3 and C3). Over the parasitics that the last search carried, the spirals' mutual inductance among them, the sizes meet every limit at all nine corners and hold the search's reserve at the three corners of the specification.
 
 Bias
@@ -280,7 +282,7 @@ benches/op.sp prints the operating point. The figures come from `signoff sim sig
      - 4.558
      - 4.546
 
-The stack runs below the current that the mirror is sized for (4.56 mA against 4.91 mA at typical), because M1 sits at 0.44 V of VDS where the mirror diode sits at its VGS. The least headroom of M1 is 219.5 mV at ss_bcs, and the budget's VDS1 above 0.45 V at ss and -40 C is not held (0.402 V at ss_cold), although M1 keeps 250 mV above VDSAT there. The two headroom rows of signoff/lna.cell.toml (at least 50 mV for M1 and for M2) are own rows. The bench reads VDSAT from the devices, so signoff can judge them on the schematic only.
+The stack runs below the current that the mirror is sized for (4.56 mA against 4.91 mA at typical), because M1 sits at 0.44 V of VDS where the mirror diode sits at its VGS. The least headroom of M1 is 219.5 mV at ss_bcs, and the budget's VDS1 above 0.45 V at ss and -40 C is not held (0.402 V at ss_cold), although M1 keeps 250 mV above VDSAT there. The two headroom rows of signoff/lna.cell.toml (at least 50 mV for M1 and for M2) are own rows.
 
 Benches
 -------

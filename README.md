@@ -10,7 +10,7 @@ The first cell through the whole flow is the image trap: L1, an own symmetric oc
 | x | trap output, the gate of the second stage |
 | vss | substrate tie under the spiral |
 
-The LNA itself is sized by the optimiser, laid out whole with its pads by beisize/layout/lna.py, extracted by the project's own extraction and judged on that netlist (doc/lna.rst, doc/layout.rst). Its ports are rfin, rfout, vdd and vss, and it makes its own bias.
+The LNA itself is sized by the optimiser, laid out whole with its pads by beisize/layout/lna.py, extracted by the project's own extraction and judged on that netlist (doc/lna.rst, doc/layout.rst). Its ports are rfin, rfout, vdd and vss, and it makes its own bias. Every figure of the LNA holds with vdd an ideal source. The block holds no decoupling of its own, so you decouple vdd to vss at its pad with negligible inductance.
 
 The LNA is laid out from primitives of the project's own, each signed off as a cell at the LNA's sizes (doc/layout.rst): M1, M2 and Mb in their guard rings, C1, the Cbs array, Rb2, Rref and the shielded signal pad.
 
