@@ -85,7 +85,7 @@ Each net's wiring capacitance to the substrate is computed from Metal1 to TopMet
      - Neumann's formula on the turns' centre lines at the traced centres, signed for currents from LA to LB
      - ``LkL1 t t_L1_coil ...``, ``XL1 t_L1_coil ... lout=... crossing=0``, ``CxL1 t x ...`` and ``KkL1_Ld LkL1 LkLd k``
 
-A feed runs from its ``from`` to its ``to`` terminal, each a device pin (``M1.g``), a pad (``pad.rfin``), a junction of the feed's net (``t.j0``) or a numbered group fed as one (``Cbs.top`` for Cbs1 to Cbs7). A terminal that is none of these, or a pin on another net, fails. The feeds of a net join their ends into a tree, in which a pad, or else the first end listed, keeps the net's name and every other end gets a node of its own. A feed of no length joins its two ends. The gate resistor sits between the gate's node and the gate.
+A feed runs from its ``from`` to its ``to`` terminal, each a device pin (``M1.g``), a pad (``pad.rfin``), a junction of the feed's net (``t.j0``) or a numbered group fed as one (``Cbs.top`` for Cbs1, Cbs2 and so on). A terminal that is none of these, or a pin on another net, fails. The feeds of a net join their ends into a tree, in which a pad, or else the first end listed, keeps the net's name and every other end gets a node of its own. A feed of no length joins its two ends. The gate resistor sits between the gate's node and the gate.
 
 Each spiral's winding sense is read from its traced ports. The two leads leave side by side, so a current from LA to LB goes the long way round, and two spirals copied by translation in one row couple with a negative mutual. ngspice can't couple inductors that lie inside two subcircuit instances from within the cell's subcircuit, so a quarter of each spiral's coil is written outside the model as LkNAME, in series at LA, and the model's lout takes the same inductance off its own coil. The crossing capacitance moves out across both parts (crossing=0 and CxNAME), so the spiral's impedance is unchanged, and K between the outside parts sets the mutual of the whole coils. tests/test_spiral_coupling.py checks in ngspice that the split spiral keeps the model's impedance within 1e-6 and that the open-circuit transimpedance of two coupled spirals 250 um apart gives their Neumann mutual within 1 % (-4.874 pH against -4.876 pH). The extraction refuses a set of mutuals that the outside parts can't hold, and `beisize optimise --parasitics` keeps the mutuals and the outside parts as extracted and refuses a trial whose coil is smaller than its outside part.
 

@@ -15,12 +15,12 @@ The LNA is laid out from primitives that the project draws itself with klayout.d
      - M1
      - beisize/layout/mos.py
      - d, g, s, vss
-     - sg13_lv_nmos, 52 fingers of 5 um, l = 0.13 um
+     - sg13_lv_nmos, 48 fingers of 5 um, l = 0.13 um
    * - m2
      - M2
      - beisize/layout/mos.py
      - d, g, s, vss
-     - 16 fingers of 5 um
+     - 10 fingers of 5 um
    * - mb
      - Mb
      - beisize/layout/mos.py
@@ -30,22 +30,22 @@ The LNA is laid out from primitives that the project draws itself with klayout.d
      - C1
      - beisize/layout/mim.py
      - t, b, vss
-     - one cap_cmim, 16.25 x 16.25 um
+     - one cap_cmim, 17.8 x 17.8 um
    * - cbs
      - Cbs
      - beisize/layout/mim.py
      - t, vss
-     - seven cap_cmim, 53.9 x 53.9 um each
+     - four cap_cmim, 54.7 x 54.7 um each
    * - rb2
      - Rb2
      - beisize/layout/rppd.py
      - a, b, vss
-     - rppd, w = 2 um, l = 1.65 um
+     - rppd, w = 2 um, l = 3.74 um
    * - rref
      - Rref
      - beisize/layout/rppd.py
      - a, b, vss
-     - rppd, w = 1 um, l = 12.61 um
+     - rppd, w = 1 um, l = 11.44 um
    * - pad
      - signal pad
      - beisize/layout/pad.py
@@ -74,7 +74,7 @@ Transistor
 
 The record holds the gate resistance computed from what was drawn. Each finger is fed at both ends, so its channel poly counts as R_sheet W / (12 L), its two heads in parallel, and its contacts as R_cut / 2n. The strap term assumes that the gate is fed at the middle of the left bar. The sheet and contact values are read from the kit at run time: 7.0 ohm per square of silicided poly from the typical resistor corner, and 0.11 ohm per square of Metal1 and 15 ohm per poly contact from the typical style of the kit's Magic extraction rules.
 
-.. list-table:: Gate resistance from the record, in ohm
+.. list-table:: Gate resistance from the records of `make primitives` at 648320e, in ohm
    :header-rows: 1
 
    * - Cell
@@ -84,17 +84,17 @@ The record holds the gate resistance computed from what was drawn. Each finger i
      - Strap
      - Total
    * - m1
-     - 0.432
-     - 0.070
-     - 0.144
-     - 0.381
-     - 1.026
+     - 0.467
+     - 0.076
+     - 0.156
+     - 0.362
+     - 1.061
    * - m2
-     - 1.402
-     - 0.227
-     - 0.469
-     - 0.212
-     - 2.311
+     - 2.244
+     - 0.364
+     - 0.750
+     - 0.184
+     - 3.541
    * - mb
      - 11.218
      - 1.817
@@ -102,7 +102,7 @@ The record holds the gate resistance computed from what was drawn. Each finger i
      - 0.147
      - 16.932
 
-Note that for M1 the strap is almost as large as the poly, so the drawn 52-finger device has about three times the 0.34 ohm that the kit's model gives at rfmode = 0 for 59 fingers. tests/test_layout_mos.py holds the hand calculation for mb. The LNA's own extraction adds each transistor's figure as a series resistor at its gate (the extraction page).
+Note that for M1 the strap is almost as large as the channel poly, because its 48 fingers hang on one long bar. tests/test_layout_mos.py holds the hand calculation for mb. The LNA's own extraction adds each transistor's figure as a series resistor at its gate (the extraction page).
 
 Guard ring
 ----------
@@ -118,7 +118,7 @@ MIM capacitors
 
 .. image:: layout/cbs.png
 
-`mim.draw_mim_array` draws Cbs as seven plates in a row. Every plate has its own TopMetal1 and Metal5 piece. The top plates join on one TopMetal2 bus (t), and each Metal5 tab goes down a via stack to the ptap tie (vss), so no plate reaches another through a plate layer.
+`mim.draw_mim_array` draws Cbs as a row of equal plates, four at the committed sizes. Every plate has its own TopMetal1 and Metal5 piece. The top plates join on one TopMetal2 bus (t), and each Metal5 tab goes down a via stack to the ptap tie (vss), so no plate reaches another through a plate layer.
 
 rppd resistors
 --------------
@@ -147,7 +147,7 @@ signoff/primitives.toml lists the nine cells, and its limits, signoff/primitives
 - The passives bench drives each capacitor with 1 V at 1 GHz and the pad and the GSG group's signal at 5.9 GHz, with every other port at AC ground, and each resistor with 0.1 V. The post script compares C and R with the kit's cap_cmim and rppd formulas at the run's cap and res corners and temperature, from the kit's model files.
 - The pad's formula is the plate over the shield with its slots closed, with the kit's TopMetal2 to Metal1 coefficients of the typical Magic style: 3.716 aF/um2 of overlap, 32.318 aF/um of TopMetal2 edge over Metal1 and 4.344 aF/um of Metal1 edge under TopMetal2.
 
-.. list-table:: `signoff run signoff/primitives.toml` at 0110ac7
+.. list-table:: `signoff run signoff/primitives.toml` in the CI run of 648320e on a clean clone
    :header-rows: 1
 
    * - Row
@@ -158,13 +158,13 @@ signoff/primitives.toml lists the nine cells, and its limits, signoff/primitives
      - below 1e-8 %
    * - c1_c_pct
      - -2 to 2 %
-     - 1.15 to 1.41 %
+     - 1.16 to 1.42 %
    * - cbs_c_pct
      - -2 to 2 %
-     - 0.28 to 0.34 %
+     - 0.29 to 0.35 %
    * - rb2_r_pct
      - -2 to 2 %
-     - -0.26 to -0.25 %
+     - -0.28 %
    * - rref_r_pct
      - -2 to 2 %
      - -0.58 %
@@ -186,21 +186,21 @@ Every cell is clean in the kit's DRC deck, and the seven cells with devices matc
      - rref
      - pad
      - gsg
-   * - 530.9
-     - 241.9
+   * - 498.8
+     - 193.8
      - 129.5
-     - 499.6
-     - 28801
-     - 13.1
-     - 49.5
+     - 571.9
+     - 16792
+     - 22.7
+     - 45.3
      - 6046
      - 21882
 
-At typical the pad measures 21.2 fF to vss, and so does the GSG group's signal, against 13.4 fF that the LNA's sizes assume (pad_capacitance_ff), which the LNA layout must take back. C1 reads 1.3 % above its formula at typical, because Magic adds 3.7 fF of wiring from t to vss and 1.4 fF from t to b beside the device.
+At typical the pad measures 21.2 fF to vss, and so does the GSG group's signal, against 13.4 fF that the LNA's sizes assume (pad_capacitance_ff), which the LNA layout must take back. C1 reads 1.3 % above its formula at typical, because Magic adds 4.1 fF of wiring from t to vss and 2.0 fF from t to b beside the device.
 
 signoff's LVS refuses the pad and the GSG group with "the schematic holds no device", so their LVS stands as two 'tool:' rows in signoff/pending, and the configuration ends SIGNOFF OPEN. tests/test_pad_extraction.py stands in. It runs `signoff extract` on both, which must keep pad (or sig) and vss apart with only wiring capacitance between them, and it fails a copy of the pad with a via stack down to its shield ("the ports pad and vss are shorted").
 
-Two faults are planted in the configuration, each a patch to a layout generator. rppd_long draws every rppd body 10 % long and fails rb2_r_pct (8.1 to 8.5 %). Its LVS fails too, on the drawn length. mos_finger_missing draws every transistor with one finger fewer and fails the LVS of m2 (W = 75 um in the layout against 80 um).
+Two faults are planted in the configuration, each a patch to a layout generator. rppd_long draws every rppd body 10 % long and fails rb2_r_pct (8.9 to 9.1 %), the only row that its run checks. mos_finger_missing draws every transistor with one finger fewer and fails the LVS of m2 (W = 45 um in the layout against 50 um), and of m1 and mb with it.
 
 Shield and guard-ring check
 ---------------------------
@@ -265,7 +265,7 @@ The whole LNA
    * - M1
      - its source landing under the LA lead of Ls (s1), gate landing to the left (n1), drain landing to the right (y)
    * - Cbs
-     - the seven plates of the primitive in a row under L2, their TopMetal2 bus on s2
+     - the plates of the primitive in a row under L2, their TopMetal2 bus on s2
    * - C1, C3
      - just outside the keep-outs of L1 and L3, in line with their lead corridors, the top plate under LA and the bottom plate stacked up to LB
    * - C2
