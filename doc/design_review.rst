@@ -21,7 +21,7 @@ The design review of the LNA plan worked cases through it before any design work
      - A replica stack for the gate of M2 needs 1.21 to 1.38 V, and a resistor feed starves the current at ss and -40 C
      - high
      - Gate of M2 fed from vdd through Rb2, current set by a mirror on M1, VSB as a table axis
-     - benches/op.sp on the LNA schematic at the three corners in `signoff run signoff/lna.toml`, with the own rows m1_headroom_mv and m2_headroom_mv (at least 50 mV), and tests/test_op_bench.py against a second reading of the operating point. The same rows at the six crossings in `signoff run signoff/lna_crossings.toml`
+     - benches/op.sp on the LNA schematic at the three corners in `signoff run signoff/lna.toml`, with the own rows m1_headroom_mv and m2_headroom_mv (at least 50 mV), and tests/test_op_bench.py against a second reading of the operating point. The same rows at the seven crossings in `signoff run signoff/lna_crossings.toml`
    * - 3
      - Q enhancement with Cbs of 1 to 10 pF gives 2 to 7 times the L1 loss, and a kicked first cut oscillated
      - medium
@@ -51,7 +51,7 @@ The design review of the LNA plan worked cases through it before any design work
      - K and mu at the ports can't see the loop at node x, and a start-up bench with a slow ramp misses a slowly growing oscillation
      - high
      - Own node-x check from 0.1 to 20 GHz at every corner, and a start-up bench with a ramp of 10 ns or less and an input step after settling
-     - The node-x check of finding 3 at all nine corners of both configurations, and K and mu of at least 1 on the optimised schematic in `signoff run signoff/lna.toml` and `signoff run signoff/lna_crossings.toml`. The start-up bench (benches/startup.sp) ramps vdd in 5 ns, steps the input by 10 mV at 60 ns once the supply current is within 1 % of its operating point, and gives ring_mv over 90 to 100 ns at every corner of both configurations. tests/test_startup_bench.py: a van der Pol tank must ring above 1 mV and the same tank damped below it, a damped sinusoid is read within 1 % of its formula, a bias that settles just inside and just outside 1 % passes and fails, and short, coarse, garbled and incomplete runs fail
+     - The node-x check of finding 3 at all ten corners of both configurations, and K and mu of at least 1 on the optimised schematic in `signoff run signoff/lna.toml` and `signoff run signoff/lna_crossings.toml`. The start-up bench (benches/startup.sp) ramps vdd in 5 ns, steps the input by 10 mV at 60 ns once the supply current is within 1 % of its operating point, and gives ring_mv over 90 to 100 ns at every corner of both configurations. tests/test_startup_bench.py: a van der Pol tank must ring above 1 mV and the same tank damped below it, a damped sinusoid is read within 1 % of its formula, a bias that settles just inside and just outside 1 % passes and fails, and short, coarse, garbled and incomplete runs fail
    * - 9
      - Driven from M1 instead of a voltage source, the trap gives 10.6 to 13.8 dB of rejection, and 10 % more C1 moves the pole from 5.87 to 5.68 GHz
      - high
@@ -140,7 +140,7 @@ The later review of the crossings, the search over them with a reserve, and the 
    * - X1
      - With the crossings inside signoff/lna.toml, a row that fails at a crossing keeps its pending row open over the three corners of the specification too, so S11 could fall at typical with CI still OPEN, and the faults aimed at rejection_db, s11_db and k_min would fail without their patch
      - high
-     - The crossings have their own configuration, signoff/lna_crossings.toml, which includes the same locked limits and the same cell and benches (signoff/lna.cell.toml), adds the six crossings and holds no faults. signoff/lna.toml keeps the three corners. A miss at a crossing is listed as lna_crossings:spec:ROW
+     - The crossings have their own configuration, signoff/lna_crossings.toml, which includes the same locked limits and the same cell and benches (signoff/lna.cell.toml), adds the seven crossings and holds no faults. signoff/lna.toml keeps the three corners. A miss at a crossing is listed as lna_crossings:spec:ROW
      - `signoff run signoff/lna_crossings.toml` and `signoff run signoff/lna.toml` in .ci/run. tests/test_corners.py: each configuration's corners, their union in both orders, and bad configurations (no process, the unknown process nokit, an unknown cap corner, a corner given twice or differing between configurations, a missing or looping include)
    * - X2
      - The earlier sizes miss the reserve by 3.15 dB of S11 at ff_wcs, 2.03 dB of rejection at ss_bcs and 0.20 of K at ff_wcs, the notch position alone can't give 16 dB at slow_hot and 15 dB at ss_bcs, and mu pins a worst-margin score

@@ -3,7 +3,7 @@ Current-reuse LNA
 
 The LNA stacks two sg13_lv_nmos stages on one current at 1.2 V. M1 is the inductively degenerated input stage. Its drain current flows up through L2 into the source of M2, which Cbs holds at AC ground, and its signal goes through C2 and the image trap (L1 in parallel with C1) to the gate of M2. The path from y through C2, the trap and the input capacitance of M2 (Cin2) is sized to be series resonant at 5.9 GHz, so that the current of M1 is forced into Cin2 and builds the voltage at x. At 7.3 GHz the trap is parallel resonant and blocks that path. Ld loads the drain of M2, and a second trap (L3 in parallel with C3) in series with Cout feeds rfout, so the output match blocks the image too. A mirror (Mb, Rref, Rb1) sets the current from inside the block, and Rb2 holds the gate of M2 at vdd, so the drain of M1 sits at vdd minus VGS2.
 
-The sizes come in three steps. `beisize size lna` writes a first cut from the tables and closed forms. The optimiser (doc/optimiser.rst) searches from it on the schematic for sizes that meet every binding row at the three corners of the specification with a design reserve, and at six crossings of its ranges, and keeps the result as design/search/stage2.toml. The LNA is then laid out (doc/layout.rst) and extracted (doc/extraction.rst), and four more searches carry the extracted parasitics into every trial, which gives design/lna_sizes.toml. The sections from Bias to Trap driven from node y give the figures of the schematic search's sizes on their schematic, from the runs that they name, made while those sizes were committed. The section After extraction gives the committed sizes on their schematic, on the extraction that signoff judges and on the extraction with the feeds' and spirals' inductance.
+The sizes come in three steps. `beisize size lna` writes a first cut from the tables and closed forms. The optimiser (doc/optimiser.rst) searches from it on the schematic for sizes that meet every binding row at the three corners of the specification with a design reserve, and at seven crossings of its ranges, and keeps the result as design/search/stage2.toml. The LNA is then laid out (doc/layout.rst) and extracted (doc/extraction.rst), and four more searches carry the extracted parasitics into every trial, which gives design/lna_sizes.toml. The sections from Bias to Trap driven from node y give the figures of the schematic search's sizes on their schematic, from the runs that they name, made while those sizes were committed. The section After extraction gives the committed sizes on their schematic, on the extraction that signoff judges and on the extraction with the feeds' and spirals' inductance.
 
 Output trap
 -----------
@@ -435,7 +435,7 @@ The figures below come from `signoff sim signoff/lna_crossings.toml ip3 --schema
 After extraction
 ----------------
 
-The committed sizes were searched over the parasitics of the layout (doc/optimiser.rst), so they meet the rows only with them. The table gives each binding row's worst figure over all nine corners of both configurations on three netlists of the committed sizes, with the corner where it is worst.
+The committed sizes were searched over the parasitics of the layout (doc/optimiser.rst), so they meet the rows only with them. The table gives each binding row's worst figure over all ten corners of both configurations on three netlists of the committed sizes, with the corner where it is worst.
 
 - Schematic: `signoff sim signoff/lna_crossings.toml sp --schematic --samples 0` and the same for noise.
 - Judged by signoff: `signoff run signoff/lna_crossings.toml` on build/lna/lna_extracted.spice, the extraction without the feeds' inductance (the extraction page).

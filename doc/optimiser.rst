@@ -1,7 +1,7 @@
 LNA optimiser
 =============
 
-`beisize optimise lna` searches the LNA sizes with optuna and ngspice in the loop. Every trial builds a sizes file from one point of the search, renders the xschem schematic, netlists it with xschem as `make lna` does, and runs benches/sp.sp, benches/noise.sp and benches/nodex.sp at every corner of signoff/lna.toml and signoff/lna_crossings.toml. The corners are read from those two configurations and the files they include (beisize/corners.py), never copied, so the search sees the three corners of the specification and the six crossings. Each run has its own folder under the worker's folder and one ngspice thread, with the corner lines that signoff gives a bench. The post-script functions of the three benches read the run folders, so a trial sees the figures that `signoff run` prints for the same sizes.
+`beisize optimise lna` searches the LNA sizes with optuna and ngspice in the loop. Every trial builds a sizes file from one point of the search, renders the xschem schematic, netlists it with xschem as `make lna` does, and runs benches/sp.sp, benches/noise.sp and benches/nodex.sp at every corner of signoff/lna.toml and signoff/lna_crossings.toml. The corners are read from those two configurations and the files they include (beisize/corners.py), never copied, so the search sees the three corners of the specification and the seven crossings. Each run has its own folder under the worker's folder and one ngspice thread, with the corner lines that signoff gives a bench. The post-script functions of the three benches read the run folders, so a trial sees the figures that `signoff run` prints for the same sizes.
 
 Search space
 ------------
@@ -77,7 +77,7 @@ Each trial's shortfall is the sum, over the ranked rows and every corner, of how
 
 Among candidates with no shortfall, the least total spiral area wins, which is the sum of the squares of the spirals' markers. The value that TPE lowers is the shortfall, or with no shortfall the area less a ceiling that no set of drawable spirals reaches, so that every candidate with no shortfall ranks above every one with some.
 
-Two constraints steer TPE away from a trial, and a trial that breaks either is never written: the least net conductance into x over all nine corners must be at least 0.1 mS (beisize/checks/nodex.py), and mu_min must be met at every corner. Of the trials that hold both, the one of least shortfall, then least area, then lowest number wins. A trial whose sizes, xschem, ngspice or bench files fail is marked failed in the study with its message, and it never counts as a pass or a zero.
+Two constraints steer TPE away from a trial, and a trial that breaks either is never written: the least net conductance into x over all ten corners must be at least 0.1 mS (beisize/checks/nodex.py), and mu_min must be met at every corner. Of the trials that hold both, the one of least shortfall, then least area, then lowest number wins. A trial whose sizes, xschem, ngspice or bench files fail is marked failed in the study with its message, and it never counts as a pass or a zero.
 
 Start-up on the finalists
 -------------------------

@@ -6,7 +6,7 @@ from benchrun import ROOT
 
 CASES = "tests/cases"
 LOCKED = ["typical", "slow_hot", "fast_cold"]
-CROSSINGS = ["ss_cold", "ff_hot_low", "tt_wcs", "tt_bcs", "ss_bcs", "ff_wcs"]
+CROSSINGS = ["ss_cold", "ff_hot_low", "tt_wcs", "tt_bcs", "ss_bcs", "ff_wcs", "ss_cold_wcs"]
 
 
 def names(found):
@@ -21,7 +21,7 @@ def test_main_configuration_keeps_the_locked_corners():
     assert found == LOCKED
 
 
-def test_crossings_add_six_corners():
+def test_crossings_add_seven_corners():
     found = names(corners.read_corners(corners.CROSSINGS))
     print(f"corners: {corners.CROSSINGS} gives {found}")
     assert found == LOCKED + CROSSINGS

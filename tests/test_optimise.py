@@ -20,7 +20,7 @@ GRID = {
     "temp": [27.0, 85.0],
 }
 CORNERS = ("typical", "slow_hot", "fast_cold")
-CROSSINGS = ("ss_cold", "ff_hot_low", "tt_wcs", "tt_bcs", "ss_bcs", "ff_wcs")
+CROSSINGS = ("ss_cold", "ff_hot_low", "tt_wcs", "tt_bcs", "ss_bcs", "ff_wcs", "ss_cold_wcs")
 
 
 @pytest.fixture(scope="module")

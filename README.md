@@ -26,7 +26,7 @@ which installs the package, builds the device tables, prints the published case 
 
 CI (`.ci/run`) calls `make check`, prints signoff/pending, rebuilds the device tables and the published case, builds the primitive cells, the trap cell and the LNA's netlist, layout and extraction, runs the shield check on the LNA's layout (`make check-lna-layout`), holds the LNA's binding rows over its extraction with the feeds' inductance and the spirals' mutual inductance (`make check-feeds`), and runs `signoff run` on signoff/primitives.toml, signoff/trap.toml, signoff/lna.toml and signoff/lna_crossings.toml.
 
-signoff/lna.toml judges the LNA at the three corners of its specification. signoff/lna_crossings.toml judges it against the same limits at those corners and at six crossings of the specification's ranges (ss at -40 C, ff at 85 C and 1.14 V, tt with worst-case and with best-case passives, ss at 85 C with best-case passives and ff at -40 C with worst-case passives). Both include signoff/lna.cell.toml, which names the cell, its benches and its own rows.
+signoff/lna.toml judges the LNA at the three corners of its specification. signoff/lna_crossings.toml judges it against the same limits at those corners and at seven crossings of the specification's ranges (ss at -40 C with typical and with worst-case passives, ff at 85 C and 1.14 V, tt with worst-case and with best-case passives, ss at 85 C with best-case passives and ff at -40 C with worst-case passives). Both include signoff/lna.cell.toml, which names the cell, its benches and its own rows.
 
 ## Tools
 
@@ -72,7 +72,7 @@ The Python packages (numpy, scipy, optuna, scikit-rf, spicelib, jinja2, pytest, 
 | LNA netlist, layout and extraction | `make lna` (xschem, `beisize layout lna`, `beisize extract lna`) | build/lna/lna.spice, build/lna/lna.gds, build/lna/lna.spirals.json, build/lna/lna_extracted.spice and build/lna/lna_extracted_inductive.spice |
 | LNA layout alone | `beisize layout lna` | build/lna/lna.gds and its record, with the block's size and each spiral pair's gap and coupling printed |
 | LNA layout check | `make check-lna-layout` | `beisize check-shield` on build/lna/lna.gds |
-| LNA rows with the feeds' and spirals' inductance | `make check-feeds` (`beisize judge lna --parasitics build/lna/lna_extracted_inductive.spice`) | each binding row's worst figure over the nine corners, exit 1 on a missed row |
+| LNA rows with the feeds' and spirals' inductance | `make check-feeds` (`beisize judge lna --parasitics build/lna/lna_extracted_inductive.spice`) | each binding row's worst figure over the ten corners, exit 1 on a missed row |
 | LNA sizes over the last extraction | `beisize optimise lna --parasitics build/lna/lna_extracted_inductive.spice ...`, outside CI | a sizes file whose every trial carried the extracted parasitics |
 | two-tone IIP3 at one corner | `signoff sim signoff/lna.toml ip3 --corner typical --schematic` | printed iip3_dbm, gain_db and the slopes |
 | trap from node y | `beisize trap --from-y design/lna_sizes.toml` | printed rejection of the trap alone at each corner |
