@@ -102,9 +102,10 @@ STAGE2 := design/search/stage2.toml
 STAGE3 := design/search/stage3.toml
 STAGE4 := design/search/stage4.toml
 STAGE5 := design/search/stage5.toml
+STAGE6 := design/search/stage6.toml
 
 # a global search from the first cut, a search within 1.25 times of its best, both on the
-# schematic, then four searches over the parasitics of the layout of the sizes that they start from
+# schematic, then five searches over the parasitics of the layout of the sizes that they start from
 optimise: models/spiral.lib $(TABLE_FILES)
 	$(PYTHON) -m beisize optimise lna --seed 1 --trials 3000 -j $(JOBS) --work build/optimise \
 		--out design/search/stage1.toml --schematic ''
@@ -127,7 +128,11 @@ optimise-parasitics: models/spiral.lib $(TABLE_FILES) build/optimise_layout/lna_
 		--out $(STAGE5) --schematic ''
 	$(MAKE) build/optimise_layout5/lna_extracted_inductive.spice
 	$(PYTHON) -m beisize optimise lna --seed 6 --trials 600 -j $(JOBS) --work build/optimise6 \
-		--start $(STAGE5) --around 1.1 --parasitics build/optimise_layout5/lna_extracted_inductive.spice
+		--start $(STAGE5) --around 1.1 --parasitics build/optimise_layout5/lna_extracted_inductive.spice \
+		--out $(STAGE6) --schematic ''
+	$(MAKE) build/optimise_layout6/lna_extracted_inductive.spice
+	$(PYTHON) -m beisize optimise lna --seed 7 --trials 1200 -j $(JOBS) --work build/optimise7 \
+		--start $(STAGE6) --around 1.25 --parasitics build/optimise_layout6/lna_extracted_inductive.spice
 	$(MAKE) sweep-w2
 
 # layout and extraction of a search's sizes, for the next search to carry
@@ -146,6 +151,7 @@ $(eval $(call layout_of,build/optimise_layout,$(STAGE2)))
 $(eval $(call layout_of,build/optimise_layout3,$(STAGE3)))
 $(eval $(call layout_of,build/optimise_layout4,$(STAGE4)))
 $(eval $(call layout_of,build/optimise_layout5,$(STAGE5)))
+$(eval $(call layout_of,build/optimise_layout6,$(STAGE6)))
 
 # M2 from half to four times its fingers at the three locked corners, over the parasitics with the
 # feeds' and spirals' inductance that beisize judge holds, rerun after every search
