@@ -26,7 +26,7 @@ The design review of the LNA plan worked cases through it before any design work
      - Q enhancement with Cbs of 1 to 10 pF gives 2 to 7 times the L1 loss, and a kicked first cut oscillated
      - medium
      - Cbs is a sized MIM and the optimiser keeps the conductance at x positive with margin
-     - tests/test_trap.py: Z_in of M2 with Cbs and its conductance against an ngspice .ac run at 1, 5.9 and 20 GHz, and the conductance against its high-frequency limit. The first cut sizes Cbs from that limit (doc/lna.rst). The node-x check (beisize/checks/nodex.py, benches/nodex.sp) holds the net conductance into x at 0.1 mS or more from 0.1 to 20 GHz, as the optimiser's constraint and in tests/test_lna_design.py at the three corners. tests/test_nodex.py compares it with the closed forms and fails a planted small Cbs. It failed the first cut (-3.02 mS at fast_cold), and the optimised sizes hold at least 1.44 mS
+     - tests/test_trap.py: Z_in of M2 with Cbs and its conductance against an ngspice .ac run at 1, 5.9 and 20 GHz, and the conductance against its high-frequency limit. The first cut sizes Cbs from that limit (doc/lna.rst). The node-x check (beisize/checks/nodex.py, benches/nodex.sp) holds the net conductance into x at 0.1 mS or more from 0.1 to 20 GHz, as the optimiser's constraint and in tests/test_lna_design.py at the three corners. tests/test_nodex.py compares it with the closed forms and fails a planted small Cbs. It failed the first cut (-3.02 mS at fast_cold), and the committed sizes hold at least 0.848 mS over the inductive extraction (ff_wcs)
    * - 4
      - Magic does not extract IHP inductors and merges the nets on either side of each spiral; the kit's KLayout deck drops the metal inside the marker from connectivity
      - high
@@ -41,7 +41,7 @@ The design review of the LNA plan worked cases through it before any design work
      - At a fixed current gm2/Cgs2 falls as W2 grows, so a half-width M2 gives more negative conductance and an oversized M2 may never reach K below 1
      - high
      - A sweep of W2 from 0.5 to 4 times at the three corners decides the row each fault fails, and a fault that fails none is a listed miss
-     - The W2 sweep (`make sweep-w2`, recorded on the M2 sweep page) at the three corners over the inductive extraction, and the faults m2_half_width (rejection_db) and m2_half_width_noise (nf_db), both held by `beisize judge`, and m2_oversized (k_min) in `signoff run signoff/lna.toml` in CI. The sweep shows that the conductance at x rises as W2 falls, and that K stays at 1.44 or more up to four times the committed width, so m2_oversized fails no row and is listed as lna:faults:m2_oversized (the faults page)
+     - The W2 sweep (`make sweep-w2`, recorded on the M2 sweep page) at the three corners over the inductive extraction, and the faults m2_half_width (s21_db) and m2_half_width_noise (nf_db), both held by `beisize judge`, and m2_oversized (k_min) in `signoff run signoff/lna.toml` in CI. The sweep shows that the conductance at x rises as W2 falls, and that K stays at 1.67 or more up to four times the committed width, least at 18 fingers, so m2_oversized fails no k_min item and is listed as lna:faults:m2_oversized (the faults page)
    * - 7
      - A short of Ls drawn inside the marker is invisible to the deck, and one drawn outside is refused by LVS before any bench runs
      - high
@@ -172,3 +172,8 @@ The later review of the crossings, the search over them with a reserve, and the 
      - medium
      - The LNA's ports table and the README require vdd decoupled at its pad
      - Documents only
+   * - X8
+     - No corner held ss at -40 C with worst-case passives, where the seed-6 sizes gave K 0.933 near 2.9 GHz
+     - medium
+     - ss_cold_wcs added to the crossings, sizes searched again over ten corners
+     - `make check-feeds` and `signoff run signoff/lna_crossings.toml` in CI

@@ -15,7 +15,7 @@ The LNA is laid out from primitives that the project draws itself with klayout.d
      - M1
      - beisize/layout/mos.py
      - d, g, s, vss
-     - sg13_lv_nmos, 48 fingers of 5 um, l = 0.13 um
+     - sg13_lv_nmos, 45 fingers of 5 um, l = 0.13 um
    * - m2
      - M2
      - beisize/layout/mos.py
@@ -30,22 +30,22 @@ The LNA is laid out from primitives that the project draws itself with klayout.d
      - C1
      - beisize/layout/mim.py
      - t, b, vss
-     - one cap_cmim, 17.8 x 17.8 um
+     - one cap_cmim, 17.05 x 17.05 um
    * - cbs
      - Cbs
      - beisize/layout/mim.py
      - t, vss
-     - four cap_cmim, 54.7 x 54.7 um each
+     - three cap_cmim, 56.7 x 56.7 um each
    * - rb2
      - Rb2
      - beisize/layout/rppd.py
      - a, b, vss
-     - rppd, w = 2 um, l = 3.74 um
+     - rppd, w = 2 um, l = 4.7 um
    * - rref
      - Rref
      - beisize/layout/rppd.py
      - a, b, vss
-     - rppd, w = 1 um, l = 11.44 um
+     - rppd, w = 1 um, l = 10.75 um
    * - pad
      - signal pad
      - beisize/layout/pad.py
@@ -74,7 +74,7 @@ Transistor
 
 The record holds the gate resistance computed from what was drawn. Each finger is fed at both ends, so its channel poly counts as R_sheet W / (12 L), its two heads in parallel, and its contacts as R_cut / 2n. The strap term assumes that the gate is fed at the middle of the left bar. The sheet and contact values are read from the kit at run time: 7.0 ohm per square of silicided poly from the typical resistor corner, and 0.11 ohm per square of Metal1 and 15 ohm per poly contact from the typical style of the kit's Magic extraction rules.
 
-.. list-table:: Gate resistance from the records of `make primitives` at 648320e, in ohm
+.. list-table:: Gate resistance from the records of `make primitives` at 75fd9b0, in ohm
    :header-rows: 1
 
    * - Cell
@@ -84,11 +84,11 @@ The record holds the gate resistance computed from what was drawn. Each finger i
      - Strap
      - Total
    * - m1
-     - 0.467
-     - 0.076
-     - 0.156
-     - 0.362
-     - 1.061
+     - 0.499
+     - 0.081
+     - 0.167
+     - 0.348
+     - 1.094
    * - m2
      - 2.244
      - 0.364
@@ -102,7 +102,7 @@ The record holds the gate resistance computed from what was drawn. Each finger i
      - 0.147
      - 16.932
 
-Note that for M1 the strap is almost as large as the channel poly, because its 48 fingers hang on one long bar. tests/test_layout_mos.py holds the hand calculation for mb. The LNA's own extraction adds each transistor's figure as a series resistor at its gate (the extraction page).
+Note that for M1 the strap is 70 % of the channel poly, because its 45 fingers hang on one long bar. tests/test_layout_mos.py holds the hand calculation for mb. The LNA's own extraction adds each transistor's figure as a series resistor at its gate (the extraction page).
 
 Guard ring
 ----------
@@ -118,7 +118,7 @@ MIM capacitors
 
 .. image:: layout/cbs.png
 
-`mim.draw_mim_array` draws Cbs as a row of equal plates, four at the committed sizes. Every plate has its own TopMetal1 and Metal5 piece. The top plates join on one TopMetal2 bus (t), and each Metal5 tab goes down a via stack to the ptap tie (vss), so no plate reaches another through a plate layer.
+`mim.draw_mim_array` draws Cbs as a row of equal plates, three at the committed sizes. Every plate has its own TopMetal1 and Metal5 piece. The top plates join on one TopMetal2 bus (t), and each Metal5 tab goes down a via stack to the ptap tie (vss), so no plate reaches another through a plate layer.
 
 rppd resistors
 --------------
@@ -147,7 +147,7 @@ signoff/primitives.toml lists the nine cells, and its limits, signoff/primitives
 - The passives bench drives each capacitor with 1 V at 1 GHz and the pad and the GSG group's signal at 5.9 GHz, with every other port at AC ground, and each resistor with 0.1 V. The post script compares C and R with the kit's cap_cmim and rppd formulas at the run's cap and res corners and temperature, from the kit's model files.
 - The pad's formula is the plate over the shield with its slots closed, with the kit's TopMetal2 to Metal1 coefficients of the typical Magic style: 3.716 aF/um2 of overlap, 32.318 aF/um of TopMetal2 edge over Metal1 and 4.344 aF/um of Metal1 edge under TopMetal2.
 
-.. list-table:: `signoff run signoff/primitives.toml` in the CI run of 648320e on a clean clone
+.. list-table:: `signoff run signoff/primitives.toml` at 75fd9b0
    :header-rows: 1
 
    * - Row
@@ -158,7 +158,7 @@ signoff/primitives.toml lists the nine cells, and its limits, signoff/primitives
      - below 1e-8 %
    * - c1_c_pct
      - -2 to 2 %
-     - 1.16 to 1.42 %
+     - 1.15 to 1.41 %
    * - cbs_c_pct
      - -2 to 2 %
      - 0.29 to 0.35 %
@@ -186,21 +186,21 @@ Every cell is clean in the kit's DRC deck, and the seven cells with devices matc
      - rref
      - pad
      - gsg
-   * - 498.8
+   * - 474.7
      - 193.8
      - 129.5
-     - 571.9
-     - 16792
-     - 22.7
-     - 45.3
+     - 536.3
+     - 13339
+     - 27.1
+     - 42.9
      - 6046
      - 21882
 
-At typical the pad measures 21.2 fF to vss, and so does the GSG group's signal, against 13.4 fF that the LNA's sizes assume (pad_capacitance_ff), which the LNA layout must take back. C1 reads 1.3 % above its formula at typical, because Magic adds 4.1 fF of wiring from t to vss and 2.0 fF from t to b beside the device.
+At typical the pad measures 21.2 fF to vss, and so does the GSG group's signal, against 13.4 fF that the LNA's sizes assume (pad_capacitance_ff), which the LNA layout must take back. C1 reads 1.3 % above its formula at typical, because Magic adds 3.9 fF of wiring from t to vss and 1.7 fF from t to b beside the device.
 
 signoff's LVS refuses the pad and the GSG group with "the schematic holds no device", so their LVS stands as two 'tool:' rows in signoff/pending, and the configuration ends SIGNOFF OPEN. tests/test_pad_extraction.py stands in. It runs `signoff extract` on both, which must keep pad (or sig) and vss apart with only wiring capacitance between them, and it fails a copy of the pad with a via stack down to its shield ("the ports pad and vss are shorted").
 
-Two faults are planted in the configuration, each a patch to a layout generator. rppd_long draws every rppd body 10 % long and fails rb2_r_pct (8.9 to 9.1 %), the only row that its run checks. mos_finger_missing draws every transistor with one finger fewer and fails the LVS of m2 (W = 45 um in the layout against 50 um), and of m1 and mb with it.
+Two faults are planted in the configuration, each a patch to a layout generator. rppd_long draws every rppd body 10 % long and fails rb2_r_pct (9.05 to 9.22 %), the only row that its run checks. mos_finger_missing draws every transistor with one finger fewer and fails the LVS of m2 (W = 45 um in the layout against 50 um), and of m1 and mb with it.
 
 Shield and guard-ring check
 ---------------------------
@@ -285,7 +285,7 @@ Every transistor sits in its own ptap ring, which a Metal2 strap joins to a Meta
 
 The generator checks the row with beisize/layout/coupling.py before it draws. The gap between the windings of every pair must be at least 50 um, and the coupling factor of every pair, from Neumann's formula on the centre lines of the turns and the spiral model's L, at most 0.02. A pair that breaks either stops the generator with the pair and its figure. tests/test_coupling.py holds the mutual inductance of two coaxial single-turn octagons within 0.1 % of Maxwell's formula for the loops of equal area, and tests/test_lna_layout.py refuses a row at a 49.9 um gap and a row at a 50.5 um gap, where the most closely coupled pair passes 0.02.
 
-`beisize layout lna` on the committed sizes prints the block's size and every pair's gap and coupling. The block is 2188.89 um by 671.21 um to the outer edge of its ring, 1.4692 mm2, which misses the stretch row paper_area_um2 (at most 0.69 mm2) by a factor of 2.13. The single row of spirals sets the width, and it is the price of leads that all point one way, because the trace check expects every spiral in the generator's orientation (the spiral extraction page) and a two-row floorplan would leave the lower row's leads pointing away from the channel.
+`beisize layout lna` on the committed sizes prints the block's size and every pair's gap and coupling. The block is 2164.34 um by 665.42 um to the outer edge of its ring, 1.4402 mm2, which misses the stretch row paper_area_um2 (at most 0.69 mm2) by a factor of 2.09. The single row of spirals sets the width, and it is the price of leads that all point one way, because the trace check expects every spiral in the generator's orientation (the spiral extraction page) and a two-row floorplan would leave the lower row's leads pointing away from the channel.
 
 .. list-table:: Spiral pairs of the committed sizes, from `beisize layout lna` and `beisize extract lna`
    :header-rows: 1
@@ -296,65 +296,65 @@ The generator checks the row with beisize/layout/coupling.py before it draws. Th
      - Mutual inductance (pH)
    * - Lg and Ls
      - 85.00
-     - 0.01122
-     - -9.9
+     - 0.01273
+     - -12.1
    * - Lg and L2
-     - 458.65
-     - 0.00066
-     - -1.0
+     - 452.31
+     - 0.00072
+     - -1.1
    * - Lg and L1
-     - 772.79
-     - 0.00015
+     - 744.16
+     - 0.00019
      - -0.2
    * - Lg and Ld
-     - 1189.63
-     - 0.00006
+     - 1152.95
+     - 0.00007
      - -0.1
    * - Lg and L3
-     - 1486.52
-     - 0.00003
+     - 1434.23
+     - 0.00004
      - -0.0
    * - Ls and L2
      - 85.00
-     - 0.01519
-     - -17.8
+     - 0.01400
+     - -15.5
    * - Ls and L1
-     - 399.14
-     - 0.00124
+     - 376.85
+     - 0.00130
      - -1.1
    * - Ls and Ld
-     - 815.98
-     - 0.00032
+     - 785.64
+     - 0.00031
      - -0.3
    * - Ls and L3
-     - 1112.87
-     - 0.00013
+     - 1066.92
+     - 0.00015
      - -0.1
    * - L2 and L1
      - 85.00
-     - 0.01146
-     - -16.3
+     - 0.01078
+     - -15.4
    * - L2 and Ld
-     - 501.84
-     - 0.00074
-     - -1.2
+     - 493.79
+     - 0.00063
+     - -1.0
    * - L2 and L3
-     - 798.73
-     - 0.00023
+     - 775.07
+     - 0.00022
      - -0.2
    * - L1 and Ld
      - 235.00
-     - 0.00256
-     - -3.1
+     - 0.00232
+     - -2.9
    * - L1 and L3
-     - 531.89
-     - 0.00045
+     - 516.28
+     - 0.00047
      - -0.3
    * - Ld and L3
      - 85.00
-     - 0.01167
-     - -9.2
+     - 0.01131
+     - -8.7
 
-The mutual inductance is signed for currents from LA to LB in both spirals. Every spiral is a copy placed by translation, so every pair couples negatively. Neighbours 85 um apart couple most, from 0.0112 (Lg and Ls) to 0.0152 (Ls and L2), all under the limit of 0.02, and L1 and Ld, 235 um apart, couple with 0.0026 (-3.1 pH). The extraction with the feeds' inductance carries every pair's mutual, and the extraction that signoff judges carries none (the extraction page).
+The mutual inductance is signed for currents from LA to LB in both spirals. Every spiral is a copy placed by translation, so every pair couples negatively. Neighbours 85 um apart couple most, from 0.0108 (L2 and L1) to 0.0140 (Ls and L2), all under the limit of 0.02, and L1 and Ld, 235 um apart, couple with 0.0023 (-2.9 pH). The extraction with the feeds' inductance carries every pair's mutual, and the extraction that signoff judges carries none (the extraction page).
 
-`signoff run signoff/lna.toml` on the sizes of the seed-6 search, drawn with L1 and Ld 235 um apart, found the block clean in the kit's DRC deck (density rules and antennas aside, as for every cell), matched it in LVS on the kit's KLayout deck, which signoff runs in flat mode for a cell with spirals, and accepted the own extraction against Magic's capacitance (pex). It gives the block's bounding box as 1.4709 mm2. `beisize check-shield build/lna/lna.gds --cell lna` passes with 8 pads, 4 rings, 15 devices and 6 spirals, and CI runs it as `make check-lna-layout`. The rows that the extraction is judged on are on the LNA page (After extraction).
+`signoff run signoff/lna.toml` on the sizes of the seed-7 search, drawn with L1 and Ld 235 um apart, found the block clean in the kit's DRC deck (density rules and antennas aside, as for every cell), matched it in LVS on the kit's KLayout deck, which signoff runs in flat mode for a cell with spirals, and accepted the own extraction against Magic's capacitance (pex). It gives the block's bounding box as 1.4419 mm2. `beisize check-shield build/lna/lna.gds --cell lna` passes with 8 pads, 4 rings, 14 devices and 6 spirals, and CI runs it as `make check-lna-layout`. The rows that the extraction is judged on are on the LNA page (After extraction).

@@ -3,7 +3,7 @@ Current-reuse LNA
 
 The LNA stacks two sg13_lv_nmos stages on one current at 1.2 V. M1 is the inductively degenerated input stage. Its drain current flows up through L2 into the source of M2, which Cbs holds at AC ground, and its signal goes through C2 and the image trap (L1 in parallel with C1) to the gate of M2. The path from y through C2, the trap and the input capacitance of M2 (Cin2) is sized to be series resonant at 5.9 GHz, so that the current of M1 is forced into Cin2 and builds the voltage at x. At 7.3 GHz the trap is parallel resonant and blocks that path. Ld loads the drain of M2, and a second trap (L3 in parallel with C3) in series with Cout feeds rfout, so the output match blocks the image too. A mirror (Mb, Rref, Rb1) sets the current from inside the block, and Rb2 holds the gate of M2 at vdd, so the drain of M1 sits at vdd minus VGS2.
 
-The sizes come in three steps. `beisize size lna` writes a first cut from the tables and closed forms. The optimiser (doc/optimiser.rst) searches from it on the schematic for sizes that meet every binding row at the three corners of the specification with a design reserve, and at seven crossings of its ranges, and keeps the result as design/search/stage2.toml. The LNA is then laid out (doc/layout.rst) and extracted (doc/extraction.rst), and four more searches carry the extracted parasitics into every trial, which gives design/lna_sizes.toml. The sections from Bias to Trap driven from node y give the figures of the schematic search's sizes on their schematic, from the runs that they name, made while those sizes were committed. The section After extraction gives the committed sizes on their schematic, on the extraction that signoff judges and on the extraction with the feeds' and spirals' inductance.
+The sizes come in three steps. `beisize size lna` writes a first cut from the tables and closed forms. The optimiser (doc/optimiser.rst) searches from it on the schematic for sizes that meet every binding row at the three corners of the specification with a design reserve, and at seven crossings of its ranges, and keeps the result as design/search/stage2.toml. The LNA is then laid out (doc/layout.rst) and extracted (doc/extraction.rst), and five more searches carry the extracted parasitics into every trial, which gives design/lna_sizes.toml. The sections from Bias to Trap driven from node y give the figures of the schematic search's sizes on their schematic, from the runs that they name, made while those sizes were committed. The section After extraction gives the committed sizes on their schematic, on the extraction that signoff judges and on the extraction with the feeds' and spirals' inductance.
 
 Output trap
 -----------
@@ -151,57 +151,57 @@ design/lna_sizes.toml holds the best trial of `make optimise` (doc/optimiser.rst
      - Size
      - Value
    * - M1
-     - 240 um, 48 fingers of 5 um
+     - 225 um, 45 fingers of 5 um
      - 
    * - M2
      - 50 um, 10 fingers of 5 um
      - 
    * - Lg
-     - 2 turns of 8 um, din 123.53 um
-     - 1.098 nH, Q 10.7
+     - 2 turns of 8 um, din 148.82 um
+     - 1.358 nH, Q 11.3
    * - Ls
-     - 1 turn of 10 um, din 268.65 um
-     - 0.703 nH, Q 9.2
+     - 1 turn of 12 um, din 258.31 um
+     - 0.664 nH, Q 10.7
    * - L2
-     - 2 turns of 6 um, din 199.14 um
-     - 1.944 nH, Q 9.6
+     - 2 turns of 4 um, din 184.85 um
+     - 1.851 nH, Q 6.5
    * - Cbs
-     - 4 cap_cmim of 54.7 x 54.7 um
-     - 17.99 pF
+     - 3 cap_cmim of 56.7 x 56.7 um
+     - 14.49 pF
    * - C2
-     - cap_cmim 16.05 x 16.05 um
-     - 389.0 fF
+     - cap_cmim 15.6 x 15.6 um
+     - 367.5 fF
    * - L1
-     - 2 turns of 13 um, din 123.84 um
-     - 1.037 nH, Q 15.4
+     - 2 turns of 10 um, din 127.79 um
+     - 1.110 nH, Q 12.8
    * - C1
-     - cap_cmim 17.8 x 17.8 um
-     - 478.1 fF, zero at 7.14 GHz with L1
+     - cap_cmim 17.05 x 17.05 um
+     - 438.8 fF, zero at 7.20 GHz with L1
    * - Rb2
-     - rppd w = 2 um, l = 3.74 um
-     - 519.7 ohm
+     - rppd w = 2 um, l = 4.7 um
+     - 644.2 ohm
    * - Ld
-     - 2 turns of 11 um, din 161.89 um
-     - 1.437 nH, Q 14.9
+     - 2 turns of 9 um, din 154.28 um
+     - 1.395 nH, Q 12.5
    * - L3
-     - 1 turn of 11 um, din 172.64 um
-     - 0.432 nH, Q 9.3
+     - 1 turn of 13 um, din 171.09 um
+     - 0.420 nH, Q 10.7
    * - C3
-     - cap_cmim 28.5 x 28.5 um
-     - 1222.9 fF, zero at 6.93 GHz with L3
+     - cap_cmim 27.05 x 27.05 um
+     - 1101.9 fF, zero at 7.42 GHz with L3
    * - Cout
-     - cap_cmim 12.2 x 12.2 um
-     - 225.2 fF, 141 ohm at d2 with the output trap
+     - cap_cmim 13.55 x 13.55 um
+     - 277.6 fF, 113 ohm at d2 with the output trap
    * - Rref
-     - rppd w = 1 um, l = 11.44 um
-     - 3.03 kohm, for a mirror design current of 4.93 mA with a mirror ratio of 24
+     - rppd w = 1 um, l = 10.75 um
+     - 2.85 kohm, for a mirror design current of 4.87 mA with a mirror ratio of 22.5
    * - Rb1
-     - rppd w = 0.5 um, l = 3.97 um
-     - 2.18 kohm
+     - rppd w = 0.5 um, l = 3.23 um
+     - 1.80 kohm
 
-4.93 mA is the mirror's design current, and the stack draws less, because M1 sits at a lower VDS than the diode Mb (Bias, below). The `signoff run signoff/lna_crossings.toml` of the section After extraction reads a supply current of 4.26 mA at typical, 3.68 mA at slow_hot and 4.96 mA at fast_cold on the extraction, and the section's `signoff sim` on the schematic reads 4.37 mA at typical.
+4.87 mA is the mirror's design current, and the stack draws less, because M1 sits at a lower VDS than the diode Mb (Bias, below). The `signoff run signoff/lna_crossings.toml` of the section After extraction reads a supply current of 4.26 mA at typical, 3.67 mA at slow_hot and 4.95 mA at fast_cold on the extraction, and the section's `signoff sim` on the schematic reads 4.37 mA at typical.
 
-Every spiral has a spacing of 3 um and a 10 um margin. The six markers add to 0.3309 mm2, against 0.3169 mm2 for the schematic search's sizes. The notches sit at 7.14 GHz (L1 and C1) and 6.93 GHz (L3 and C3). Over the parasitics that the last search carried, the spirals' mutual inductance among them, the sizes meet every limit at all nine corners and hold the search's reserve at the three corners of the specification.
+Every spiral has a spacing of 3 um and a 10 um margin. The six markers add to 0.3171 mm2, against 0.3169 mm2 for the schematic search's sizes. The notches sit at 7.20 GHz (L1 and C1) and 7.42 GHz (L3 and C3). Over the parasitics that the last search carried, the spirals' mutual inductance among them, the sizes meet every limit at all ten corners and hold the search's reserve at the three corners of the specification.
 
 Bias
 ----
@@ -441,7 +441,7 @@ The committed sizes were searched over the parasitics of the layout (doc/optimis
 - Judged by signoff: `signoff run signoff/lna_crossings.toml` on build/lna/lna_extracted.spice, the extraction without the feeds' inductance (the extraction page).
 - With the feeds' and spirals' inductance: `beisize judge lna --parasitics build/lna/lna_extracted_inductive.spice` (`make check-feeds`), which carries the feeds' L and K and every spiral pair's mutual inductance.
 
-All three ran on the sizes of the seed-6 search, drawn with L1 and Ld 235 um apart.
+All three ran on the sizes of the seed-7 search, drawn with L1 and Ld 235 um apart.
 
 .. list-table::
    :header-rows: 1
@@ -453,50 +453,50 @@ All three ran on the sizes of the seed-6 search, drawn with L1 and Ld 235 um apa
      - With the feeds' and spirals' inductance
    * - s21_db
      - at least 12 dB
-     - 11.23 (slow_hot)
-     - 9.64 (slow_hot)
-     - 13.10 (slow_hot)
+     - 12.88 (slow_hot)
+     - 10.75 (slow_hot)
+     - 13.15 (slow_hot)
    * - nf_db
      - at most 4 dB
-     - 3.36 (slow_hot)
-     - 3.78 (slow_hot)
-     - 3.55 (slow_hot)
+     - 3.28 (slow_hot)
+     - 3.75 (slow_hot)
+     - 3.60 (slow_hot)
    * - s11_db
      - at most -10 dB
-     - -3.27 (fast_cold)
-     - -10.37 (ff_wcs)
-     - -10.09 (ff_wcs)
+     - -3.93 (fast_cold)
+     - -13.40 (slow_hot)
+     - -10.18 (ff_wcs)
    * - rejection_db
      - at least 15 dB
-     - 9.34 (slow_hot)
-     - 11.47 (slow_hot)
-     - 16.22 (slow_hot)
+     - 13.82 (fast_cold)
+     - 15.10 (slow_hot)
+     - 15.84 (ss_bcs)
    * - idd_ma
      - at most 6 mA
-     - 5.10 (fast_cold)
-     - 4.96 (fast_cold)
-     - 4.96 (fast_cold)
+     - 5.09 (fast_cold)
+     - 4.95 (fast_cold)
+     - 4.95 (fast_cold)
    * - k_min
      - at least 1
-     - 0.874 (ff_wcs)
-     - 2.598 (fast_cold)
-     - 1.166 (ff_wcs)
+     - 1.394 (fast_cold)
+     - 2.428 (fast_cold)
+     - 1.756 (ff_wcs)
    * - mu_min
      - at least 1
-     - 0.9916 (ff_wcs)
      - 1.000005 (fast_cold)
+     - 1.000008 (fast_cold)
      - 1.0000 (fast_cold)
    * - node-x conductance
      - at least 0.1 mS (own)
      - 
      - 
-     - 1.263 mS (ff_wcs)
+     - 0.848 mS (ff_wcs)
 
-signoff's run also met ring_mv (0.0012 to 0.0073 mV over the nine corners), rejection_mc_db (least 19.76 dB over the 30 samples at typical) and the two headroom rows (least 162.0 mV for M1 at ss_bcs and 411.5 mV for M2 at ff_hot_low), which it judges on the extraction, because the own extraction keeps the schematic's device names.
+signoff's run also met ring_mv (0.0011 to 0.0097 mV over the ten corners), rejection_mc_db (least 22.09 dB over the 30 samples at typical) and the two headroom rows (least 154.3 mV for M1 at ss_bcs and 410.1 mV for M2 at ff_hot_low), which it judges on the extraction, because the own extraction keeps the schematic's device names.
 
-Only the netlist with the feeds' and spirals' inductance is the drawn circuit, and it meets every binding row at every corner, with the least margin on S11 at ff_wcs (0.09 dB) and K at ff_wcs (1.166). The schematic misses S21, S11, rejection, K and mu, because the sizes expect the feeds' inductance and capacitance. The netlist that signoff judges has the capacitance without the inductance and misses S21 and rejection the other way, so those two rows stay open in signoff/pending as 'tool:' rows, with `beisize judge` as their stand-in in CI.
+Only the netlist with the feeds' and spirals' inductance is the drawn circuit, and it meets every binding row at every corner, with the least margin on S11 at ff_wcs (0.18 dB) and rejection at ss_bcs (0.84 dB). The schematic misses S11 and rejection, because the sizes expect the feeds' inductance and capacitance. The netlist that signoff judges has the capacitance without the inductance and misses S21 the other way, so that row stays open in signoff/pending as a 'tool:' row, with `beisize judge` as its stand-in in CI.
 
-The stretch rows in the same `signoff run signoff/lna_crossings.toml`, on the netlist that it judges, are s22_db -4.22 dB at ff_wcs, rejection_stretch_db 11.47 dB at slow_hot, paper_power_ma 4.96 mA at fast_cold (met) and paper_area_um2 1.4709 mm2 (missed, doc/layout.rst). iip3_dbm was not measured at seven of the nine corners, because at the lowest level (-50 dBm) the IM3 product at 5.885 GHz stood less than 20 dB above the run's numerical floor (11.4 dB at typical), which the IIP3 bench refuses, so this stretch row is unmeasured on the extraction.
+The stretch rows in the same `signoff run signoff/lna_crossings.toml`, on the netlist that it judges, are s22_db -4.43 dB at ff_wcs, rejection_stretch_db 15.10 dB at slow_hot, paper_power_ma 4.95 mA at fast_cold (met) and paper_area_um2 1.4419 mm2 (missed, doc/layout.rst). iip3_dbm was not measured at nine of the ten corners, and the IIP3 bench refused each of them for one of two reasons. At five corners the IM3 product's slope over the levels lay more than 0.2 from 3. At four the IM3 product at 5.885 GHz stood less than 20 dB above the run's numerical floor at the lowest level (-50 dBm), 15.1 dB at typical. So this stretch row is unmeasured on the extraction.
 
 These are the recorded attempts on the rows after extraction.
 
@@ -515,8 +515,10 @@ These are the recorded attempts on the rows after extraction.
      - summed shortfall 0.0089, every limit met at all nine corners, the reserve missed on rejection at fast_cold only
    * - the search within 1.25 times of stage 4 over its extraction with the spirals' mutuals, L1 and Ld 235 um apart (seed 5, 1200 trials, design/search/stage5.toml)
      - no shortfall over that extraction, but S11 -9.85 dB at ff_wcs once drawn and extracted again
-   * - the search within 1.1 times of stage 5 over its extraction (seed 6, 600 trials, design/lna_sizes.toml)
-     - no shortfall over that extraction, and every row met at all nine corners once drawn and extracted again
+   * - the search within 1.1 times of stage 5 over its extraction (seed 6, 600 trials, design/search/stage6.toml)
+     - no shortfall over that extraction, and every row met at the nine corners that it carried once drawn and extracted again, but K 0.933 and mu 0.997 at ss_cold_wcs
+   * - the search within 1.25 times of stage 6 over its extraction, with ss_cold_wcs among its corners (seed 7, 1200 trials, design/lna_sizes.toml)
+     - no shortfall over that extraction, and every row met at all ten corners once drawn and extracted again, with K 1.832 at ss_cold_wcs
 
 Results on the schematic
 ------------------------
@@ -1096,7 +1098,7 @@ Tests
    * - tests/test_parasitics.py
      - the overlay of a trial's sizes on an extraction: the same sizes give the extraction back, new sizes move the devices, the plates and the Cbs count while wiring and feeds stay, a spiral's coupled share keeps its place while its plates and crossing follow the trial, a share as large as the trial's coil fails, and a device missing from either netlist or a missing or garbled extraction fails
    * - tests/test_lna_design.py
-     - the committed sizes' header, and over the extraction that their search carried (built by make), their reserve at the three corners of the specification and their node-x conductance against the 0.1 mS margin at all nine corners
+     - the committed sizes' header, and over the extraction that their search carried (built by make), their reserve at the three corners of the specification and their node-x conductance against the 0.1 mS margin at all ten corners
    * - tests/test_corners.py
      - the corners of both configurations and their union, and bad configurations that must fail
    * - tests/test_startup_bench.py

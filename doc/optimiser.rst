@@ -91,7 +91,7 @@ You rerun the search with
 
     make optimise JOBS=7
 
-It builds the tables and the spiral model if they are out of date, and runs six studies. The first searches the whole space from the first cut on the schematic (seed 1, 3000 trials) and writes design/search/stage1.toml. The second searches within a factor of 1.25 of that file's point, still on the schematic (seed 2, 1500 trials), and writes design/search/stage2.toml. `make optimise-parasitics` then runs the last four, each over the parasitics of the layout of the sizes that it starts from:
+It builds the tables and the spiral model if they are out of date, and runs seven studies. The first searches the whole space from the first cut on the schematic (seed 1, 3000 trials) and writes design/search/stage1.toml. The second searches within a factor of 1.25 of that file's point, still on the schematic (seed 2, 1500 trials), and writes design/search/stage2.toml. `make optimise-parasitics` then runs the last five, each over the parasitics of the layout of the sizes that it starts from:
 
 .. list-table::
    :header-rows: 1
@@ -125,9 +125,15 @@ It builds the tables and the spiral model if they are out of date, and runs six 
      - build/optimise_layout5
      - 1.1 times
      - 6, 600
+     - design/search/stage6.toml
+   * - seventh
+     - design/search/stage6.toml
+     - build/optimise_layout6
+     - 1.25 times
+     - 7, 1200
      - design/lna_sizes.toml, and xschem/lna.sch rendered from it
 
-Each extraction is lna_extracted_inductive.spice in its folder, with the feeds' inductance and the spirals' mutuals. The committed design/search/stage3.toml and design/search/stage4.toml were searched before the extraction wrote the spirals' mutuals, so the extractions that their headers name had none. The fifth and sixth studies carried them. `make optimise-parasitics` then reruns the W2 sweep (`make sweep-w2`). When the sweep moves the committed M2 count or the first count with K below 1, you change the counts named in the M2 fault patches to match (the faults page). Each file's header names its command, seed and trial count, the reserve, the parasitics that its trials carried, the best trial, its figures at each corner, the finalists' start-up runs and its point. You then run `make lna`, `signoff run signoff/lna.toml` and `signoff run signoff/lna_crossings.toml`.
+Each extraction is lna_extracted_inductive.spice in its folder, with the feeds' inductance and the spirals' mutuals. The committed design/search/stage3.toml and design/search/stage4.toml were searched before the extraction wrote the spirals' mutuals, so the extractions that their headers name had none. The fifth, sixth and seventh studies carried them. `make optimise-parasitics` then reruns the W2 sweep (`make sweep-w2`). When the sweep moves the committed M2 count or the first count with K below 1, you change the counts named in the M2 fault patches to match (the faults page). Each file's header names its command, seed and trial count, the reserve, the parasitics that its trials carried, the best trial, its figures at each corner, the finalists' start-up runs and its point. You then run `make lna`, `signoff run signoff/lna.toml` and `signoff run signoff/lna_crossings.toml`.
 
 A trial that carries parasitics is the extracted netlist with every device sized as the trial sizes it (beisize/parasitics.py). The wiring, pad, gate and feed parasitics and the spirals' mutual inductance stay as the extraction found them, the spirals' plate and crossing capacitance follows the trial's geometry, the junction areas of each transistor follow its width, and the Cbs plates are placed again on the extracted nodes in the trial's count. The netlist carried is the extraction that keeps the feeds' L and K and the spirals' mutuals (the extraction page). Sizes that move a spiral by much also move the feeds, so the committed sizes are drawn and extracted again before signoff judges them.
 
@@ -156,7 +162,7 @@ With -j 1 a study is repeatable: the same seed and trial count give the same bes
 Results of the committed search
 -------------------------------
 
-The studies ran on this machine with one ngspice thread a worker, and each trial ran the three benches at the nine corners. The time per trial is the study's wall time over its trials, so it counts the workers' overlap and the trials that failed at once on their sizes. The rows of the fifth and sixth studies are read from their journals (build/optimise5 and build/optimise6) with the report function of beisize/optimise.py, and their wall time runs from the first trial's start to the last trial's end. The journals of the third and fourth studies are not kept on this machine, so they have no row here, and their headers give their best trials.
+The studies ran on this machine with one ngspice thread a worker, and each trial ran the three benches at every corner of both configurations, nine corners up to the sixth study and ten in the seventh, which added ss_cold_wcs. The time per trial is the study's wall time over its trials, so it counts the workers' overlap and the trials that failed at once on their sizes. The rows of the fifth, sixth and seventh studies are read from their journals (build/optimise5, build/optimise6 and build/optimise7) with the report function of beisize/optimise.py, and their wall time runs from the first trial's start to the last trial's end. The journals of the third and fourth studies are not kept on this machine, so they have no row here, and their headers give their best trials.
 
 .. list-table::
    :header-rows: 1
@@ -196,8 +202,15 @@ The studies ran on this machine with one ngspice thread a worker, and each trial
      - 2.39 s
      - 73rd
      - 599, no shortfall, 0.3309 mm2 of spirals
+   * - stage 7, within 1.25 times of stage 6 over the parasitics of its layout, seed 7
+     - 1200 (6)
+     - 7
+     - 5242 s
+     - 4.37 s
+     - 158th
+     - 1164, no shortfall, 0.3171 mm2 of spirals
 
-Stage 1 fell short of the reserve but met every limit at all nine corners. Its best trial missed the reserve at slow_hot by 0.17 dB of S21 (12.33 dB) and 0.11 dB of NF (3.913 dB). Stage 2 started from it, met every row with its reserve at the three corners of the specification and every limit at the crossings from its 370th trial, and then spent the rest of its trials on the spiral area. Its best trial passed the start-up bench at every corner as the first finalist (ring_mv at most 0.0174 mV). Its figures on the schematic are in doc/lna.rst (Results on the schematic). Stages 5 and 6 had no shortfall over the parasitics that they carried from their 237th and 73rd trials on, and spent the rest on the spiral area. The sixth study's best trial, the committed sizes, passed the start-up bench at every corner as the first finalist (ring_mv at most 0.00139 mV, from its header), and their figures after extraction are in doc/lna.rst (After extraction).
+Stage 1 fell short of the reserve but met every limit at all nine corners. Its best trial missed the reserve at slow_hot by 0.17 dB of S21 (12.33 dB) and 0.11 dB of NF (3.913 dB). Stage 2 started from it, met every row with its reserve at the three corners of the specification and every limit at the crossings from its 370th trial, and then spent the rest of its trials on the spiral area. Its best trial passed the start-up bench at every corner as the first finalist (ring_mv at most 0.0174 mV). Its figures on the schematic are in doc/lna.rst (Results on the schematic). Stages 5, 6 and 7 had no shortfall over the parasitics that they carried from their 237th, 73rd and 158th trials on, and spent the rest on the spiral area. The seventh study's best trial, the committed sizes, passed the start-up bench at every corner as the first finalist (ring_mv at most 0.00206 mV, from its header), and their figures after extraction are in doc/lna.rst (After extraction).
 
 Stage 1 started from the first cut of commit f403fbe. The first cut was then sized again with the output trap's own elements in the stage run of the loaded M2, in place of one capacitance for Cout and the trap, which moved its Lg, Ls, C2, L1 and C1 but left Cin and Mb, the only elements that the search takes from it, as they were. A rerun of `make optimise` starts its first study from the new file.
 
