@@ -3,7 +3,7 @@ Current-reuse LNA
 
 The LNA stacks two sg13_lv_nmos stages on one current at 1.2 V. M1 is the inductively degenerated input stage. Its drain current flows up through L2 into the source of M2, which Cbs holds at AC ground, and its signal goes through C2 and the image trap (L1 in parallel with C1) to the gate of M2. The path from y through C2, the trap and the input capacitance of M2 (Cin2) is sized to be series resonant at 5.9 GHz, so that the current of M1 is forced into Cin2 and builds the voltage at x. At 7.3 GHz the trap is parallel resonant and blocks that path. Ld loads the drain of M2, and a second trap (L3 in parallel with C3) in series with Cout feeds rfout, so the output match blocks the image too. A mirror (Mb, Rref, Rb1) sets the current from inside the block, and Rb2 holds the gate of M2 at vdd, so the drain of M1 sits at vdd minus VGS2.
 
-The sizes come in three steps. `beisize size lna` writes a first cut from the tables and closed forms. The optimiser (doc/optimiser.rst) searches from it on the schematic for sizes that meet every binding row at the three corners of the specification with a design reserve, and at seven crossings of its ranges, and keeps the result as design/search/stage2.toml. The LNA is then laid out (doc/layout.rst) and extracted (doc/extraction.rst), and five more searches carry the extracted parasitics into every trial, which gives design/lna_sizes.toml. The sections from Bias to Trap driven from node y give the figures of the schematic search's sizes on their schematic, from the runs that they name, made while those sizes were committed. The section After extraction gives the committed sizes on their schematic, on the extraction that signoff judges and on the extraction with the feeds' and spirals' inductance.
+The sizes come in three steps. `beisize size lna` writes a first cut from the tables and closed forms. The optimiser (doc/optimiser.rst) searches from it on the schematic for sizes that meet every binding row at the three corners of the specification with a design reserve, and at crossings of its ranges, and keeps the result as design/search/stage2.toml. The LNA is then laid out (doc/layout.rst) and extracted (doc/extraction.rst), and five more searches carry the extracted parasitics into every trial, which gives design/lna_sizes.toml. The sections from Bias to Trap driven from node y give the figures of the schematic search's sizes on their schematic, from the runs that they name, made while those sizes were committed. The section After extraction gives the committed sizes on their schematic, on the extraction that signoff judges and on the extraction with the feeds' and spirals' inductance.
 
 Output trap
 -----------
@@ -494,7 +494,7 @@ All three ran on the sizes of the seed-7 search, drawn with L1 and Ld 235 um apa
 
 signoff's run also met ring_mv (0.0011 to 0.0097 mV over the ten corners), rejection_mc_db (least 22.09 dB over the 30 samples at typical) and the two headroom rows (least 154.3 mV for M1 at ss_bcs and 410.1 mV for M2 at ff_hot_low), which it judges on the extraction, because the own extraction keeps the schematic's device names.
 
-Only the netlist with the feeds' and spirals' inductance is the drawn circuit, and it meets every binding row at every corner, with the least margin on S11 at ff_wcs (0.18 dB) and rejection at ss_bcs (0.84 dB). The schematic misses S11 and rejection, because the sizes expect the feeds' inductance and capacitance. The netlist that signoff judges has the capacitance without the inductance and misses S21 the other way, so that row stays open in signoff/pending as a 'tool:' row, with `beisize judge` as its stand-in in CI.
+Only the netlist with the feeds' and spirals' inductance is the drawn circuit, and it meets every binding row at every corner, with the least margins on S11 at ff_wcs (0.18 dB), NF at slow_hot (0.40 dB) and rejection at ss_bcs (0.84 dB). The schematic misses S11 and rejection, because the sizes expect the feeds' inductance and capacitance. The netlist that signoff judges has the capacitance without the inductance and misses S21 the other way, so that row stays open in signoff/pending as a 'tool:' row, with `beisize judge` as its stand-in in CI.
 
 The stretch rows in the same `signoff run signoff/lna_crossings.toml`, on the netlist that it judges, are s22_db -4.43 dB at ff_wcs, rejection_stretch_db 15.10 dB at slow_hot, paper_power_ma 4.95 mA at fast_cold (met) and paper_area_um2 1.4419 mm2 (missed, doc/layout.rst). iip3_dbm was not measured at nine of the ten corners, and the IIP3 bench refused each of them for one of two reasons. At five corners the IM3 product's slope over the levels lay more than 0.2 from 3. At four the IM3 product at 5.885 GHz stood less than 20 dB above the run's numerical floor at the lowest level (-50 dBm), 15.1 dB at typical. So this stretch row is unmeasured on the extraction.
 

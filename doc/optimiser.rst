@@ -133,7 +133,7 @@ It builds the tables and the spiral model if they are out of date, and runs seve
      - 7, 1200
      - design/lna_sizes.toml, and xschem/lna.sch rendered from it
 
-Each extraction is lna_extracted_inductive.spice in its folder, with the feeds' inductance and the spirals' mutuals. The committed design/search/stage3.toml and design/search/stage4.toml were searched before the extraction wrote the spirals' mutuals, so the extractions that their headers name had none. The fifth, sixth and seventh studies carried them. `make optimise-parasitics` then reruns the W2 sweep (`make sweep-w2`). When the sweep moves the committed M2 count or the first count with K below 1, you change the counts named in the M2 fault patches to match (the faults page). Each file's header names its command, seed and trial count, the reserve, the parasitics that its trials carried, the best trial, its figures at each corner, the finalists' start-up runs and its point. You then run `make lna`, `signoff run signoff/lna.toml` and `signoff run signoff/lna_crossings.toml`.
+Each extraction is lna_extracted_inductive.spice in its folder, with the feeds' inductance and the spirals' mutuals. The committed design/search/stage3.toml and design/search/stage4.toml were searched before the extraction wrote the spirals' mutuals, so the extractions that their headers name had none. The fifth, sixth and seventh studies carried them. `make optimise-parasitics` then reruns the W2 sweep (`make sweep-w2`). When the sweep moves the committed M2 count or the count of least K, you change the counts named in the M2 fault patches to match (the faults page). Each file's header names its command, seed and trial count, the reserve, the parasitics that its trials carried, the best trial, its figures at each corner, the finalists' start-up runs and its point. You then run `make lna`, `signoff run signoff/lna.toml` and `signoff run signoff/lna_crossings.toml`.
 
 A trial that carries parasitics is the extracted netlist with every device sized as the trial sizes it (beisize/parasitics.py). The wiring, pad, gate and feed parasitics and the spirals' mutual inductance stay as the extraction found them, the spirals' plate and crossing capacitance follows the trial's geometry, the junction areas of each transistor follow its width, and the Cbs plates are placed again on the extracted nodes in the trial's count. The netlist carried is the extraction that keeps the feeds' L and K and the spirals' mutuals (the extraction page). Sizes that move a spiral by much also move the feeds, so the committed sizes are drawn and extracted again before signoff judges them.
 
