@@ -26,7 +26,7 @@ The design review of the LNA plan worked cases through it before any design work
      - Q enhancement with Cbs of 1 to 10 pF gives 2 to 7 times the L1 loss, and a kicked first cut oscillated
      - medium
      - Cbs is a sized MIM and the optimiser keeps the conductance at x positive with margin
-     - tests/test_trap.py: Z_in of M2 with Cbs and its conductance against an ngspice .ac run at 1, 5.9 and 20 GHz, and the conductance against its high-frequency limit. The first cut sizes Cbs from that limit (doc/lna.rst). The node-x check (beisize/checks/nodex.py, benches/nodex.sp) holds the net conductance into x at 0.1 mS or more from 0.1 to 20 GHz, as the optimiser's constraint and in tests/test_lna_design.py at the three corners. tests/test_nodex.py compares it with the closed forms and fails a planted small Cbs. It failed the first cut (-3.02 mS at fast_cold), and the committed sizes hold at least 0.848 mS over the inductive extraction (ff_wcs)
+     - tests/test_trap.py: Z_in of M2 with Cbs and its conductance against an ngspice .ac run at 1, 5.9 and 20 GHz, and the conductance against its high-frequency limit. The first cut sizes Cbs from that limit (doc/lna.rst). The node-x check (beisize/checks/nodex.py, benches/nodex.sp) holds the net conductance into x at 0.1 mS or more from 0.1 to 20 GHz, as the optimiser's constraint and in tests/test_lna_design.py at every corner of both configurations. tests/test_nodex.py compares it with the closed forms and fails a planted small Cbs. It failed the first cut (-3.02 mS at fast_cold), and the committed sizes hold at least 0.848 mS over the inductive extraction (ff_wcs, `make check-feeds`)
    * - 4
      - Magic does not extract IHP inductors and merges the nets on either side of each spiral; the kit's KLayout deck drops the metal inside the marker from connectivity
      - high

@@ -516,9 +516,9 @@ These are the recorded attempts on the rows after extraction.
    * - the search within 1.25 times of stage 4 over its extraction with the spirals' mutuals, L1 and Ld 235 um apart (seed 5, 1200 trials, design/search/stage5.toml)
      - no shortfall over that extraction, but S11 -9.85 dB at ff_wcs once drawn and extracted again
    * - the search within 1.1 times of stage 5 over its extraction (seed 6, 600 trials, design/search/stage6.toml)
-     - no shortfall over that extraction, and every row met at the nine corners that it carried once drawn and extracted again, but K 0.933 and mu 0.997 at ss_cold_wcs
+     - no shortfall over that extraction, and every row met at the nine corners that it carried once drawn and extracted again, but K 0.933 and mu 0.997 at ss_cold_wcs (`make check-feeds` at a8cae7f)
    * - the search within 1.25 times of stage 6 over its extraction, with ss_cold_wcs among its corners (seed 7, 1200 trials, design/lna_sizes.toml)
-     - no shortfall over that extraction, and every row met at all ten corners once drawn and extracted again, with K 1.832 at ss_cold_wcs
+     - no shortfall over that extraction, and every row met at all ten corners once drawn and extracted again, with K 1.832 at ss_cold_wcs (`beisize optimise`'s evaluate on build/lna/lna_extracted_inductive.spice, as `beisize judge` runs it)
 
 Results on the schematic
 ------------------------
